@@ -1,0 +1,47 @@
+# manlo: layouts, netlists, tests and sign-off
+export PDK = ihp-sg13g2
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+export PYTHON
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
+
+CELLS = pass_array guard_ring_sub guard_ring_nwell follower_iso
+GDS = $(CELLS:%=build/gds/%.gds)
+LAYOUT_SOURCES = layout/cells.tcl layout/make_cell.tcl $(wildcard layout/lib/*.tcl) $(wildcard layout/primitives/*.tcl)
+
+.PHONY: all gds structure test check signoff mc crossings datasheet clean
+.DELETE_ON_ERROR:
+
+all: gds bench/.spiceinit
+
+gds: $(GDS)
+
+build/gds/%.gds: $(LAYOUT_SOURCES)
+	@mkdir -p build/gds build/magic/$*
+	cd build/magic/$* && CELL=$* OUT=../../gds/$*.gds magic -dnull -noconsole \
+	  -rcfile $(MAGICRC) ../../../layout/make_cell.tcl > make_cell.out 2>&1 \
+	  || { tail -20 make_cell.out; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# the kit's ngspice start-up file beside the decks
+bench/.spiceinit: $(SPICEINIT)
+	cp $< $@
+
+# own structure checks of every drawn cell
+structure: gds
+	tclsh checks/run_structure.tcl
+
+test: all
+	tclsh tests/run.tcl
+
+check: test signoff
+
+signoff: all
+	signoff run signoff/primitives.toml
+	signoff run signoff/ldo.toml
+
+mc crossings datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build bench/.spiceinit
