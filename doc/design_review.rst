@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the LDO was reviewed before any design work, and a second set of cases was found later by reading the plan and the specification. Every case below held for the plan. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 0 to 10 mA step in 1 us from no load. The 100 pF holds 15 pC within 150 mV, which a 10 mA/us ramp uses up in about 55 ns. The pass gate must fall about 0.3 V by then, which needs 15 uA to 20 uA on 2 pF to 3.5 pF, but the follower only sources current and the amplifier's pull-down is about 2 uA.
+     - critical (undershoot)
+     - A capacitively coupled NMOS pull-down on the pass gate, tens of microamperes within about 50 ns and nanoamperes at rest. The sizing script estimates the undershoot as k tau^2 / (2 C_out).
+     - Not built yet: the ``loadstep`` bench (LDO top schematic and benches) and the estimate in the sizing script (Sizing script in Tcl).
+   * - R2
+     - 3.3 V in and 10 mA. The pass gate sits near 2.29 V, and a follower with its body at ``vss`` reaches only 2.14 V from a ``vout1`` of 3.05 V, so it is off at heavy load above about 1.9 V in.
+     - critical (phase margin, line regulation)
+     - The follower sits in its own isolated p-well with its body tied to its source, drawn inside ``guard_ring_nwell`` with isolate. The fallback, if the well cannot be extracted as its own net, is an added PMOS follower above about 2 V.
+     - ``follower_iso`` through ``signoff run signoff/primitives.toml`` (DRC, LVS with the body on the source net, row ``follower_vgs``) and ``tests/suite/follower.tcl`` (body tied against body at ``vss``). The ``follower_ua`` prints of ``loop`` and ``line`` are not built yet (LDO top schematic and benches).
+   * - R3
+     - 100 uA and 1 mA with a fixed gate-side pole. The loop bandwidth grows with the pass transconductance while the pole stays near 300 kHz, which leaves 6° to 33° of margin, and the 150 kohm that sets the pole costs about 15 uA.
+     - critical (phase margin, quiescent current)
+     - Miller compensation across the pass device at every load (``cc`` and ``cc2``), with the amplifier's transconductance following the pass current through the adaptive bias.
+     - Not built yet: the sweep of the sizing script over ten loads, every corner and both supply ends (Sizing script in Tcl), and the ``loop`` bench at 100 uA and 1 mA.
+   * - R4
+     - The follower takes over between 1 mA and 10 mA, where its 1/gm is close to the second output's impedance and the gate pole falls inside the crossover. No locked load looked there.
+     - major (phase margin)
+     - The locked row ``phase_margin_handover`` at 2, 3, 5 and 7 mA at both supply ends.
+     - Not built yet: the ``loop`` bench under ``signoff run signoff/ldo.toml``; the row is pending.
+   * - R5
+     - A 10 mA release and the end of start-up. The gate cannot be pulled up fast and the LDO cannot sink, so only the 1.2 Mohm divider discharges ``vout``.
+     - major (load sees it)
+     - A capacitively coupled PMOS pull-up on the gate. Stretch rows ``overshoot`` and ``startup_overshoot`` at 150 mV.
+     - Not built yet: the ``loadstep`` and ``startup`` benches at both supply ends and every corner.
+   * - R6
+     - The planted half-width input-pair fault. The gm-boost pair on the same inputs halves the shift of ``vout`` to about 1.0 % to 1.7 %, so mean plus 3 sigma leaves ±2 % only at slow_hot.
+     - major (a planted fault may pass)
+     - The patch halves every unit of one side of the main pair, and the sizing script predicts the faulted mean and 3 sigma. A fault that stays inside ±2 % is listed as a miss, and the design is not weakened to catch it.
+     - Not built yet: the fault entry of ``signoff/ldo.toml`` (LDO layout) and the prediction (Sizing script in Tcl).
+   * - R7
+     - Compensation capacitor removed. The loop crosses unity near -270°, which a wrapped phase reads as +90°, so a margin taken from it passes.
+     - major (a planted fault may pass)
+     - ``pm_deg`` from the unwrapped phase, and more than one unity-gain crossing is an error.
+     - Not built yet: the ``loop`` measure on a two-pole network and a three-pole network with a negative margin, in ``tests/cases/``.
+   * - R8
+     - The sense device's drain on a diode while the pass device is linear at 1.4 V gives a copy 1.5 times too large in regulation and 2.5 times at dropout, and a ratio of 1000 to 5000 leaves it too weak at 100 uA.
+     - minor (bias moves over the line sweep)
+     - The sense drain is held at ``vout`` by a cascode, with a ratio of about 200 to 500.
+     - Not built yet: ``sense_ua`` printed by ``loop`` and ``line`` against the pass current over N.
+   * - R9
+     - 1.2 Mohm of ``rppd`` at 1 um width carries about 0.65 pF, a pole near 1 MHz to 3 MHz at the tap that the thesis's loop equations leave out.
+     - minor (phase margin near a MHz crossover)
+     - The divider's RC in the sizing model, and a feed-forward capacitor where needed.
+     - Not built yet: an AC run from ``sense`` to the tap against the sizing script's pole.
+   * - R10
+     - CI on 2 cores runs about 320 simulations and five extractions, none timed, and a dummy ring around 13 by 13 capacitor units alone costs about 12 minutes of extraction and 101,000 um² of area.
+     - major (60-minute CI, area row)
+     - About 42 capacitor units of about 40 um and no dummy ring. One extracted ``loadstep`` run and one Monte Carlo sample are timed and scaled by the run count before more is added.
+     - The times of the two ``signoff run`` commands are recorded for this first issue in ``doc/ci_times.rst``. The timing run is not built yet (LDO layout).
+   * - R11
+     - A 10 mA release leaves the pass gate near ``vin``. With no load, ``vout`` then sags at about 10 mV/us, too slowly for the pull-down, and the amplifier lowers the gate only about 10 mV/us, so ``vout`` can fall by up to about 400 mV. A 10 mA step in that state needs the gate to fall 0.8 V, not 0.3 V. A single step from a settled state does not see this.
+     - critical (undershoot)
+     - ``loadstep`` repeats the 0 to 10 mA step at 1 us to 100 us after the release, and ``undershoot_mv`` is taken from the lowest ``vout`` of the whole run, no-load wait included (bench rules, "loadstep").
+     - Not built yet: the ``loadstep`` bench (LDO top schematic and benches).
+   * - R12
+     - A small step from no load (to 20 uA in 1 us) lets ``vout`` fall at about 0.2 V/us, which a coupling path sized for the full step hardly sees, while ``cc2`` and the slow amplifier raise the pass current only to about 9 uA. ``vout`` can fall 200 mV or more.
+     - critical (undershoot at light load)
+     - ``loadstep`` also steps from no load to 10 uA, 20 uA, 100 uA and 1 mA with 1 us and 10 us edges, and reports the worst as ``undershoot_mv``. The coupling time constant is sized for these steps.
+     - Not built yet: the ``loadstep`` bench and the coupling sizing (Sizing script in Tcl).
+   * - R13
+     - At no load a fixed 0.25 uA follower sink must be balanced by the second output. With 0.3 uS that needs 0.8 V of input error, and an output sized to carry it gives about 3.7 uS and only about 24° of margin with 2 pF of ``cc2``.
+     - critical (regulation or phase margin at no load)
+     - The follower sink is derived from the sensed current only, so it is nearly zero while the follower is off, and the sizing script computes the amplifier's transconductance from the real branch currents of the second output.
+     - Not built yet: the sizing script (Sizing script in Tcl) and the ``loop`` bench at no load.
+   * - R14
+     - The pull-down and pull-up are driven from ``vout`` inside the block, so the probe between ``vout`` and ``sense`` does not break them, and at rest the AC analysis sees almost none of their gain. A lasting oscillation through them can pass every row.
+     - critical (stability not seen)
+     - ``loadstep`` fails unless ``vout`` has settled within 2 % of its DC value without ringing before each edge and at the end, and a small step is run around every load of the ``loop`` bench.
+     - Not built yet: the ``loadstep`` bench (LDO top schematic and benches).
+   * - R15
+     - ``startup_overshoot`` is taken above the last value of the run, which neither the run length nor any check ties to 1.2 V. A run that ends while the divider still discharges an overshoot, or an LDO that never starts, passes.
+     - major (start-up not seen)
+     - ``startup`` fails unless ``vout`` ends settled within 2 % of 1.2 V at both loads and both ramps, runs long enough for the divider to discharge any overshoot, and measures from that settled value.
+     - Not built yet: the ``startup`` bench (LDO top schematic and benches).

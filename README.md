@@ -1,0 +1,60 @@
+# manlo
+
+manlo is a capacitor-less low-dropout regulator on IHP SG13G2. It holds 1.2 V at 0 to 10 mA from a harvested rail that sags from 3.3 V to 1.4 V, with 100 pF of `cap_cmim` on chip, 3.3 V devices only (`sg13_hv_nmos`, `sg13_hv_pmos`) and an `rppd` feedback divider. Every cell is drawn by our own Magic Tcl generators, simulated in ngspice with the kit's models and signed off by `signoff`.
+
+## Set-up
+
+On a fresh machine with the tools below:
+
+```
+make
+make check
+```
+
+`make` builds every layout, netlist and view from source into `build/`. `make check` runs our own tests and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing, runs `make check` and prints the open items.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | sign-off of every cell and of the LDO (`signoff help`) |
+| ngspice | benches and characterisation |
+| Magic | layout generators, GDS |
+| netgen | LVS, called by `signoff` |
+| KLayout and its Python module (`$PYTHON_EXE`) | own structure checks, the kit's DRC deck |
+| xschem | schematics and symbols (needs a `~/.xschem` folder) |
+| tclsh 8.6 with tcllib | test runner, structure check driver, sizing script |
+| `PDK_ROOT` holding `ihp-sg13g2` | models, Magic technology, DRC decks |
+
+`PDK=ihp-sg13g2` must be set. The Makefile exports it, because the machine's default kit is another one.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of unmet figures and of every part of the design not built yet.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `layout/primitives/` | one Magic Tcl generator per primitive |
+| `layout/lib/` | shared drawing helpers |
+| `layout/cells.tcl` | the cells that `make` builds and their parameters |
+| `schematic/` | SPICE schematics of the cells, written apart from the layouts |
+| `bench/` | ngspice benches |
+| `checks/` | own layout checks (KLayout Python) and comparison scripts |
+| `sizing/` | sizing script (not built yet) |
+| `model/` | Verilog-A model of the LDO (not built yet) |
+| `cace/` | CACE datasheet source (not built yet) |
+| `lef/` | committed LEF (not built yet) |
+| `signoff/` | sign-off configurations, locked limits, pending list |
+| `doc/` | design notes, design review table, bench rules |
+| `tests/` | `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs, `suite/` test lists |
+| `build/` | everything generated, never committed |
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make` | GDS of every drawn cell in `build/gds/`, the kit's `.spiceinit` beside the benches |
+| `make structure` | own structure checks on the built GDS |
+| `make test` | own tests, ending in `N passed, N failed` |
+| `make check` | `make test`, then `signoff run` on `signoff/primitives.toml` and `signoff/ldo.toml` |
+| `make mc`, `make crossings`, `make datasheet` | not built yet (listed in `signoff/pending`) |
