@@ -2,6 +2,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set out_dir [file join build tests]
+if {[info exists env(TESTS_OUT)]} {
+    set out_dir $env(TESTS_OUT)
+}
 file mkdir $out_dir
 
 if {![info exists env(PDK)] || $env(PDK) ne "ihp-sg13g2"} {

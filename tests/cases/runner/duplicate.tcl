@@ -1,0 +1,2 @@
+case same_name -- true
+case same_name -- true

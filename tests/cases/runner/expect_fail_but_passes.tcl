@@ -1,0 +1,1 @@
+case true_expected_to_fail -expect fail -- true

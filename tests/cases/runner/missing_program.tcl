@@ -1,0 +1,1 @@
+case no_such_program -- nokit_no_such_program

@@ -1,0 +1,1 @@
+case wrong_words -says {goodbye} -- echo hello

@@ -1,0 +1,1 @@
+case sleeps_past_limit -timeout 1 -- sleep 5
