@@ -1,0 +1,3 @@
+* guard_ring_sub: substrate guard ring, a tie with no devices
+.subckt guard_ring_sub vss
+.ends guard_ring_sub
