@@ -1,0 +1,131 @@
+# Runs the structure check of every cell in the cell list on its GDS.
+# Usage: tclsh checks/run_structure.tcl ?--cells FILE? ?--gds DIR?
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set cells_file [file join layout cells.tcl]
+set gds_dir [file join build gds]
+foreach {option value} $argv {
+    switch -- $option {
+        --cells { set cells_file $value }
+        --gds   { set gds_dir $value }
+        default {
+            puts "run_structure: unknown option $option"
+            puts "verdict: structure cannot run"
+            exit 2
+        }
+    }
+}
+if {[llength $argv] % 2} {
+    puts "run_structure: option [lindex $argv end] needs a value"
+    puts "verdict: structure cannot run"
+    exit 2
+}
+
+if {[info exists env(PYTHON)]} {
+    set python $env(PYTHON)
+} elseif {[info exists env(PYTHON_EXE)]} {
+    set python $env(PYTHON_EXE)
+} else {
+    set python python3
+}
+
+# cell list, read in its own interpreter
+set reader [interp create]
+if {[catch {
+    $reader eval [list source $cells_file]
+    set cells [$reader eval {set cells}]
+    dict size $cells
+} message]} {
+    puts "run_structure: cannot read the cell list $cells_file: $message"
+    puts "verdict: structure cannot run"
+    exit 2
+}
+interp delete $reader
+
+# check arguments for a generator and its parameters
+proc check_arguments {generator parameters} {
+    switch -- $generator {
+        pass_array {
+            foreach key {segments fingers} {
+                if {![dict exists $parameters $key]} {
+                    error "no $key in the cell list"
+                }
+            }
+            return [list pass_array --segments [dict get $parameters segments] \
+                        --fingers [dict get $parameters fingers] --hv]
+        }
+        guard_ring_sub {
+            if {![dict exists $parameters box]} {
+                error "no box in the cell list"
+            }
+            return [list sub_ring --box {*}[dict get $parameters box]]
+        }
+        guard_ring_nwell {
+            if {![dict exists $parameters box]} {
+                error "no box in the cell list"
+            }
+            set arguments [list nwell_ring --box {*}[dict get $parameters box]]
+            if {[dict exists $parameters isolate] && [dict get $parameters isolate]} {
+                lappend arguments --isolate
+            }
+            return $arguments
+        }
+        follower_iso {
+            return [list follower_iso]
+        }
+    }
+    return {}
+}
+
+set checked 0
+set failed {}
+dict for {cell spec} $cells {
+    set generator [lindex $spec 0]
+    if {[catch {check_arguments $generator [lrange $spec 1 end]} arguments]} {
+        puts "$cell: cannot check, $arguments"
+        lappend failed $cell
+        continue
+    }
+    if {[llength $arguments] == 0} {
+        puts "$cell: no structure check for $generator"
+        continue
+    }
+    incr checked
+
+    set gds [file join $gds_dir $cell.gds]
+    if {![file exists $gds]} {
+        puts "$cell: $gds is missing (make gds)"
+        lappend failed $cell
+        continue
+    }
+
+    set code 0
+    if {[catch {exec $python checks/structure.py $gds {*}$arguments 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "error"}]
+        regsub {\n?child process exited abnormally$} [string trimright $output] {} output
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^fail: (.*)} $line - finding]} {
+            puts "$cell: $finding"
+        } elseif {[regexp {^verdict: \S+ (.*)} $line - verdict]} {
+            puts "$cell: $verdict"
+        } else {
+            puts "$cell:   $line"
+        }
+    }
+    if {$code != 0} {
+        lappend failed $cell
+    }
+}
+
+if {$checked == 0 && [llength $failed] == 0} {
+    puts "verdict: structure cannot run, no cell in $cells_file has a check"
+    exit 2
+}
+if {[llength $failed] > 0} {
+    puts "verdict: structure fails, $checked cell(s) checked, failed: [join $failed {, }]"
+    exit 1
+}
+puts "verdict: structure passes, $checked cell(s) checked"

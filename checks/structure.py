@@ -1,0 +1,454 @@
+"""Structure checks of the primitives, read from their GDS with KLayout."""
+
+import argparse
+import math
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "ThickGateOx": (44, 0),
+}
+
+# contact rules (Cnt.a, Cnt.b)
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+
+# A gap is too wide once one more contact fits into it with the minimum
+# spacing on both sides: 0.16 + 2 * 0.18 = 0.52 um, i.e. one missing
+# contact in a row at minimum pitch.
+GAP_TOO_WIDE = CONT_SIZE + 2 * CONT_SPACE
+
+
+class CannotRun(Exception):
+    pass
+
+
+class Report:
+    def __init__(self, check):
+        self.check = check
+        self.findings = 0
+
+    def figure(self, text):
+        print(text)
+
+    def fail(self, text):
+        self.findings += 1
+        print("fail: " + text)
+
+    def verdict(self):
+        if self.findings:
+            print(f"verdict: {self.check} fails, {self.findings} finding(s)")
+            return 1
+        print(f"verdict: {self.check} passes")
+        return 0
+
+
+# reading
+
+class Drawing:
+    def __init__(self, path):
+        if not os.path.isfile(path):
+            raise CannotRun(f"no such file: {path}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(path)
+        except RuntimeError as error:
+            raise CannotRun(f"cannot read {path}: {error}")
+        tops = self.layout.top_cells()
+        if len(tops) == 0:
+            raise CannotRun(f"{path} holds no top cell")
+        if len(tops) > 1:
+            names = ", ".join(cell.name for cell in tops)
+            raise CannotRun(f"{path} holds {len(tops)} top cells ({names})")
+        self.top = tops[0]
+        self.dbu = self.layout.dbu
+        self.path = path
+        self.cache = {}
+
+    def region(self, name, needed=True):
+        if name in self.cache:
+            return self.cache[name]
+        layer, datatype = LAYERS[name]
+        index = self.layout.find_layer(layer, datatype)
+        region = db.Region()
+        if index is not None:
+            region = db.Region(self.top.begin_shapes_rec(index)).merged()
+        if needed and region.is_empty():
+            raise CannotRun(f"layer {name} ({layer}/{datatype}) not found in {self.path}")
+        self.cache[name] = region
+        return region
+
+    def um(self, value):
+        return value * self.dbu
+
+    def point(self, x, y):
+        return f"({x * self.dbu:.3f}, {y * self.dbu:.3f})"
+
+    def box(self, box):
+        return f"{self.point(box.left, box.bottom)}-{self.point(box.right, box.top)}"
+
+    def to_dbu(self, value):
+        return int(round(value / self.dbu))
+
+
+def polygons(region):
+    return list(region.each())
+
+
+def box_distance(a, b):
+    dx = max(0, b.left - a.right, a.left - b.right)
+    dy = max(0, b.bottom - a.top, a.bottom - b.top)
+    return math.hypot(dx, dy)
+
+
+# pass array
+
+def gate_name(drawing, number, gate):
+    center = gate.bbox().center()
+    return f"gate {number} at {drawing.point(center.x, center.y)}"
+
+
+def end_side(gate, edge):
+    center = gate.bbox().center()
+    middle_x = (edge.p1.x + edge.p2.x) / 2 - center.x
+    middle_y = (edge.p1.y + edge.p2.y) / 2 - center.y
+    if abs(middle_y) >= abs(middle_x):
+        return "top" if middle_y > 0 else "bottom"
+    return "right" if middle_x > 0 else "left"
+
+
+def check_pass_array(drawing, report, segments, fingers, thick):
+    poly = drawing.region("GatPoly")
+    active = drawing.region("Activ")
+    contacts = drawing.region("Cont")
+
+    gates = (poly & active).merged()
+    gate_list = sorted(polygons(gates), key=lambda p: (p.bbox().left, p.bbox().bottom))
+    expected = segments * fingers
+    report.figure(f"fingers = {len(gate_list)} (expected {segments} x {fingers} = {expected})")
+    if len(gate_list) != expected:
+        report.fail(f"{len(gate_list)} gates drawn, expected {segments} x {fingers} = {expected}")
+
+    if thick:
+        oxide = drawing.region("ThickGateOx")
+        thin = 0
+        for number, gate in enumerate(gate_list, 1):
+            if db.Region(gate).not_inside(oxide).count() > 0:
+                thin += 1
+                report.fail(f"{gate_name(drawing, number, gate)} is not under ThickGateOx")
+        report.figure(f"gates under ThickGateOx = {len(gate_list) - thin} of {len(gate_list)}")
+
+    # Poly outside the gates, split into pieces; a piece straps a gate end
+    # when it touches that end and carries a contact.
+    pieces = (poly - gates).merged()
+    strapped_pieces = pieces.interacting(contacts)
+    poly_outline = poly.edges()
+
+    strapped_ends = 0
+    ends_total = 0
+    both = 0
+    for number, gate in enumerate(gate_list, 1):
+        name = gate_name(drawing, number, gate)
+        ends = polygons_edges(db.Edges(gate) - poly_outline)
+        ends_total += len(ends)
+        if len(ends) != 2:
+            report.fail(f"{name} has {len(ends)} poly-crossing ends, expected 2")
+        open_ends = []
+        for edge in ends:
+            if strapped_pieces.interacting(db.Edges([edge])).is_empty():
+                open_ends.append(end_side(gate, edge))
+            else:
+                strapped_ends += 1
+        if open_ends and len(open_ends) < len(ends):
+            report.fail(f"{name} is strapped on one side only, its {' and '.join(open_ends)} "
+                        f"end reaches no contacted poly")
+        elif open_ends:
+            report.fail(f"{name} is not strapped, no end reaches contacted poly")
+        elif len(ends) == 2:
+            both += 1
+    report.figure(f"strapped ends = {strapped_ends} of {ends_total}")
+    report.figure(f"gates strapped on both sides = {both} of {len(gate_list)}")
+
+
+def polygons_edges(edges):
+    return list(edges.merged().each())
+
+
+# rings
+
+KINDS = {
+    "sub": "substrate ring",
+    "nwell": "n-well ring",
+}
+
+
+def tap_region(drawing, kind):
+    active = drawing.region("Activ")
+    if kind == "sub":
+        taps = active & drawing.region("pSD")
+        taps -= drawing.region("NWell", needed=False)
+        taps -= drawing.region("nBuLay", needed=False)
+    else:
+        taps = active & drawing.region("NWell")
+        taps -= drawing.region("pSD", needed=False)
+    return taps.merged()
+
+
+def hole_regions(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+            for index in range(polygon.holes())]
+
+
+def enclosing_hole(polygon, target):
+    for hole in hole_regions(polygon):
+        if (target - hole).is_empty():
+            return hole
+    return None
+
+
+def inner_point(region):
+    piece = next(region.each()).decompose_convex()[0]
+    count = piece.num_points()
+    x = sum(point.x for point in piece.each_point()) / count
+    y = sum(point.y for point in piece.each_point()) / count
+    return x, y
+
+
+def wrap(angle):
+    while angle > math.pi:
+        angle -= 2 * math.pi
+    while angle <= -math.pi:
+        angle += 2 * math.pi
+    return angle
+
+
+def closing_gap(boxes, center, reach=None):
+    """Smallest gap that closes a chain of contacts around center.
+
+    Contacts are joined in order of their edge-to-edge distance. Each join
+    carries the angle it turns about the center, so the first join that
+    closes a loop with a whole turn is the widest gap of the best chain
+    around the ring. Returns (gap, i, j) or None if no chain goes round.
+    """
+    count = len(boxes)
+    angles = [math.atan2(box.center().y - center[1], box.center().x - center[0])
+              for box in boxes]
+
+    if reach is None:
+        candidates = ((i, j) for i in range(count) for j in range(i + 1, count))
+    else:
+        # bins wider than the reach, so that no pair within it spans two bins
+        size = 2 * reach
+        bins = {}
+        for index, box in enumerate(boxes):
+            key = (box.center().x // size, box.center().y // size)
+            bins.setdefault(key, []).append(index)
+        found = set()
+        for (bx, by), members in bins.items():
+            for dx in (-1, 0, 1):
+                for dy in (-1, 0, 1):
+                    for i in members:
+                        for j in bins.get((bx + dx, by + dy), ()):
+                            if i < j:
+                                found.add((i, j))
+        candidates = found
+
+    joins = []
+    for i, j in candidates:
+        turn = wrap(angles[j] - angles[i])
+        if abs(turn) < math.pi / 2:
+            gap = box_distance(boxes[i], boxes[j])
+            if reach is None or gap <= reach:
+                joins.append((gap, i, j, turn))
+    joins.sort()
+
+    parent = list(range(count))
+    offset = [0.0] * count
+
+    def find(node):
+        path = []
+        while parent[node] != node:
+            path.append(node)
+            node = parent[node]
+        total = 0.0
+        for member in reversed(path):
+            total += offset[member]
+            offset[member] = total
+            parent[member] = node
+        return node
+
+    for gap, i, j, turn in joins:
+        root_i, root_j = find(i), find(j)
+        angle_i = offset[i] if i != root_i else 0.0
+        angle_j = offset[j] if j != root_j else 0.0
+        if root_i != root_j:
+            parent[root_j] = root_i
+            offset[root_j] = angle_i + turn - angle_j
+        elif abs(angle_i + turn - angle_j) > math.pi:
+            return gap, i, j
+    return None
+
+
+def check_ring(drawing, report, kind, target, target_name, isolate=False, label=None):
+    label = label or KINDS[kind]
+    taps = tap_region(drawing, kind)
+    metal = drawing.region("Metal1")
+    contacts = drawing.region("Cont")
+
+    closed = [ring for ring in polygons(taps) if ring.holes() > 0]
+    around = [ring for ring in closed if enclosing_hole(ring, target) is not None]
+    report.figure(f"{label}s = {len(around)} (closed tap rings {len(closed)}, "
+                  f"open tap pieces {len(polygons(taps)) - len(closed)})")
+    if not around:
+        if closed:
+            holes = ", ".join(drawing.box(ring.bbox()) for ring in closed)
+            report.fail(f"no closed {label} around {target_name}, closed rings at {holes} "
+                        f"do not enclose it")
+        else:
+            report.fail(f"no closed {label} around {target_name}, the taps form no closed ring")
+        return
+
+    limit = drawing.to_dbu(GAP_TOO_WIDE)
+    for number, ring in enumerate(around, 1):
+        name = f"{label} {number} {drawing.box(ring.bbox())}"
+        ring_region = db.Region(ring)
+        hole = enclosing_hole(ring, target)
+
+        covered = (metal & ring_region).merged()
+        metal_rings = [piece for piece in polygons(covered)
+                       if enclosing_hole(piece, target) is not None]
+        if not metal_rings:
+            report.fail(f"{name}: Metal1 over the taps is not closed")
+            ring_metal = covered
+        else:
+            ring_metal = db.Region(metal_rings[0])
+
+        ring_contacts = sorted((piece.bbox() for piece in polygons(contacts.inside(ring_metal))),
+                               key=lambda box: (box.left, box.bottom))
+        report.figure(f"{name}: contacts = {len(ring_contacts)}")
+
+        if len(ring_contacts) < 3:
+            report.fail(f"{name}: {len(ring_contacts)} contacts on the taps under Metal1")
+        else:
+            center = inner_point(hole)
+            worst = closing_gap(ring_contacts, center, reach=drawing.to_dbu(2.0))
+            if worst is None:
+                worst = closing_gap(ring_contacts, center)
+            if worst is None:
+                report.fail(f"{name}: contacts do not go round the ring")
+            else:
+                gap, i, j = worst
+                first, second = sorted((ring_contacts[i], ring_contacts[j]),
+                                       key=lambda box: (box.left, box.bottom))
+                where = (f"between contacts at {drawing.point(first.center().x, first.center().y)} "
+                         f"and {drawing.point(second.center().x, second.center().y)}")
+                report.figure(f"{name}: worst gap = {drawing.um(gap):.3f} um {where}")
+                if gap >= limit - 0.5:
+                    report.fail(f"{name}: contact gap {drawing.um(gap):.3f} um {where}, "
+                                f"must stay below {GAP_TOO_WIDE:.3f} um")
+
+        if isolate:
+            uncovered = (hole - drawing.region("nBuLay")).merged()
+            area = uncovered.area() * drawing.dbu ** 2
+            report.figure(f"{name}: hole without nBuLay = {area:.3f} um2")
+            for piece in polygons(uncovered):
+                report.fail(f"{name}: nBuLay misses {piece.area() * drawing.dbu ** 2:.3f} um2 "
+                            f"of the hole at {drawing.box(piece.bbox())}")
+
+
+
+def ring_target(drawing, box, kind):
+    if box is not None:
+        x1, y1, x2, y2 = (drawing.to_dbu(value) for value in box)
+        return db.Region(db.Box(x1, y1, x2, y2)), f"the box {drawing.box(db.Box(x1, y1, x2, y2))}"
+    gates = (drawing.region("GatPoly", needed=False) & drawing.region("Activ")).merged()
+    target = gates
+    what = f"{gates.count()} gates"
+    if kind == "sub":
+        wells = drawing.region("NWell", needed=False)
+        target = (gates + wells).merged()
+        what += f" and {wells.count()} NWell shapes"
+    if target.is_empty():
+        raise CannotRun("nothing to enclose: no box given and no gate"
+                        + (" or NWell" if kind == "sub" else "") + " in the cell")
+    return target, what
+
+
+def check_sub_ring(drawing, report, box):
+    target, what = ring_target(drawing, box, "sub")
+    check_ring(drawing, report, "sub", target, what)
+
+
+def check_nwell_ring(drawing, report, box, isolate):
+    target, what = ring_target(drawing, box, "nwell")
+    if isolate:
+        drawing.region("nBuLay")
+    check_ring(drawing, report, "nwell", target, what, isolate=isolate)
+
+
+def check_follower_iso(drawing, report):
+    for name in ("GatPoly", "NWell", "nBuLay"):
+        drawing.region(name)
+    gates = (drawing.region("GatPoly") & drawing.region("Activ")).merged()
+    report.figure(f"gates = {gates.count()}")
+    if gates.is_empty():
+        report.fail("no gate in the cell")
+        return
+    check_ring(drawing, report, "nwell", gates, f"{gates.count()} gates", isolate=True,
+               label="isolating n-well ring")
+    target = (gates + drawing.region("NWell")).merged()
+    check_ring(drawing, report, "sub", target, "the n-well ring and every gate")
+
+
+# command line
+
+def main():
+    parser = argparse.ArgumentParser(description="Structure checks of the primitives' GDS.")
+    parser.add_argument("gds")
+    commands = parser.add_subparsers(dest="check", required=True)
+
+    passes = commands.add_parser("pass_array")
+    passes.add_argument("--segments", type=int, required=True)
+    passes.add_argument("--fingers", type=int, required=True)
+    passes.add_argument("--hv", action="store_true", help="gates must be under ThickGateOx")
+
+    sub = commands.add_parser("sub_ring")
+    sub.add_argument("--box", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"))
+
+    nwell = commands.add_parser("nwell_ring")
+    nwell.add_argument("--box", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"))
+    nwell.add_argument("--isolate", action="store_true")
+
+    commands.add_parser("follower_iso")
+
+    arguments = parser.parse_args()
+    report = Report(arguments.check)
+    try:
+        drawing = Drawing(arguments.gds)
+        print(f"{arguments.check}: {arguments.gds}, top cell {drawing.top.name}")
+        if arguments.check == "pass_array":
+            check_pass_array(drawing, report, arguments.segments, arguments.fingers, arguments.hv)
+        elif arguments.check == "sub_ring":
+            check_sub_ring(drawing, report, arguments.box)
+        elif arguments.check == "nwell_ring":
+            check_nwell_ring(drawing, report, arguments.box, arguments.isolate)
+        else:
+            check_follower_iso(drawing, report)
+    except CannotRun as problem:
+        print(f"fail: {problem}")
+        print(f"verdict: {arguments.check} cannot run")
+        return 2
+    return report.verdict()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

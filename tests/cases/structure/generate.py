@@ -1,0 +1,213 @@
+"""Writes the planted GDS cases of the structure checks from their descriptions."""
+
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "ThickGateOx": (44, 0),
+}
+
+DBU = 0.001
+CONT = 0.16
+PITCH = 0.34
+RING_WIDTH = 0.5
+IMPLANT = 0.3
+
+# comb geometry
+SOURCE_DRAIN = 0.6
+ENDCAP = 0.5
+STRAP = 0.4
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def dbu(value):
+    return int(round(value / DBU))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2))
+
+
+def contact(x, y):
+    return box(x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+class Builder:
+    def __init__(self, layout):
+        self.layout = layout
+        self.regions = {name: db.Region() for name in LAYERS}
+
+    def rect(self, layer, *corners):
+        self.regions[layer].insert(box(*corners))
+
+    def erase(self, layer, *corners):
+        self.regions[layer] -= db.Region(box(*corners))
+
+    def ring(self, kind, x1, y1, x2, y2, isolate=False):
+        outer = box(x1 - RING_WIDTH, y1 - RING_WIDTH, x2 + RING_WIDTH, y2 + RING_WIDTH)
+        band = db.Region(outer) - db.Region(box(x1, y1, x2, y2))
+        self.regions["Activ"] += band
+        self.regions["Metal1"] += band
+        implant = band.sized(dbu(IMPLANT))
+        self.regions["pSD" if kind == "sub" else "NWell"] += implant
+        if isolate:
+            self.regions["nBuLay"].insert(outer)
+
+        # contacts from each corner of the centre line, one side after the other
+        half = RING_WIDTH / 2
+        corners = [(x1 - half, y1 - half), (x2 + half, y1 - half),
+                   (x2 + half, y2 + half), (x1 - half, y2 + half)]
+        for index, (start_x, start_y) in enumerate(corners):
+            end_x, end_y = corners[(index + 1) % 4]
+            length = abs(end_x - start_x) + abs(end_y - start_y)
+            for step in range(int(length / PITCH + 1e-6)):
+                fraction = step * PITCH / length
+                self.regions["Cont"].insert(contact(start_x + fraction * (end_x - start_x),
+                                                    start_y + fraction * (end_y - start_y)))
+
+    def comb(self, x, y, fingers, width, length, straps="both", thick=False):
+        fingers = int(fingers)
+        right = x + SOURCE_DRAIN + fingers * (length + SOURCE_DRAIN)
+        self.rect("Activ", x, y, right, y + width)
+        bottom = y - ENDCAP
+        top = y + width + ENDCAP
+        for finger in range(fingers):
+            left = x + SOURCE_DRAIN + finger * (length + SOURCE_DRAIN)
+            self.rect("GatPoly", left, bottom, left + length, top)
+            middle = left + length / 2
+            if straps in ("bottom", "both"):
+                self.regions["Cont"].insert(contact(middle, bottom - STRAP / 2))
+            if straps in ("top", "both"):
+                self.regions["Cont"].insert(contact(middle, top + STRAP / 2))
+            source = left - SOURCE_DRAIN / 2
+            self.regions["Cont"].insert(contact(source, y + width / 2))
+        self.regions["Cont"].insert(contact(right - SOURCE_DRAIN / 2, y + width / 2))
+        first = x + SOURCE_DRAIN
+        last = right - SOURCE_DRAIN
+        if straps in ("bottom", "both"):
+            self.rect("GatPoly", first, bottom - STRAP, last, bottom)
+        if straps in ("top", "both"):
+            self.rect("GatPoly", first, top, last, top + STRAP)
+        if thick:
+            self.rect("ThickGateOx", x - 0.5, bottom - STRAP - 0.5, right + 0.5, top + STRAP + 0.5)
+
+    def contact_edit(self, action, x, y, dx=0.0, dy=0.0):
+        target = contact(x, y)
+        kept = db.Region()
+        found = 0
+        for shape in self.regions["Cont"].each():
+            if shape.bbox() == target:
+                found += 1
+                if action == "move":
+                    kept.insert(contact(x + dx, y + dy))
+            else:
+                kept.insert(shape)
+        if found != 1:
+            raise ValueError(f"contact {action}: {found} contacts centred at {x} {y}")
+        self.regions["Cont"] = kept
+
+    def fill(self, cell):
+        for name, region in self.regions.items():
+            if not region.is_empty():
+                cell.shapes(self.layout.layer(*LAYERS[name])).insert(region)
+
+
+def read_description(name):
+    path = os.path.join(HERE, name + ".txt")
+    with open(path) as handle:
+        lines = []
+        for number, line in enumerate(handle, 1):
+            words = line.split("#", 1)[0].split()
+            if words:
+                lines.append((f"{path}:{number}", words))
+    return lines
+
+
+def build_cell(layout, cells, name):
+    """Draws the cell described by name (relative to this folder) into layout."""
+    if name in cells:
+        return cells[name]
+    cell = layout.create_cell(os.path.basename(name))
+    cells[name] = cell
+    builder = Builder(layout)
+    folder = os.path.dirname(name)
+    for where, words in read_description(name):
+        command, arguments = words[0], words[1:]
+        try:
+            if command == "rect":
+                builder.rect(arguments[0], *map(float, arguments[1:5]))
+            elif command == "erase":
+                builder.erase(arguments[0], *map(float, arguments[1:5]))
+            elif command == "ring":
+                builder.ring(arguments[0], *map(float, arguments[1:5]),
+                             isolate="isolate" in arguments[5:])
+            elif command == "comb":
+                numbers = list(map(float, arguments[:5]))
+                straps = next((word for word in arguments[5:]
+                               if word in ("top", "bottom", "both", "none")), "both")
+                builder.comb(*numbers, straps=straps, thick="thick" in arguments[5:])
+            elif command == "contact":
+                builder.contact_edit(arguments[0], *map(float, arguments[1:]))
+            elif command == "place":
+                child = build_cell(layout, cells, os.path.normpath(os.path.join(folder, arguments[0])))
+                shift = db.Trans(dbu(float(arguments[1])), dbu(float(arguments[2])))
+                cell.insert(db.CellInstArray(child.cell_index(), shift))
+            elif command == "orphan":
+                orphan = layout.create_cell(cell.name + "_orphan")
+                orphan.shapes(layout.layer(*LAYERS["Metal1"])).insert(box(0, 0, 1, 1))
+            else:
+                raise ValueError(f"unknown command {command}")
+        except (IndexError, KeyError, ValueError) as problem:
+            raise SystemExit(f"{where}: {problem}")
+    builder.fill(cell)
+    return cell
+
+
+def write_case(name, output):
+    target = os.path.join(output, name + ".gds")
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    commands = [words[0] for _, words in read_description(name)]
+    if commands[0] == "text":
+        with open(target, "w") as handle:
+            handle.write("this is not a GDS stream\n")
+        return target
+    if commands[0] == "truncate":
+        words = read_description(name)[0][1]
+        source = write_case(os.path.normpath(os.path.join(os.path.dirname(name), words[1])), output)
+        with open(source, "rb") as handle:
+            data = handle.read()
+        with open(target, "wb") as handle:
+            handle.write(data[:int(words[2])])
+        return target
+    layout = db.Layout()
+    layout.dbu = DBU
+    if commands[0] != "empty":
+        build_cell(layout, {}, name)
+    layout.write(target)
+    return target
+
+
+def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "tests", "cases", "structure")
+    names = []
+    for folder, _, files in os.walk(HERE):
+        for file in files:
+            if file.endswith(".txt"):
+                names.append(os.path.relpath(os.path.join(folder, file[:-4]), HERE))
+    for name in sorted(names):
+        print(write_case(name, output))
+    print(f"{len(names)} cases written to {output}")
+
+
+if __name__ == "__main__":
+    main()

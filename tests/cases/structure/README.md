@@ -1,0 +1,30 @@
+# Planted cases of the structure checks
+
+Each `NAME.txt` here describes one small layout. `generate.py` draws it with
+KLayout into `build/tests/cases/structure/NAME.gds` with a top cell `NAME`
+(the subfolders `cells/` and `fault/` keep their names, so a folder can stand
+in for `build/gds`). The suite `tests/suite/structure.tcl` runs the generator
+first and then the checks on its output.
+
+A description holds one command per line, coordinates in um, `#` starts a
+comment.
+
+| command | draws |
+|---|---|
+| `rect LAYER x1 y1 x2 y2` | a rectangle |
+| `erase LAYER x1 y1 x2 y2` | a window cut out of everything on LAYER |
+| `ring sub\|nwell x1 y1 x2 y2 [isolate]` | a tap ring outside the box: a 0.5 um band of Activ and Metal1, pSD (sub) or NWell (nwell) 0.3 um beyond it, contacts at 0.34 um pitch on the band's centre line starting at every corner; `isolate` adds nBuLay under box and ring |
+| `comb x y FINGERS W L [top\|bottom\|both\|none] [thick]` | one device row at x y: Activ W high, FINGERS gates L long, poly straps with one contact per finger at the named ends, ThickGateOx over it with `thick` |
+| `contact drop x y` | removes the contact centred at x y |
+| `contact move x y dx dy` | moves the contact centred at x y |
+| `place NAME dx dy` | an instance of the cell of `NAME.txt` |
+| `orphan` | a second top cell |
+
+Three commands replace the whole file: `text` writes a text file, `truncate
+NAME BYTES` the first BYTES of `NAME.gds`, and `empty` a GDS library without
+cells.
+
+LAYER is one of Activ, GatPoly, Cont, Metal1, pSD, NWell, nBuLay and
+ThickGateOx. A ring whose centre line is a whole number of pitches a side
+(for example the 9.7 um box, 10.2 um = 30 pitches) has 0.18 um gaps all
+round, which the gap cases start from.
