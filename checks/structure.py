@@ -105,9 +105,14 @@ def polygons(region):
 
 
 def box_distance(a, b):
-    dx = max(0, b.left - a.right, a.left - b.right)
-    dy = max(0, b.bottom - a.top, a.bottom - b.top)
-    return math.hypot(dx, dy)
+    # Measured along a Manhattan ring, centre to centre less half of each
+    # contact, so a missing corner contact counts as a gap of one pitch
+    # rather than the short diagonal across the corner.
+    dx = abs((a.left + a.right) - (b.left + b.right)) / 2
+    dy = abs((a.bottom + a.top) - (b.bottom + b.top)) / 2
+    half_a = min(a.width(), a.height()) / 2
+    half_b = min(b.width(), b.height()) / 2
+    return max(0.0, dx + dy - half_a - half_b)
 
 
 # pass array

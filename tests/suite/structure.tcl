@@ -146,8 +146,6 @@ case structure_hand_count_sub_ring -says {contacts = 244\n.*worst gap = 0\.180 u
 case structure_pass_array_figures -says {fingers = 128 .*strapped ends = 256 of 256} -- \
     {*}$structure_py build/gds/pass_array.gds pass_array --segments 8 --fingers 16 --hv
 
-# A missing corner contact leaves a diagonal gap of about 0.25 um, which the
-# edge-to-edge measure accepts.
-case structure_ring_corner_contact_missing -expect fail \
-    -miss {a missing corner contact is not caught, its diagonal gap is under the limit} -- \
+# a missing corner contact leaves one pitch along the ring
+case structure_ring_corner_contact_missing -expect fail -says {contact gap 0\.520 um} -- \
     {*}$structure_py $planted/ring_sub_corner_drop.gds sub_ring --box 0 0 9.7 9.7
