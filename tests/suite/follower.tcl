@@ -9,45 +9,45 @@ case follower_compare_body_on_vss -timeout 120 -expect fail -says {not the body-
 
 # just past and just inside the 2 mV tolerance on both sides
 case follower_compare_high -expect fail -says {not the body-tied device.*\+2\.001 mV} -- \
-    tclsh $compare -cell-log $logs/cell_525_256.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_525_256.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_high_inside -says {body on the source.*\+1\.999 mV} -- \
-    tclsh $compare -cell-log $logs/cell_525_254.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_525_254.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_low -expect fail -says {not the body-tied device.*-2\.001 mV} -- \
-    tclsh $compare -cell-log $logs/cell_521_254.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_521_254.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_low_inside -says {body on the source.*-1\.999 mV} -- \
-    tclsh $compare -cell-log $logs/cell_521_256.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_521_256.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_swapped_body -expect fail -says {not the body-tied device} -- \
-    tclsh $compare -cell-log $logs/cell_927_540.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_927_540.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 
 # the body-at-vss figure must stay 20 mV (ten tolerances) away, above or below
 case follower_compare_vss_above_close -expect fail -says {too close.*-19\.999 mV} -- \
-    tclsh $compare -cell-log $logs/cell_523_255.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_543_254.log
+    tclsh $compare -cell-log $logs/cell_523_255.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_543_254.out
 case follower_compare_vss_above -says {body on the source.*-20\.001 mV} -- \
-    tclsh $compare -cell-log $logs/cell_523_255.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_543_256.log
+    tclsh $compare -cell-log $logs/cell_523_255.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_543_256.out
 case follower_compare_vss_below_close -expect fail -says {too close.*\+19\.999 mV} -- \
-    tclsh $compare -cell-log $logs/cell_523_255.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_503_256.log
+    tclsh $compare -cell-log $logs/cell_523_255.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_503_256.out
 case follower_compare_vss_below -says {body on the source.*\+20\.001 mV} -- \
-    tclsh $compare -cell-log $logs/cell_523_255.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_503_254.log
+    tclsh $compare -cell-log $logs/cell_523_255.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_503_254.out
 
 # outputs that must never pass
 case follower_compare_missing_log -expect fail -says {no ngspice output} -- \
-    tclsh $compare -cell-log $logs/nokit_absent.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/nokit_absent.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_missing_vss_log -expect fail -says {no ngspice output} -- \
-    tclsh $compare -cell-log $logs/cell_523_255.log -tied-log $logs/tied_523_255.log -vss-log $logs/nokit_absent.log
+    tclsh $compare -cell-log $logs/cell_523_255.out -tied-log $logs/tied_523_255.out -vss-log $logs/nokit_absent.out
 case follower_compare_empty_log -expect fail -says {found 0} -- \
-    tclsh $compare -cell-log $logs/cell_empty.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_empty.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_silent_log -expect fail -says {found 0} -- \
-    tclsh $compare -cell-log $logs/cell_silent.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_silent.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_twice -expect fail -says {found 2} -- \
-    tclsh $compare -cell-log $logs/cell_twice.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_twice.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_garbled -expect fail -says {not a number} -- \
-    tclsh $compare -cell-log $logs/cell_garbled.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_garbled.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_nan -expect fail -says {not a number} -- \
-    tclsh $compare -cell-log $logs/cell_nan.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_nan.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_negative -expect fail -says {not positive} -- \
-    tclsh $compare -cell-log $logs/cell_negative.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_negative.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_ngspice_error -expect fail -says {reported an error} -- \
-    tclsh $compare -cell-log $logs/cell_error.log -tied-log $logs/tied_523_255.log -vss-log $logs/vss_927_540.log
+    tclsh $compare -cell-log $logs/cell_error.out -tied-log $logs/tied_523_255.out -vss-log $logs/vss_927_540.out
 case follower_compare_broken_netlist -timeout 120 -expect fail -says {ngspice failed|reported an error} -- \
     tclsh $compare -netlist $logs/broken.spice
 case follower_compare_missing_netlist -expect fail -says {no extracted netlist} -- \
@@ -55,4 +55,4 @@ case follower_compare_missing_netlist -expect fail -says {no extracted netlist} 
 case follower_compare_bad_tolerance -expect fail -says {tolerance must be} -- \
     tclsh $compare -tolerance 2mV
 case follower_compare_two_logs -expect fail -says {give all of} -- \
-    tclsh $compare -cell-log $logs/cell_523_255.log -tied-log $logs/tied_523_255.log
+    tclsh $compare -cell-log $logs/cell_523_255.out -tied-log $logs/tied_523_255.out

@@ -7,35 +7,35 @@ case pass_compare_extracted -timeout 120 -says {drops agree} -- \
 
 # just past and just inside the 5 % tolerance on both sides
 case pass_compare_high -expect fail -says {drops differ.*\+5\.10 %} -- \
-    tclsh $compare -array-log $logs/array_105_1.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_105_1.out -finger-log $logs/finger_100.out
 case pass_compare_high_inside -says {drops agree.*\+4\.90 %} -- \
-    tclsh $compare -array-log $logs/array_104_9.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_104_9.out -finger-log $logs/finger_100.out
 case pass_compare_low -expect fail -says {drops differ.*-5\.10 %} -- \
-    tclsh $compare -array-log $logs/array_94_9.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_94_9.out -finger-log $logs/finger_100.out
 case pass_compare_low_inside -says {drops agree.*-4\.90 %} -- \
-    tclsh $compare -array-log $logs/array_95_1.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_95_1.out -finger-log $logs/finger_100.out
 case pass_compare_double -expect fail -says {drops differ} -- \
-    tclsh $compare -array-log $logs/array_200.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_200.out -finger-log $logs/finger_100.out
 case pass_compare_swapped -expect fail -says {expected one 'dropout_mv} -- \
-    tclsh $compare -array-log $logs/finger_100.log -finger-log $logs/array_104_9.log
+    tclsh $compare -array-log $logs/finger_100.out -finger-log $logs/array_104_9.out
 
 # outputs that must never pass
 case pass_compare_missing_log -expect fail -says {no ngspice output} -- \
-    tclsh $compare -array-log $logs/nokit_absent.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/nokit_absent.out -finger-log $logs/finger_100.out
 case pass_compare_empty_log -expect fail -says {found 0} -- \
-    tclsh $compare -array-log $logs/array_empty.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_empty.out -finger-log $logs/finger_100.out
 case pass_compare_silent_log -expect fail -says {found 0} -- \
-    tclsh $compare -array-log $logs/array_silent.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_silent.out -finger-log $logs/finger_100.out
 case pass_compare_twice -expect fail -says {found 2} -- \
-    tclsh $compare -array-log $logs/array_twice.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_twice.out -finger-log $logs/finger_100.out
 case pass_compare_garbled -expect fail -says {not a number} -- \
-    tclsh $compare -array-log $logs/array_garbled.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_garbled.out -finger-log $logs/finger_100.out
 case pass_compare_nan -expect fail -says {not a number} -- \
-    tclsh $compare -array-log $logs/array_nan.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_nan.out -finger-log $logs/finger_100.out
 case pass_compare_negative -expect fail -says {not positive} -- \
-    tclsh $compare -array-log $logs/array_negative.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_negative.out -finger-log $logs/finger_100.out
 case pass_compare_ngspice_error -expect fail -says {reported an error} -- \
-    tclsh $compare -array-log $logs/array_error.log -finger-log $logs/finger_100.log
+    tclsh $compare -array-log $logs/array_error.out -finger-log $logs/finger_100.out
 case pass_compare_broken_netlist -timeout 60 -expect fail -says {ngspice failed} -- \
     tclsh $compare -netlist $logs/broken.spice
 case pass_compare_missing_netlist -expect fail -says {no extracted netlist} -- \
@@ -43,4 +43,4 @@ case pass_compare_missing_netlist -expect fail -says {no extracted netlist} -- \
 case pass_compare_bad_tolerance -expect fail -says {tolerance must be} -- \
     tclsh $compare -tolerance 5%
 case pass_compare_one_log -expect fail -says {give both} -- \
-    tclsh $compare -array-log $logs/array_104_9.log
+    tclsh $compare -array-log $logs/array_104_9.out
