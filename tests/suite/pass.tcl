@@ -44,3 +44,9 @@ case pass_compare_bad_tolerance -expect fail -says {tolerance must be} -- \
     tclsh $compare -tolerance 5%
 case pass_compare_one_log -expect fail -says {give both} -- \
     tclsh $compare -array-log $logs/array_104_9.out
+
+# One more finger in every segment (136 of 128) lowers the drop by 5.9 %, and
+# the 3.2 % of routing brings it back to -2.9 % (100 x 128 / 136 x 1.0315).
+case pass_compare_extra_finger -expect fail -says {drops differ} \
+    -miss {an extra finger per segment stays inside 5 % once routing is added; the structure check's finger count catches it} -- \
+    tclsh $compare -array-log $logs/array_extra_finger.out -finger-log $logs/finger_100.out
