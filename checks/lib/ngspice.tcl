@@ -1,0 +1,103 @@
+# Shared parts of the comparison scripts: ngspice decks, runs and their printed figures.
+# The sourcing script sets check_name first.
+
+proc fail {message} {
+    puts "$::check_name: FAIL: $message"
+    exit 1
+}
+
+# Reads the one value NAME that an ngspice output prints; anything else is a failure.
+proc read_figure {log name} {
+    if {![file readable $log]} {
+        fail "no ngspice output $log"
+    }
+    set file [open $log r]
+    set text [read $file]
+    close $file
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
+            fail "ngspice reported an error in $log: [string trim $line]"
+        }
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        fail "expected one '$name = number' line in $log, found [llength $values]"
+    }
+    set value [lindex $values 0]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value]} {
+        fail "$name in $log is not a number: '$value'"
+    }
+    if {$value <= 0} {
+        fail "$name in $log is not positive: $value"
+    }
+    return $value
+}
+
+# Extracts CELL with signoff when a configuration is given, and returns the netlist it needs.
+proc extracted_netlist {config cell netlist} {
+    if {$config ne ""} {
+        if {[catch {exec signoff extract $config $cell 2>@1} message]} {
+            fail "signoff extract failed: $message"
+        }
+    }
+    if {![file readable $netlist]} {
+        fail "no extracted netlist $netlist"
+    }
+    return [file normalize $netlist]
+}
+
+# Makes a run folder with the kit's .spiceinit and without the logs of an earlier run.
+proc run_folder {folder logs} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    file mkdir $folder
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        fail "no kit .spiceinit at $spiceinit"
+    }
+    file copy -force $spiceinit [file join $folder .spiceinit]
+    foreach log $logs {
+        file delete -force [file join $folder $log]
+    }
+}
+
+# Writes a run deck: models, corner and parameters of our own, then a bench deck without its
+# title and end.
+proc write_deck {out title corner bench params include} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set file [open $bench r]
+    set lines [lrange [split [read $file] \n] 1 end]
+    close $file
+    set deck [open $out w]
+    puts $deck "* $title"
+    puts $deck ".lib [file join $models cornerMOShv.lib] mos_[dict get $corner process]"
+    puts $deck ".temp [dict get $corner temp]"
+    puts $deck ".option seed=1"
+    puts $deck ".param vdd=[dict get $corner vdd]"
+    foreach {name value} $params {
+        puts $deck ".param $name=$value"
+    }
+    if {$include ne ""} {
+        puts $deck ".include $include"
+    }
+    foreach line $lines {
+        if {[string tolower [string trim $line]] ne ".end"} {
+            puts $deck $line
+        }
+    }
+    puts $deck ".end"
+    close $deck
+}
+
+proc run_ngspice {folder deck log} {
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) ihp-sg13g2
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
+        fail "ngspice failed on $deck: see [file join $folder $log]"
+    }
+}
