@@ -1,0 +1,22 @@
+CI times
+========
+
+CI must end within 60 minutes on a machine with 2 cores. The times below were taken on a clean clone with an empty HOME, with every process held to two cores by ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - wall time
+   * - ``bash .ci/run`` (build, own tests, both sign-off runs)
+     - 17ab455
+     - 64 s
+   * - ``signoff run signoff/primitives.toml`` (four drawn cells, two rows at three corners, one fault)
+     - 646aa50
+     - 23 s
+   * - ``signoff run signoff/ldo.toml`` (no bench or layout yet)
+     - 646aa50
+     - 0.7 s
+
+The LDO's own run is not timed yet, because it has no bench. Its first extracted ``loadstep`` run and one Monte Carlo sample will be timed and scaled by the run count before more is added.
