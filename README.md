@@ -58,3 +58,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `make test` | own tests, ending in `N passed, N failed` |
 | `make check` | `make test`, then `signoff run` on `signoff/primitives.toml` and `signoff/ldo.toml` |
 | `make mc`, `make crossings`, `make datasheet` | not built yet (listed in `signoff/pending`) |
+
+## Status
+
+The pass array, both guard rings and the isolated-well follower are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.rst`. The rings' LVS waits on the sign-off command, which refuses a cell with no device. The LDO's rows, benches and remaining primitives are not built yet, and each stands in `signoff/pending`.
