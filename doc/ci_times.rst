@@ -10,8 +10,8 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
      - commit
      - wall time
    * - ``bash .ci/run`` (build, own tests, both sign-off runs)
-     - 17ab455
-     - 64 s
+     - d6553ad
+     - 62 s
    * - ``signoff run signoff/primitives.toml`` (four drawn cells, two rows at three corners, one fault)
      - 646aa50
      - 23 s
