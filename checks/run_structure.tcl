@@ -87,8 +87,10 @@ dict for {cell spec} $cells {
         lappend failed $cell
         continue
     }
+    # every primitive has a structure check, so a cell without one is not passed over
     if {[llength $arguments] == 0} {
         puts "$cell: no structure check for $generator"
+        lappend failed $cell
         continue
     }
     incr checked

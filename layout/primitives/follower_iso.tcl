@@ -45,7 +45,7 @@ proc follower_iso::extent {cell} {
 }
 
 proc follower_iso {cellname args} {
-    set options [dict merge {fingers 10 w 10 l 0.5 clearance 1.2} $args]
+    set options [draw::options follower_iso $args {fingers 10 w 10 l 0.5 clearance 1.2}]
     dict with options {}
     if {$fingers % 2 != 0} {
         error "follower_iso: fingers must be even, so that both outer stripes are source"

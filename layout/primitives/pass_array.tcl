@@ -1,6 +1,6 @@
 # Segmented hv PMOS pass array: source bus on top, drain bus below, gate ladder in Metal1.
 proc pass_array {cellname args} {
-    set options [dict merge {segments 8 fingers 16 w 11 l 0.4} $args]
+    set options [draw::options pass_array $args {segments 8 fingers 16 w 11 l 0.4}]
     foreach key {segments fingers w l} {
         set $key [dict get $options $key]
     }

@@ -56,3 +56,9 @@ case follower_compare_bad_tolerance -expect fail -says {tolerance must be} -- \
     tclsh $compare -tolerance 2mV
 case follower_compare_two_logs -expect fail -says {give all of} -- \
     tclsh $compare -cell-log $logs/cell_523_255.out -tied-log $logs/tied_523_255.out
+
+# a misspelt generator option is an error, not a default
+case follower_iso_misspelt_option -expect fail -timeout 60 -says {follower_iso: unknown option finger} -- \
+    env RING_HOST=host {RING_CALL=follower_iso bad_follower finger 8} \
+    magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+    tests/cases/rings/drive.tcl

@@ -50,3 +50,9 @@ case pass_compare_one_log -expect fail -says {give both} -- \
 case pass_compare_extra_finger -expect fail -says {drops differ} \
     -miss {an extra finger per segment stays inside 5 % once routing is added; the structure check's finger count catches it} -- \
     tclsh $compare -array-log $logs/array_extra_finger.out -finger-log $logs/finger_100.out
+
+# a misspelt generator option is an error, not a default
+case pass_array_misspelt_option -expect fail -timeout 60 -says {pass_array: unknown option finger} -- \
+    env RING_HOST=host {RING_CALL=pass_array bad_array finger 8} \
+    magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+    tests/cases/rings/drive.tcl

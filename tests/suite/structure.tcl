@@ -131,6 +131,8 @@ case structure_run_gds_missing -expect fail -says {pass_array: \S+/nowhere/pass_
     tclsh checks/run_structure.tcl --gds $planted/nowhere
 case structure_run_no_cell_list -expect fail -says {cannot read the cell list} -- \
     tclsh checks/run_structure.tcl --cells $planted/no_cells.tcl
+case structure_run_unchecked_cell -expect fail -says {rppd_ladder: no structure check for rppd_ladder} -- \
+    tclsh checks/run_structure.tcl --cells tests/cases/structure/unchecked_cells.tcl --gds $planted/cells
 case structure_run_unknown_option -expect fail -says {unknown option} -- \
     tclsh checks/run_structure.tcl --cell layout/cells.tcl
 
