@@ -43,6 +43,14 @@ if {[catch {
 }
 interp delete $reader
 
+# a generator parameter, or the generator's own default
+proc parameter {parameters key default} {
+    if {[dict exists $parameters $key]} {
+        return [dict get $parameters $key]
+    }
+    return $default
+}
+
 # check arguments for a generator and its parameters
 proc check_arguments {generator parameters} {
     switch -- $generator {
@@ -59,13 +67,15 @@ proc check_arguments {generator parameters} {
             if {![dict exists $parameters box]} {
                 error "no box in the cell list"
             }
-            return [list sub_ring --box {*}[dict get $parameters box]]
+            return [list sub_ring --box {*}[dict get $parameters box] \
+                        --net [parameter $parameters net vss]]
         }
         guard_ring_nwell {
             if {![dict exists $parameters box]} {
                 error "no box in the cell list"
             }
-            set arguments [list nwell_ring --box {*}[dict get $parameters box]]
+            set arguments [list nwell_ring --box {*}[dict get $parameters box] \
+                               --net [parameter $parameters net vdd]]
             if {[dict exists $parameters isolate] && [dict get $parameters isolate]} {
                 lappend arguments --isolate
             }

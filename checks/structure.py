@@ -18,6 +18,18 @@ LAYERS = {
     "ThickGateOx": (44, 0),
 }
 
+# metal stack from Metal1 up, each metal with the via above it
+METALS = [
+    ("Metal1", (8, 0), (19, 0)),
+    ("Metal2", (10, 0), (29, 0)),
+    ("Metal3", (30, 0), (49, 0)),
+    ("Metal4", (50, 0), (66, 0)),
+    ("Metal5", (67, 0), (125, 0)),
+    ("TopMetal1", (126, 0), (133, 0)),
+    ("TopMetal2", (134, 0), None),
+]
+LABEL_DATATYPES = (0, 25)
+
 # contact rules (Cnt.a, Cnt.b)
 CONT_SIZE = 0.16
 CONT_SPACE = 0.18
@@ -100,6 +112,145 @@ class Drawing:
         return int(round(value / self.dbu))
 
 
+# nets
+
+class Wiring:
+    """Nets of the drawing from KLayout's netlist extractor, with the top cell's labels as ports.
+
+    With devices, the nets run down through contacts into diffusion and poly, and n+ taps join
+    their NWell, which joins nBuLay. Without, only the metal stack is connected, so a net is what
+    the metal alone holds together.
+    """
+
+    def __init__(self, drawing, devices):
+        self.drawing = drawing
+        self.ports = self.read_ports()
+
+        # Traced on a flat copy: a hierarchical net is named by its cell, so two placements of
+        # one floating ring would share a name with the one that a label sits on.
+        layout = db.Layout()
+        layout.assign(drawing.layout)
+        top = layout.cell(drawing.top.name)
+        top.flatten(-1, True)
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.layers = {}
+
+        def make(name, layer):
+            self.layers[name] = self.l2n.make_layer(layout.layer(*layer), name)
+            return self.layers[name]
+
+        below = None
+        for name, metal, via in METALS:
+            conductor = make(name, metal)
+            self.l2n.connect(conductor)
+            if below is not None:
+                self.l2n.connect(below, conductor)
+            below = None
+            if via is not None:
+                below = make(name + "_via", via)
+                self.l2n.connect(conductor, below)
+
+        if devices:
+            active = make("Activ", LAYERS["Activ"])
+            implant = make("pSD", LAYERS["pSD"])
+            poly = make("GatPoly", LAYERS["GatPoly"])
+            contacts = make("Cont", LAYERS["Cont"])
+            nwell = make("NWell", LAYERS["NWell"])
+            buried = make("nBuLay", LAYERS["nBuLay"])
+            pdiff = (active & implant) - poly
+            ndiff = active - implant - poly
+            self.l2n.register(pdiff, "pdiff")
+            self.l2n.register(ndiff, "ndiff")
+            self.layers["pdiff"] = pdiff
+            self.layers["ndiff"] = ndiff
+            for conductor in (pdiff, ndiff, poly, contacts, nwell, buried):
+                self.l2n.connect(conductor)
+            for conductor in (pdiff, ndiff, poly):
+                self.l2n.connect(conductor, contacts)
+            self.l2n.connect(contacts, self.layers["Metal1"])
+            # n+ in a well is its tap and p+ there a junction. The substrate is no conductor here,
+            # so a p+ ring reaches vss through its own metal or not at all.
+            self.l2n.connect(ndiff, nwell)
+            self.l2n.connect(nwell, buried)
+
+        self.l2n.extract_netlist()
+
+    def read_ports(self):
+        """Port name to its labels, each (metal, point), from the top cell only."""
+        layout = self.drawing.layout
+        ports = {}
+        for name, (layer, _), _ in METALS:
+            for datatype in LABEL_DATATYPES:
+                index = layout.find_layer(layer, datatype)
+                if index is None:
+                    continue
+                for shape in self.drawing.top.shapes(index).each(db.Shapes.STexts):
+                    text = shape.text
+                    ports.setdefault(text.string, []).append(
+                        (name, db.Point(text.x, text.y)))
+        return ports
+
+    def net_at(self, layer, point):
+        return self.l2n.probe_net(self.layers[layer], point)
+
+    def port_net(self, report, port):
+        """The one net of PORT, or None after a finding."""
+        labels = self.ports.get(port)
+        if not labels:
+            report.fail(f"no port {port} labelled on metal in the top cell")
+            return None
+        nets = {}
+        for metal, point in labels:
+            net = self.net_at(metal, point)
+            if net is None:
+                report.fail(f"port {port} label at {self.drawing.point(point.x, point.y)} "
+                            f"lies on no {metal}")
+                return None
+            nets[key(net)] = net
+        if len(nets) > 1:
+            report.fail(f"port {port} is labelled on {len(nets)} nets that the layout does not join")
+            return None
+        return next(iter(nets.values()))
+
+    def ports_on(self, net):
+        """Names of the ports whose labels lie on NET."""
+        names = []
+        for port, labels in sorted(self.ports.items()):
+            for metal, point in labels:
+                found = self.net_at(metal, point)
+                if found is not None and key(found) == key(net):
+                    names.append(port)
+                    break
+        return names
+
+    def shapes(self, net, layer):
+        return self.l2n.shapes_of_net(net, self.layers[layer], True).merged()
+
+
+def key(net):
+    return (net.circuit().name, net.cluster_id)
+
+
+def net_words(ports):
+    if not ports:
+        return "on no port"
+    return "on " + " and ".join(ports)
+
+
+def check_wells(drawing, report, wiring):
+    """Every NWell and nBuLay net reaches a port, because a floating well is an open tie."""
+    floating = 0
+    for layer in ("NWell", "nBuLay"):
+        for piece in polygons(drawing.region(layer, needed=False)):
+            x, y = inner_point(db.Region(piece))
+            net = wiring.net_at(layer, db.Point(int(x), int(y)))
+            if net is None or not wiring.ports_on(net):
+                floating += 1
+                report.fail(f"{layer} at {drawing.box(piece.bbox())} is on a floating net, "
+                            f"no port reaches it")
+    report.figure(f"floating well nets = {floating}")
+
+
 def polygons(region):
     return list(region.each())
 
@@ -152,10 +303,24 @@ def check_pass_array(drawing, report, segments, fingers, thick):
                 report.fail(f"{gate_name(drawing, number, gate)} is not under ThickGateOx")
         report.figure(f"gates under ThickGateOx = {len(gate_list) - thin} of {len(gate_list)}")
 
-    # Poly outside the gates, split into pieces; a piece straps a gate end
-    # when it touches that end and carries a contact.
+    # Poly outside the gates, split into pieces. A piece straps a gate end when it touches that
+    # end and carries a contact under Metal1 that the metal alone joins to the gate port.
+    wiring = Wiring(drawing, devices=False)
+    gate_net = wiring.port_net(report, "gate")
+    if gate_net is None:
+        return
+    joined = contacts.inside(wiring.shapes(gate_net, "Metal1"))
     pieces = (poly - gates).merged()
-    strapped_pieces = pieces.interacting(contacts)
+    strapped_pieces = pieces.interacting(joined)
+    report.figure(f"contacts joined to the gate port = {joined.count()}")
+
+    # a contact on a strap that the metal leaves off the gate port is a cut line
+    loose = (contacts - joined).merged()
+    for piece in polygons(strapped_pieces):
+        count = loose.interacting(db.Region(piece)).count()
+        if count:
+            report.fail(f"poly strap at {drawing.box(piece.bbox())} carries {count} contact(s) "
+                        f"not joined to the gate port")
     poly_outline = poly.edges()
 
     strapped_ends = 0
@@ -175,9 +340,9 @@ def check_pass_array(drawing, report, segments, fingers, thick):
                 strapped_ends += 1
         if open_ends and len(open_ends) < len(ends):
             report.fail(f"{name} is strapped on one side only, its {' and '.join(open_ends)} "
-                        f"end reaches no contacted poly")
+                        f"end reaches no contact joined to the gate port")
         elif open_ends:
-            report.fail(f"{name} is not strapped, no end reaches contacted poly")
+            report.fail(f"{name} is not strapped, no end reaches a contact joined to the gate port")
         elif len(ends) == 2:
             both += 1
     report.figure(f"strapped ends = {strapped_ends} of {ends_total}")
@@ -303,8 +468,9 @@ def closing_gap(boxes, center, reach=None):
     return None
 
 
-def check_ring(drawing, report, kind, target, target_name, isolate=False, label=None):
+def check_ring(drawing, report, wiring, kind, target, target_name, net, isolate=False, label=None):
     label = label or KINDS[kind]
+    port = wiring.port_net(report, net)
     taps = tap_region(drawing, kind)
     metal = drawing.region("Metal1")
     contacts = drawing.region("Cont")
@@ -361,6 +527,14 @@ def check_ring(drawing, report, kind, target, target_name, isolate=False, label=
                     report.fail(f"{name}: contact gap {drawing.um(gap):.3f} um {where}, "
                                 f"must stay below {GAP_TOO_WIDE:.3f} um")
 
+        # ties through the drawn wiring
+        x, y = inner_point(ring_region)
+        ring_net = wiring.net_at("pdiff" if kind == "sub" else "ndiff", db.Point(int(x), int(y)))
+        ring_ports = wiring.ports_on(ring_net) if ring_net is not None else []
+        report.figure(f"{name}: taps {net_words(ring_ports)}")
+        if port is not None and (ring_net is None or key(ring_net) != key(port)):
+            report.fail(f"{name}: taps are {net_words(ring_ports)}, not on {net}")
+
         if isolate:
             uncovered = (hole - drawing.region("nBuLay")).merged()
             area = uncovered.area() * drawing.dbu ** 2
@@ -368,7 +542,13 @@ def check_ring(drawing, report, kind, target, target_name, isolate=False, label=
             for piece in polygons(uncovered):
                 report.fail(f"{name}: nBuLay misses {piece.area() * drawing.dbu ** 2:.3f} um2 "
                             f"of the hole at {drawing.box(piece.bbox())}")
-
+            for piece in polygons(drawing.region("nBuLay") & hole):
+                x, y = inner_point(db.Region(piece))
+                layer_net = wiring.net_at("nBuLay", db.Point(int(x), int(y)))
+                if ring_net is None or layer_net is None or key(layer_net) != key(ring_net):
+                    ports = wiring.ports_on(layer_net) if layer_net is not None else []
+                    report.fail(f"{name}: nBuLay at {drawing.box(piece.bbox())} is "
+                                f"{net_words(ports)}, not on the ring's {net}")
 
 
 def ring_target(drawing, box, kind):
@@ -388,16 +568,24 @@ def ring_target(drawing, box, kind):
     return target, what
 
 
-def check_sub_ring(drawing, report, box):
+def check_sub_ring(drawing, report, box, net):
     target, what = ring_target(drawing, box, "sub")
-    check_ring(drawing, report, "sub", target, what)
+    wiring = Wiring(drawing, devices=True)
+    check_ring(drawing, report, wiring, "sub", target, what, net)
+    check_wells(drawing, report, wiring)
 
 
-def check_nwell_ring(drawing, report, box, isolate):
+def check_nwell_ring(drawing, report, box, isolate, net):
     target, what = ring_target(drawing, box, "nwell")
     if isolate:
         drawing.region("nBuLay")
-    check_ring(drawing, report, "nwell", target, what, isolate=isolate)
+    wiring = Wiring(drawing, devices=True)
+    check_ring(drawing, report, wiring, "nwell", target, what, net, isolate=isolate)
+    check_wells(drawing, report, wiring)
+
+
+# follower_iso ties its isolating ring to the drain
+FOLLOWER_WELL = "d"
 
 
 def check_follower_iso(drawing, report):
@@ -408,10 +596,12 @@ def check_follower_iso(drawing, report):
     if gates.is_empty():
         report.fail("no gate in the cell")
         return
-    check_ring(drawing, report, "nwell", gates, f"{gates.count()} gates", isolate=True,
-               label="isolating n-well ring")
+    wiring = Wiring(drawing, devices=True)
+    check_ring(drawing, report, wiring, "nwell", gates, f"{gates.count()} gates", FOLLOWER_WELL,
+               isolate=True, label="isolating n-well ring")
     target = (gates + drawing.region("NWell")).merged()
-    check_ring(drawing, report, "sub", target, "the n-well ring and every gate")
+    check_ring(drawing, report, wiring, "sub", target, "the n-well ring and every gate", "vss")
+    check_wells(drawing, report, wiring)
 
 
 # command line
@@ -428,10 +618,12 @@ def main():
 
     sub = commands.add_parser("sub_ring")
     sub.add_argument("--box", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"))
+    sub.add_argument("--net", default="vss", help="port the ring must be on")
 
     nwell = commands.add_parser("nwell_ring")
     nwell.add_argument("--box", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"))
     nwell.add_argument("--isolate", action="store_true")
+    nwell.add_argument("--net", default="vdd", help="port the ring must be on")
 
     commands.add_parser("follower_iso")
 
@@ -443,9 +635,9 @@ def main():
         if arguments.check == "pass_array":
             check_pass_array(drawing, report, arguments.segments, arguments.fingers, arguments.hv)
         elif arguments.check == "sub_ring":
-            check_sub_ring(drawing, report, arguments.box)
+            check_sub_ring(drawing, report, arguments.box, arguments.net)
         elif arguments.check == "nwell_ring":
-            check_nwell_ring(drawing, report, arguments.box, arguments.isolate)
+            check_nwell_ring(drawing, report, arguments.box, arguments.isolate, arguments.net)
         else:
             check_follower_iso(drawing, report)
     except CannotRun as problem:

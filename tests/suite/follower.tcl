@@ -4,8 +4,21 @@ set logs tests/cases/follower_compare
 
 case follower_compare_extracted -timeout 180 -says {body on the source: cell} -- \
     tclsh $compare -extract signoff/primitives.toml
+
+# the same extraction with the bodies moved to vss
+set body_on_vss build/tests/body_on_vss.spice
+case follower_body_on_vss_netlist -says {sg13_hv_nmos bodies on vss} -- \
+    tclsh $logs/body_on_vss.tcl build/extracted/follower_iso.spice $body_on_vss
 case follower_compare_body_on_vss -timeout 120 -expect fail -says {not the body-tied device} -- \
-    tclsh $compare -netlist $logs/body_on_vss.spice
+    tclsh $compare -netlist $body_on_vss
+case follower_body_on_vss_missing -expect fail -says {no extracted netlist} -- \
+    tclsh $logs/body_on_vss.tcl $logs/nokit_absent.spice build/tests/body_on_vss_missing.spice
+case follower_body_on_vss_no_port -expect fail -says {has no vss port} -- \
+    tclsh $logs/body_on_vss.tcl $logs/garbled_no_vss.spice build/tests/body_on_vss_no_port.spice
+case follower_body_on_vss_cut_line -expect fail -says {cannot parse device line} -- \
+    tclsh $logs/body_on_vss.tcl $logs/garbled_device.spice build/tests/body_on_vss_cut_line.spice
+case follower_body_on_vss_no_device -expect fail -says {no sg13_hv_nmos instance} -- \
+    tclsh $logs/body_on_vss.tcl $logs/broken.spice build/tests/body_on_vss_no_device.spice
 
 # just past and just inside the 2 mV tolerance on both sides
 case follower_compare_high -expect fail -says {not the body-tied device.*\+2\.001 mV} -- \

@@ -10,6 +10,8 @@ LAYERS = {
     "GatPoly": (5, 0),
     "Cont": (6, 0),
     "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
@@ -26,6 +28,12 @@ IMPLANT = 0.3
 SOURCE_DRAIN = 0.6
 ENDCAP = 0.5
 STRAP = 0.4
+GATE_LINE = 0.3
+GATE_BAR = (-0.6, -0.3)
+
+# labels go on the text datatype of their metal
+LABEL_DATATYPE = 25
+RING_NETS = {"sub": "vss", "nwell": "vdd"}
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
@@ -46,6 +54,7 @@ class Builder:
     def __init__(self, layout):
         self.layout = layout
         self.regions = {name: db.Region() for name in LAYERS}
+        self.labels = []
 
     def rect(self, layer, *corners):
         self.regions[layer].insert(box(*corners))
@@ -53,7 +62,10 @@ class Builder:
     def erase(self, layer, *corners):
         self.regions[layer] -= db.Region(box(*corners))
 
-    def ring(self, kind, x1, y1, x2, y2, isolate=False):
+    def label(self, layer, name, x, y):
+        self.labels.append((layer, name, x, y))
+
+    def ring(self, kind, x1, y1, x2, y2, isolate=False, net=None):
         outer = box(x1 - RING_WIDTH, y1 - RING_WIDTH, x2 + RING_WIDTH, y2 + RING_WIDTH)
         band = db.Region(outer) - db.Region(box(x1, y1, x2, y2))
         self.regions["Activ"] += band
@@ -62,6 +74,8 @@ class Builder:
         self.regions["pSD" if kind == "sub" else "NWell"] += implant
         if isolate:
             self.regions["nBuLay"].insert(outer)
+        if net:
+            self.label("Metal1", net, (x1 + x2) / 2, y1 - RING_WIDTH / 2)
 
         # contacts from each corner of the centre line, one side after the other
         half = RING_WIDTH / 2
@@ -94,10 +108,20 @@ class Builder:
         self.regions["Cont"].insert(contact(right - SOURCE_DRAIN / 2, y + width / 2))
         first = x + SOURCE_DRAIN
         last = right - SOURCE_DRAIN
+        lines = []
         if straps in ("bottom", "both"):
             self.rect("GatPoly", first, bottom - STRAP, last, bottom)
+            lines.append(bottom - STRAP / 2)
         if straps in ("top", "both"):
             self.rect("GatPoly", first, top, last, top + STRAP)
+            lines.append(top + STRAP / 2)
+
+        # Metal1 gate lines over the strap contacts, joined by a bar left of the active
+        half = GATE_LINE / 2
+        for middle in lines:
+            self.rect("Metal1", x + GATE_BAR[0], middle - half, right, middle + half)
+        if lines:
+            self.rect("Metal1", x + GATE_BAR[0], min(lines) - half, x + GATE_BAR[1], max(lines) + half)
         if thick:
             self.rect("ThickGateOx", x - 0.5, bottom - STRAP - 0.5, right + 0.5, top + STRAP + 0.5)
 
@@ -120,6 +144,9 @@ class Builder:
         for name, region in self.regions.items():
             if not region.is_empty():
                 cell.shapes(self.layout.layer(*LAYERS[name])).insert(region)
+        for layer, name, x, y in self.labels:
+            index = self.layout.layer(LAYERS[layer][0], LABEL_DATATYPE)
+            cell.shapes(index).insert(db.Text(name, db.Trans(dbu(x), dbu(y))))
 
 
 def read_description(name):
@@ -149,8 +176,18 @@ def build_cell(layout, cells, name):
             elif command == "erase":
                 builder.erase(arguments[0], *map(float, arguments[1:5]))
             elif command == "ring":
+                options = arguments[5:]
+                net = RING_NETS[arguments[0]]
+                if "net" in options:
+                    net = options[options.index("net") + 1]
+                if "bare" in options:
+                    net = None
                 builder.ring(arguments[0], *map(float, arguments[1:5]),
-                             isolate="isolate" in arguments[5:])
+                             isolate="isolate" in options, net=net)
+            elif command == "label":
+                if arguments[0] not in LAYERS:
+                    raise ValueError(f"unknown layer {arguments[0]}")
+                builder.label(arguments[0], arguments[1], *map(float, arguments[2:4]))
             elif command == "comb":
                 numbers = list(map(float, arguments[:5]))
                 straps = next((word for word in arguments[5:]

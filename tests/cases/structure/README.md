@@ -13,8 +13,9 @@ comment.
 |---|---|
 | `rect LAYER x1 y1 x2 y2` | a rectangle |
 | `erase LAYER x1 y1 x2 y2` | a window cut out of everything on LAYER |
-| `ring sub\|nwell x1 y1 x2 y2 [isolate]` | a tap ring outside the box: a 0.5 um band of Activ and Metal1, pSD (sub) or NWell (nwell) 0.3 um beyond it, contacts at 0.34 um pitch on the band's centre line starting at every corner; `isolate` adds nBuLay under box and ring |
-| `comb x y FINGERS W L [top\|bottom\|both\|none] [thick]` | one device row at x y: Activ W high, FINGERS gates L long, poly straps with one contact per finger at the named ends, ThickGateOx over it with `thick` |
+| `ring sub\|nwell x1 y1 x2 y2 [isolate] [net NAME\|bare]` | a tap ring outside the box: a 0.5 um band of Activ and Metal1, pSD (sub) or NWell (nwell) 0.3 um beyond it, contacts at 0.34 um pitch on the band's centre line starting at every corner; `isolate` adds nBuLay under box and ring. The band's Metal1 is labelled `vss` (sub) or `vdd` (nwell) at the middle of its lower side, or NAME, or not at all with `bare` |
+| `comb x y FINGERS W L [top\|bottom\|both\|none] [thick]` | one device row at x y: Activ W high, FINGERS gates L long, poly straps with one contact per finger at the named ends, a 0.3 um Metal1 gate line over each strap's contacts and a Metal1 bar joining the lines 0.3 um to 0.6 um left of the row, ThickGateOx over it with `thick` |
+| `label LAYER NAME x y` | a label NAME on LAYER's text datatype 25 (Metal1 8/25, Metal2 10/25) |
 | `contact drop x y` | removes the contact centred at x y |
 | `contact move x y dx dy` | moves the contact centred at x y |
 | `place NAME dx dy` | an instance of the cell of `NAME.txt` |
@@ -24,7 +25,15 @@ Three commands replace the whole file: `text` writes a text file, `truncate
 NAME BYTES` the first BYTES of `NAME.gds`, and `empty` a GDS library without
 cells.
 
-LAYER is one of Activ, GatPoly, Cont, Metal1, pSD, NWell, nBuLay and
-ThickGateOx. A ring whose centre line is a whole number of pitches a side
-(for example the 9.7 um box, 10.2 um = 30 pitches) has 0.18 um gaps all
-round, which the gap cases start from.
+LAYER is one of Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD, NWell,
+nBuLay and ThickGateOx. Only labels in the top cell are ports to the
+checks, so a cell that places another one labels its ports again. A ring
+whose centre line is a whole number of pitches a side (for example the
+9.7 um box, 10.2 um = 30 pitches) has 0.18 um gaps all round, which the gap
+cases start from.
+
+`cut.py IN OUT LAYER[@x1,y1,x2,y2] ...` works on a cell that `make` built
+rather than on a description: it writes a flattened copy of IN with the
+shapes of Cont, Metal1, Via1 or Metal2 erased, whole or inside a window, and
+keeps only the top cell's labels. The suite uses it to cut the ties and gate
+lines of the real `follower_iso` and `pass_array`.
