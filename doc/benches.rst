@@ -24,7 +24,7 @@ LDO benches
      - ``line_reg_mv_per_v``, ``line_step_mv``, ``sense_ua`` at both ends
    * - ``loadstep``
      - load steps and releases with 1 us and 10 us edges, see below
-     - ``undershoot_mv``, ``overshoot_mv``, ``settle_us``
+     - ``undershoot_mv``, ``overshoot_mv``, ``settle_us``, ``settle_error_pct``
    * - ``load``
      - DC sweep of the load from 0 to 10 mA at 1.8 V
      - ``load_reg_mv_per_ma``
@@ -35,8 +35,8 @@ LDO benches
      - operating point at no load
      - ``iq_ua``
    * - ``startup``
-     - ``vin`` ramped from 0 to 1.4 V and 0 to 3.3 V in 100 us, at 10 mA and at no load
-     - ``startup_overshoot_mv``, ``startup_us``
+     - ``vin`` ramped from 0 to 1.4 V and 0 to 3.3 V in 100 us, at 10 mA and at no load, then run for 1 ms after the ramp
+     - ``startup_overshoot_mv``, ``startup_us``, ``startup_final_pct``
    * - ``accuracy``
      - operating point at 1.4 V and 10 mA
      - ``vout_error_pct``
@@ -44,30 +44,56 @@ LDO benches
 loop
 ----
 
-``pm_deg`` is taken from the unwrapped phase. More than one unity-gain crossing is an error, not a margin, because a loop without its compensation capacitor crosses near -270°, which a wrapped phase reads as +90°. The measure is tested on a two-pole network with a hand-calculated margin and on a three-pole network whose margin is negative.
+``pm_deg`` is taken from the unwrapped phase. The bench stops with an error instead of printing a margin in two cases:
 
-The probe breaks only the divider path. The transient pull-down and pull-up are driven from ``vout`` inside the block and carry almost no small-signal gain at rest, so the AC margin cannot show an oscillation through them. That is covered by the settling rule of ``loadstep``, which also runs a small step around every load of ``loop``.
+* The loop gain crosses unity more than once. A loop without its compensation capacitor crosses near -270°, which a wrapped phase reads as +90°.
+* The low-frequency phase shows positive feedback, that is, the loop gain is negative at DC and its phase starts near -180°. Positive feedback through any path at the gate (a follower sink that latches the gate low, for example) puts the probe's phase there, and a margin taken from it is 180° off.
+
+Before the bench is used, the measure must pass its own cases in ``tests/cases/``: a two-pole network with a hand-calculated margin, a three-pole network whose margin is negative, and a network with negative DC loop gain.
+
+The probe breaks only the divider path. The transient pull-down and pull-up are driven from ``vout`` inside the block and carry almost no small-signal gain at rest, so the AC margin cannot show an oscillation through them. The ``settling`` row of ``loadstep`` is there to catch that, which is why ``loadstep`` also runs a small step around every load of ``loop``.
 
 loadstep
 --------
 
 ``loadstep`` starts from a settled operating point and runs these sequences at each supply end:
 
-#. 0 to 10 mA and back to 0, 1 us edges. After the release the 0 to 10 mA step is repeated at delays of 1 us, 3 us, 10 us, 30 us and 100 us, because the pull-up leaves the pass gate near ``vin`` and ``vout`` sags slowly at no load. A step that arrives in that state needs the gate to fall about 0.8 V.
-#. Small steps from no load to 10 uA, 20 uA, 100 uA and 1 mA, each with a 1 us and a 10 us edge. A slow small step lets ``vout`` fall at a rate that a coupling path sized only for the full step does not see.
-#. A small step (10 % of the load) around each load of ``loop``: 0, 100 uA, 1, 2, 3, 5, 7 and 10 mA.
+#. 0 to 10 mA and back to 0 with 1 us edges. The full step is then repeated 1 us, 10 us and 100 us after the release. After a release the pass gate sits high and ``vout`` sags slowly at no load, so a step that arrives in that state is the hardest one.
+#. Steps from no load to 10 uA, 20 uA, 100 uA and 1 mA, each with a 1 us and a 10 us edge. A slow small step lets ``vout`` fall at a rate that a coupling path sized only for the full step does not see.
+#. A step of a tenth of the load around each load of ``loop``: 0, 100 uA, 1, 2, 3, 5, 7 and 10 mA.
 
-``undershoot_mv`` is the lowest ``vout`` of the whole run, no-load waits included, below the settled value at the start, taken as the worst of all sequences. ``overshoot_mv`` is the highest ``vout`` above the settled value after any release. The bench fails (prints no figure and stops with an error) unless ``vout`` has settled within 2 % of its DC value before each edge and at the end of each sequence, and has no ringing there: after settling, ``vout`` must not cross its settled value more than once in the last 10 us before an edge. ``settle_us`` is the longest time from an edge to settling. The coupling time constant of the transient paths is sized for the small steps as well as for the full one.
+A segment is the time from one edge to the next. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - figure
+     - taken as
+   * - ``undershoot_mv``
+     - the lowest ``vout`` of the whole run, waits included, below the settled value at the start
+   * - ``overshoot_mv``
+     - the highest ``vout`` after any release, above the settled value before it
+   * - ``settle_error_pct``
+     - the largest distance of ``vout`` from its DC value at the load of the segment, in percent, over the last 2 us of every segment at least 20 us long and of the run
+   * - ``settle_us``
+     - the longest time, over the same segments, from the edge until ``vout`` stays within 2 % of its DC value
+
+``settle_error_pct`` gates as the project's own row ``settling`` at 2 %, and a lasting ringing through the transient paths fails that row. The waits of 1 us and 10 us before the repeats are shorter than 20 us, so they count for undershoot only. We leave them out on purpose. At no load ``vout`` falls only about 10 mV/us on the divider current, so a settling window before the 1 us repeat could only be met with an overshoot under about 24 mV, which no pull-up of the planned speed gives. A row that is never met does not gate, and ringing would then go unseen.
 
 startup
 -------
 
-``startup`` ramps ``vin`` from 0 in 100 us to 1.4 V and to 3.3 V, each at 10 mA and at no load. The run lasts long enough for the divider alone to discharge the largest overshoot (1.2 Mohm and 100 pF discharge at about 10 mV/us, so 2 V of excess needs about 200 us after the ramp), and at least 500 us. The bench fails unless ``vout`` ends settled within 2 % of 1.2 V in every case. ``startup_overshoot_mv`` is the highest ``vout`` above that settled value, and ``startup_us`` the time from the start of the ramp to settling.
+The 1 ms after the ramp is long enough for the 1.2 Mohm divider alone to discharge any overshoot at about 10 mV/us. ``startup_overshoot_mv`` is the highest ``vout`` above 1.2 V, not above the last value of the run, because a run that ends while the divider still discharges, or a block that never starts, would read small against its last value. ``startup_final_pct`` is the error of ``vout`` over the last 50 us of the run, the sample farthest from 1.2 V with its sign. It must lie within ±2 % in every case, as the project's own row ``startup_final``. ``startup_us`` is the time from the start of the ramp until ``vout`` stays within 2 % of 1.2 V.
 
-Follower sink
--------------
+Sizing rules
+------------
 
-The follower's sink is derived from the sensed pass current only, so it is nearly zero while the follower is off. A fixed sink of 0.25 uA would have to be balanced by the second output, which at 0.3 uS needs about 0.8 V of input error. The sizing script computes the amplifier's transconductance from the real branch currents of the second output, not as a free value.
+The pull-down's detection node is held only by a nanoampere bias, so its time constant is microseconds and a fall of 0.1 V/us turns the pull-down on. Its swing away from conduction is clamped to about one n Vt. Without the clamp, the overshoot of a release parks the node far below conduction and the bias needs microseconds to bring it back, so a full step 1 us after the release finds the pull-down blind. The sizing script estimates the undershoot of every step that ``loadstep`` runs from no load as k tau^2 / (2 C_out), with k the slope of the load edge and tau the delay of the pull-down path. For a node that still sits V_r from conduction it adds the delay term, so the droop grows as (sqrt(V_r) + sqrt(0.15 V))^2. The coupling time constant is sized for the small steps as well as for the full one.
+
+The follower's sink copies the sensed pass current only and has no fixed part, so it is nearly zero while the follower is off. Its ratio to the pass current must be at most 1/500. The sink grows as the gate falls, so in the sizing model it is a conductance of -(I_sink / I_pass) * gm_pass at the gate, and while the follower is off only the second output's small conductance and the Miller term stand against it. At 1/100 it would cost about 25° at no load and could latch the gate low at 100 uA. The sizing script must show that the second output's range exceeds the sink at every load below the hand-over, and it checks the follower headroom at 3.3 V with the sink at its full-load current (20 uA at 10 mA for 1/500). ``follower_ua`` of ``loop`` at 3.3 V and 10 mA must show the same at every corner.
+
+The sizing script takes the amplifier's transconductance from the real branch currents of the second output, not as a free value. A fixed sink of 0.25 uA would have to be balanced by the second output, which at 0.3 uS needs about 0.8 V of input error.
 
 Primitive benches
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LDO was reviewed before any design work, and a second set of cases was found later by reading the plan and the specification. Every case below held for the plan. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
+The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
    * - R11
      - A 10 mA release leaves the pass gate near ``vin``. With no load, ``vout`` then sags at about 10 mV/us, too slowly for the pull-down, and the amplifier lowers the gate only about 10 mV/us, so ``vout`` can fall by up to about 400 mV. A 10 mA step in that state needs the gate to fall 0.8 V, not 0.3 V. A single step from a settled state does not see this.
      - critical (undershoot)
-     - ``loadstep`` repeats the 0 to 10 mA step at 1 us to 100 us after the release, and ``undershoot_mv`` is taken from the lowest ``vout`` of the whole run, no-load wait included (bench rules, "loadstep").
-     - Not built yet: the ``loadstep`` bench (LDO top schematic and benches).
+     - The pull-up stops near the edge of conduction of the pass device (for example by pulling through a 1:N diode copy of it), and the gate must be back within about 0.1 V of its no-load level a few microseconds after a release.
+     - Not built yet: the ``loadstep`` bench with the full step repeated 1 us, 10 us and 100 us after the release and ``undershoot_mv`` from the lowest ``vout`` of the whole run (LDO top schematic and benches).
    * - R12
      - A small step from no load (to 20 uA in 1 us) lets ``vout`` fall at about 0.2 V/us, which a coupling path sized for the full step hardly sees, while ``cc2`` and the slow amplifier raise the pass current only to about 9 uA. ``vout`` can fall 200 mV or more.
      - critical (undershoot at light load)
@@ -80,10 +80,30 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
    * - R14
      - The pull-down and pull-up are driven from ``vout`` inside the block, so the probe between ``vout`` and ``sense`` does not break them, and at rest the AC analysis sees almost none of their gain. A lasting oscillation through them can pass every row.
      - critical (stability not seen)
-     - ``loadstep`` fails unless ``vout`` has settled within 2 % of its DC value without ringing before each edge and at the end, and a small step is run around every load of the ``loop`` bench.
-     - Not built yet: the ``loadstep`` bench (LDO top schematic and benches).
+     - The project's own row ``settling`` limits ``loadstep.settle_error_pct`` to 2 %, taken over the last 2 us of every segment at least 20 us long and of the run (as narrowed by R18). ``loadstep`` also runs a small step around every load of the ``loop`` bench.
+     - Not built yet: the ``loadstep`` bench with its ``settling`` row at every corner and both supply ends (LDO top schematic and benches).
    * - R15
      - ``startup_overshoot`` is taken above the last value of the run, which neither the run length nor any check ties to 1.2 V. A run that ends while the divider still discharges an overshoot, or an LDO that never starts, passes.
      - major (start-up not seen)
-     - ``startup`` fails unless ``vout`` ends settled within 2 % of 1.2 V at both loads and both ramps, runs long enough for the divider to discharge any overshoot, and measures from that settled value.
+     - ``startup`` runs for 1 ms after the ramp and takes ``startup_overshoot_mv`` above 1.2 V. The error of the last 50 us must lie within ±2 % at both loads and both ramps, in the project's own row ``startup_final``.
      - Not built yet: the ``startup`` bench (LDO top schematic and benches).
+   * - R16
+     - A full step 1 us after a 10 mA release. The overshoot of the release parks the pull-down's detection node below conduction, and the nanoampere bias brings it back at only 18 mV/us to 36 mV/us, so the pull-down stays blind until ``vout`` has fallen 90 mV to 110 mV. The droop then grows as (sqrt(V_r) + sqrt(0.15 V))^2 to 320 mV to 380 mV.
+     - critical (undershoot)
+     - The detection node's swing away from conduction is clamped to about one n Vt, and the sizing script's undershoot estimate carries the delay term.
+     - Not built yet: the 1 us repeat of ``loadstep`` after the release at every corner (LDO top schematic and benches), and the sizing script's undershoot estimate with the delay term (Sizing script in Tcl).
+   * - R17
+     - A follower sink of 1/100 of the pass current. The sink grows as the gate falls, so at no load it acts as about -0.28 uS at the gate against 0.03 uS of the second output, which leaves 36° at tt and 34° at ff -40 °C. At 100 uA it needs 0.5 uA to 1 uA that the second output cannot give, and the gate latches low. At 10 mA a 100 uA sink leaves the follower only 55 mV to 66 mV of headroom at 3.3 V.
+     - critical (phase margin, regulation)
+     - The sink ratio is at most 1/500. The sizing model carries the sink as a negative conductance at the gate, the second output's range must exceed the sink at every load below the hand-over, and the follower headroom is checked with the sink at its full-load current.
+     - Not built yet: the sizing script's no-load and 100 uA rows with the sink term (Sizing script in Tcl), ``loop`` at no load and 100 uA, and ``follower_ua`` at 3.3 V and 10 mA at every corner (LDO top schematic and benches).
+   * - R18
+     - The ``settling`` row taken over the last 2 us before the 1 us and 10 us repeats. At no load ``vout`` falls only about 10 mV/us, so the row could only be met with an overshoot under about 24 mV, which no pull-up of the planned speed gives. A row that is never met does not gate, and ringing would go unseen.
+     - major (the check of R14 lost)
+     - ``settle_error_pct`` is taken only over the last 2 us of segments at least 20 us long and of the run. The 1 us and 10 us repeats count for undershoot only.
+     - Not built yet: the ``settling`` row of the ``loadstep`` bench (LDO top schematic and benches).
+   * - R19
+     - Positive feedback through any path at the gate (the latched gate of R17, for example) starts the probe's phase near -180°, and a margin taken from it is 180° off.
+     - major (a margin may pass wrongly)
+     - ``loop`` fails when its low-frequency phase shows positive feedback.
+     - Not built yet: the ``loop`` measure on a network with negative DC loop gain, in ``tests/cases/``.

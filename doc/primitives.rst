@@ -135,7 +135,16 @@ Figures from ``signoff run signoff/primitives.toml -v`` at commit 646aa50, on th
      - 468.2
      - 524.8
 
-Sign-off's LVS refuses an analog cell whose schematic holds no device, and a guard ring has none, so the two rings stand in ``signoff/pending`` with a 'tool:' reason. Their nets, and the isolated p-well of ``guard_ring_nwell``, are matched by the LVS of ``follower_iso``, which holds both, and the structure check holds each ring closed.
+Sign-off's LVS refuses an analog cell whose schematic holds no device, and a guard ring has none, so the two rings stand in ``signoff/pending`` with a 'tool:' reason. The LVS of ``follower_iso`` does not stand in for them. Its schematic has no well or substrate net, so ``signoff run signoff/primitives.toml --only lvs,pex`` on a copy of commit a7b2f22 with each fault patch applied still reports 1 device and 4 ports matching when the via1 array under the drain pad is deleted, which leaves the isolating ring, its n-well and its n-buried layer floating (``Rfloat0 ... 1e15`` in the extracted netlist), and when the ``vss`` pad is drawn clear of the substrate ring. What stands in for the rings' LVS is the structure check below.
+
+Structure checks
+----------------
+
+``checks/structure.py`` reads each GDS with KLayout. Besides counting fingers and ring contacts, it traces nets with KLayout's netlist extractor on a flat copy of the cell, so that two placements of one ring cell are two nets, and only labels in the top cell count as ports. A ring cell carries a label of its own, which says nothing about whether the cell that places it joins the ring to anything.
+
+For the rings, nets run from the metal stack down through contacts into the taps, from n+ taps into their n-well and from the n-well into n-buried layer. The substrate is not a conductor here, so a substrate ring reaches ``vss`` through its own metal or not at all. A ring passes when its taps are on the port it is drawn for (``vss`` for ``guard_ring_sub``, ``vdd`` for ``guard_ring_nwell``, ``d`` and ``vss`` in ``follower_iso``), when every piece of n-buried layer under an isolating ring is on the ring's net, and when every n-well and n-buried layer net of the cell reaches some port. Two planted faults in ``signoff/primitives.toml`` apply this to the real ``follower_iso``: ``well_tie_deleted`` removes the via1 array of the drain pad and ``substrate_tie_cut`` moves the ``vss`` pad clear of the substrate ring.
+
+For ``pass_array`` the nets run through the metal stack only, because the gate poly joins both straps of every finger and would hide a cut gate line. A gate end counts as strapped when its poly strap carries a contact under Metal1 that the metal joins to the ``gate`` port. A strap that also carries a contact off that net fails, since that is a gate line cut partway.
 
 Comparisons
 -----------
@@ -144,4 +153,4 @@ Comparisons
 
 ``tclsh checks/follower_compare.tcl`` runs the extracted cell and the schematic device with its body on the source and on ``vss`` at tt, 27 °C and 3.3 V. The cell must agree with the body-tied device within 2 mV and lie at least 20 mV from the body-at-``vss`` one. At commit 646aa50 it gives 523.26 mV for the cell and the body-tied device, and 927.54 mV with the body at ``vss``.
 
-``make structure`` at commit 646aa50 counts on the built cells: 128 fingers in ``pass_array``, all under thick oxide and all strapped at both ends; 244 contacts on ``guard_ring_sub`` with a worst gap of 0.18 um, which is the hand count of 61 pitches of 0.34 um on each side of the 20.74 um centre line; 248 contacts on ``guard_ring_nwell`` with no part of the box outside n-buried layer; and in ``follower_iso`` one isolating n-well ring of 176 contacts inside one substrate ring of 248 contacts.
+``make structure`` at commit a7b2f22 counts on the built cells: 128 fingers in ``pass_array``, all under thick oxide, with all 256 poly contacts joined to ``gate`` through Metal1, so every finger is strapped at both ends; 244 contacts on ``guard_ring_sub`` with a worst gap of 0.18 um, which is the hand count of 61 pitches of 0.34 um on each side of the 20.74 um centre line, and its taps on ``vss``; 248 contacts on ``guard_ring_nwell`` with no part of the box outside n-buried layer and its taps on ``vdd``; and in ``follower_iso`` one isolating n-well ring of 176 contacts with its taps on ``d`` inside one substrate ring of 248 contacts on ``vss``. No cell has a floating well net.

@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` builds every layout, netlist and view from source into `build/`. `make check` runs our own tests and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing, runs `make check` and prints the open items.
+`make` writes the GDS of every drawn cell to `build/gds/` and copies the kit's `.spiceinit` beside the benches. The hand-over views (symbol, LEF, Verilog-A model, datasheet) are not built yet. `make check` runs our own tests and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing, runs `make check` and prints the open items.
 
 ## Tools
 
@@ -61,4 +61,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Status
 
-The pass array, both guard rings and the isolated-well follower are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.rst`. The rings' LVS waits on the sign-off command, which refuses a cell with no device. The LDO's rows, benches and remaining primitives are not built yet, and each stands in `signoff/pending`.
+The pass array, both guard rings and the isolated-well follower are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.rst`. The rings' LVS waits on the sign-off command, which refuses a cell with no device, and our structure check stands in for it by tracing each ring's taps to their port through the drawn metal. The LDO's rows, benches and remaining primitives are not built yet, and each stands in `signoff/pending`.
