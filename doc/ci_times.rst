@@ -9,9 +9,9 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
    * - run
      - commit
      - wall time
-   * - ``bash .ci/run`` (build, 164 own tests, both sign-off runs with three primitive faults)
-     - 753157a
-     - 82 s
+   * - ``bash .ci/run`` (build, 167 own tests, both sign-off runs with three primitive faults)
+     - 3cd6a76
+     - 68 s
    * - ``signoff run signoff/primitives.toml`` (four drawn cells, two rows at three corners, one fault)
      - 646aa50
      - 23 s
