@@ -1,0 +1,321 @@
+# Device data of the kit's models at one corner: ngspice sweeps, cached in build/sizing/
+namespace eval devices {
+    variable op_vars {ids gm gds cgg cgs cgd cgsol cgdol vdss}
+    variable tables {}
+}
+
+proc devices::fail {message} {
+    return -code error "devices: $message"
+}
+
+# corner sections of the kit's libraries
+proc devices::libs {corner} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    return [list \
+        ".lib [file join $models cornerMOShv.lib] mos_[dict get $corner process]" \
+        ".lib [file join $models cornerRES.lib] res_$res" \
+        ".lib [file join $models cornerCAP.lib] cap_$cap"]
+}
+
+# One sweep per device: gate swept at a fixed drain, every operating-point figure saved.
+# DEVICES is a list of {name type w l ng vds vin}; a name of pass uses the pass_array schematic.
+proc devices::deck {corner devices schematic_dir} {
+    variable op_vars
+    set lines [list "* sizing device data at [dict get $corner name]"]
+    lappend lines {*}[libs $corner]
+    lappend lines ".temp [dict get $corner temp]" ".option seed=1"
+    lappend lines ".include [file join $schematic_dir pass_array.spice]"
+    lappend lines ".include [file join $schematic_dir follower_iso.spice]"
+
+    set control {}
+    foreach device $devices {
+        lassign $device name type w l ng vds vin
+        set instance [instance_path $name $type]
+        switch -- $type {
+            pass {
+                # source and body at vin, drain at vout, gate swept
+                # the gate source hangs from vin, so the sweep is the source-gate voltage
+                lappend lines "vs_$name s_$name 0 $vin" "vg_$name s_$name g_$name 0" \
+                    "vd_$name d_$name 0 [expr {$vin - $vds}]" \
+                    "x$name s_$name g_$name d_$name pass_array"
+                set sweep "dc vg_$name 0 $vin 0.002"
+                set current "-i(vd_$name)"
+            }
+            pass_drop {
+                # gate at 0 V, drain swept down from vin: source-drain voltage against current
+                lappend lines "vs_$name s_$name 0 $vin" "vg_$name g_$name 0 0" \
+                    "vd_$name s_$name d_$name 0" \
+                    "x$name s_$name g_$name d_$name pass_array"
+                set sweep "dc vd_$name 0 0.4 0.002"
+                set current "i(vd_$name)"
+            }
+            follower {
+                # body on the source inside the cell, source at ground
+                lappend lines "vd_$name d_$name 0 $vds" "vg_$name g_$name 0 0" \
+                    "x$name d_$name g_$name 0 0 follower_iso"
+                set sweep "dc vg_$name 0 1.6 0.002"
+                set current "-i(vd_$name)"
+            }
+            nmos {
+                lappend lines "vd_$name d_$name 0 $vds" "vg_$name g_$name 0 0" \
+                    "x$name d_$name g_$name 0 0 sg13_hv_nmos w=${w}u l=${l}u ng=$ng"
+                set sweep "dc vg_$name 0 1.6 0.002"
+                set current "-i(vd_$name)"
+            }
+            pmos {
+                # drawn from ground up: source and body at 0, gate and drain negative
+                lappend lines "vd_$name d_$name 0 -$vds" "vg_$name g_$name 0 0" \
+                    "x$name d_$name g_$name 0 0 sg13_hv_pmos w=${w}u l=${l}u ng=$ng"
+                set sweep "dc vg_$name 0 -1.6 -0.002"
+                set current "i(vd_$name)"
+            }
+            default { fail "unknown device type '$type' of $name" }
+        }
+        set saves {}
+        foreach var $op_vars {
+            lappend saves "@$instance\[$var\]"
+        }
+        lappend control "save [join $saves]" "save i(vd_$name)" $sweep \
+            "let current = $current" \
+            "wrdata $name.dat current [join $saves]" "destroy all"
+    }
+
+    # passives: one rppd unit and one cmim unit, resistance at DC and capacitance at 1 MHz
+    lappend lines "vr rtop 0 dc 1 ac 1" "xres rtop 0 rbulk rppd w=1u l=20u" "vrb rbulk 0 0" \
+        "vc ctop 0 dc 0 ac 1" "xcap ctop 0 cap_cmim w=40u l=40u"
+    lappend control "save i(vr) i(vrb) i(vc)" "op" "let r_unit = 1 / abs(i(vr))" "print r_unit" "destroy all" \
+        "ac lin 1 1e6 1e6" "let c_res = abs(imag(i(vrb))) / (2 * pi * 1e6)" \
+        "let c_cap = abs(imag(i(vc))) / (2 * pi * 1e6)" "print c_res c_cap"
+
+    lappend lines ".control" {*}$control ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc devices::instance_path {name type} {
+    switch -- $type {
+        pass - pass_drop { return "n.x$name.xseg0.nsg13_hv_pmos" }
+        follower { return "n.x$name.xfollower.nsg13_hv_nmos" }
+        default { return "n.x$name.nsg13_hv_$type" }
+    }
+}
+
+# Runs the deck in FOLDER unless the same deck already ran there and left its data.
+proc devices::run {folder deck names} {
+    file mkdir $folder
+    set deck_file [file join $folder devices.sp]
+    set cached 0
+    if {[file readable $deck_file]} {
+        set file [open $deck_file r]
+        set old [read $file]
+        close $file
+        set cached [expr {$old eq $deck}]
+        foreach name $names {
+            if {![file readable [file join $folder $name.dat]]} {
+                set cached 0
+            }
+        }
+        if {![file readable [file join $folder devices.out]]} {
+            set cached 0
+        }
+    }
+    if {$cached} {
+        return
+    }
+    foreach old [glob -nocomplain -directory $folder *.dat devices.out] {
+        file delete $old
+    }
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        fail "no kit .spiceinit at $spiceinit"
+    }
+    file copy -force $spiceinit [file join $folder .spiceinit]
+    set file [open $deck_file w]
+    puts -nonewline $file $deck
+    close $file
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) ihp-sg13g2
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b devices.sp > devices.out 2>&1"}]} {
+        fail "ngspice failed on [file join $folder devices.sp], see [file join $folder devices.out]"
+    }
+    check_output [file join $folder devices.out]
+}
+
+# ngspice goes on after a missing vector or a failed analysis, so its log is read for them.
+proc devices::check_output {file} {
+    if {![file readable $file]} {
+        fail "no ngspice output $file"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp {(?:^|\s|\S)(Error:.*|error:.*|.*simulation\(s\) aborted.*)$} $line -> what]} {
+            fail "ngspice reported an error in $file: [string trim $what]"
+        }
+    }
+}
+
+# Reads one sweep written by wrdata: columns of x and value pairs, all numbers.
+proc devices::read_sweep {file columns} {
+    if {![file readable $file]} {
+        fail "no sweep data $file"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * [llength $columns]} {
+            fail "$file line $number has [llength $fields] fields, expected [expr {2 * [llength $columns]}]"
+        }
+        set row {}
+        dict set row sweep [lindex $fields 0]
+        foreach {x value} $fields name $columns {
+            if {![string is double -strict $x]} {
+                fail "$file line $number: the sweep value beside $name is not a number: '$x'"
+            }
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                fail "$file line $number: $name is not a number: '$value'"
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 10} {
+        fail "$file holds [llength $rows] rows, too few for a sweep"
+    }
+    return $rows
+}
+
+# Reads 'name = value' printed by ngspice, exactly once, as a positive number.
+proc devices::read_printed {file name} {
+    if {![file readable $file]} {
+        fail "no ngspice output $file"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
+            fail "ngspice reported an error in $file: [string trim $line]"
+        }
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        fail "expected one '$name = number' line in $file, found [llength $values]"
+    }
+    set value [lindex $values 0]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+            || [string match -nocase *inf* $value] || $value <= 0} {
+        fail "$name in $file is not a positive number: '$value'"
+    }
+    return $value
+}
+
+# Loads every sweep of a corner into the table, keyed by corner name and device name.
+proc devices::load {corner devices folder} {
+    variable op_vars
+    variable tables
+    set columns [list id {*}$op_vars]
+    foreach device $devices {
+        set name [lindex $device 0]
+        set rows [read_sweep [file join $folder $name.dat] $columns]
+        set scale [expr {[string match pass* [lindex $device 1]] ? 8.0 : 1.0}]
+        set clean {}
+        foreach row $rows {
+            # the pass array is eight equal segments and only the first is read
+            foreach var {gm gds cgg cgs cgd cgsol cgdol} {
+                dict set row $var [expr {abs([dict get $row $var]) * $scale}]
+            }
+            dict set row ids [expr {abs([dict get $row ids]) * $scale}]
+            dict set row id [expr {abs([dict get $row id])}]
+            dict set row vg [expr {abs([dict get $row sweep])}]
+            dict unset row sweep
+            lappend clean $row
+        }
+        dict set tables [dict get $corner name] $name $clean
+    }
+    set out [file join $folder devices.out]
+    check_output $out
+    foreach name {r_unit c_res c_cap} {
+        dict set tables [dict get $corner name] $name [read_printed $out $name]
+    }
+}
+
+proc devices::value {corner name} {
+    variable tables
+    if {![dict exists $tables $corner $name]} {
+        fail "no device data for $name at $corner"
+    }
+    return [dict get $tables $corner $name]
+}
+
+# Operating point of a swept device at drain current CURRENT, by log interpolation between
+# the two sweep points around it; the gate voltage and every figure are interpolated.
+proc devices::at_current {corner name current} {
+    set rows [value $corner $name]
+    set previous ""
+    foreach row $rows {
+        set id [dict get $row id]
+        if {$previous ne "" && $id >= $current && [dict get $previous id] < $current
+                && [dict get $previous id] > 0} {
+            set low [dict get $previous id]
+            set fraction [expr {log($current / $low) / log($id / $low)}]
+            set point {}
+            dict for {key value} $row {
+                set before [dict get $previous $key]
+                dict set point $key [expr {$before + $fraction * ($value - $before)}]
+            }
+            dict set point id $current
+            return $point
+        }
+        set previous $row
+    }
+    fail [format "%s at %s never carries %.3g A in its sweep" $name $corner $current]
+}
+
+# Drain current and figures at gate voltage VG (magnitude from the device's own source).
+proc devices::at_gate {corner name vg} {
+    set rows [value $corner $name]
+
+    # below the sweep the device is deep in weak inversion: scale the first point by the
+    # exponential slope of the first two
+    set first [lindex $rows 0]
+    if {$vg < [dict get $first vg]} {
+        set second [lindex $rows 1]
+        set slope [expr {log([dict get $second id] / [dict get $first id])
+                         / ([dict get $second vg] - [dict get $first vg])}]
+        set factor [expr {exp($slope * ($vg - [dict get $first vg]))}]
+        set point $first
+        foreach key {id ids gm gds} {
+            dict set point $key [expr {[dict get $first $key] * $factor}]
+        }
+        dict set point vg $vg
+        return $point
+    }
+    set previous ""
+    foreach row $rows {
+        set v [dict get $row vg]
+        if {$previous ne "" && $v >= $vg && [dict get $previous vg] <= $vg} {
+            set before [dict get $previous vg]
+            set fraction [expr {$v == $before ? 0.0 : ($vg - $before) / ($v - $before)}]
+            set point {}
+            dict for {key value} $row {
+                dict set point $key [expr {[dict get $previous $key] + $fraction * ($value - [dict get $previous $key])}]
+            }
+            return $point
+        }
+        set previous $row
+    }
+    fail [format "gate voltage %.3f V is outside the sweep of %s at %s" $vg $name $corner]
+}
