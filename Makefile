@@ -9,10 +9,10 @@ CELLS = pass_array guard_ring_sub guard_ring_nwell follower_iso
 GDS = $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES = layout/cells.tcl layout/make_cell.tcl $(wildcard layout/lib/*.tcl) $(wildcard layout/primitives/*.tcl)
 
-.PHONY: all gds structure test check signoff mc crossings datasheet clean
+.PHONY: all gds sizing structure test check signoff mc crossings datasheet clean
 .DELETE_ON_ERROR:
 
-all: gds bench/.spiceinit
+all: gds bench/.spiceinit sizing
 
 gds: $(GDS)
 
@@ -26,6 +26,10 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 # the kit's ngspice start-up file beside the decks
 bench/.spiceinit: $(SPICEINIT)
 	cp $< $@
+
+# loop, pass, load-step, budget and fault figures of the LDO; device data cached in build/sizing
+sizing:
+	tclsh sizing/sizing.tcl
 
 # own structure checks of every drawn cell
 structure: gds

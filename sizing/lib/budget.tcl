@@ -94,7 +94,7 @@ proc budget::fault {design corner coefficients} {
 
     # vout error in percent: the input offset over the divider ratio, against 1.2 V
     set scale [expr {100.0 / [dict get $design vref]}]
-    dict create offset_mv [expr {1000 * $offset}] gate_step_mv [expr {1000 * $step}] \
+    dict create pair_na [expr {1e9 * $half}] offset_mv [expr {1000 * $offset}] gate_step_mv [expr {1000 * $step}] \
         mean_pct [expr {$offset * $scale}] \
         sigma_pct [expr {sqrt($variance) * $scale}] \
         faulted_sigma_pct [expr {sqrt($faulted) * $scale}]

@@ -101,6 +101,23 @@ proc report::run {design corners} {
         }
     }
 
+    # small-signal figures of the point worked by hand in doc/sizing.md
+    set point [loop::point $design typical 1.4 1m]
+    set gain [loop::gain $design $point]
+    set bias [dict get $point bias]
+    set pass [dict get $point pass]
+    set share [expr {[dict get $point follower_current] / [dict get $point sink]}]
+    say [format "detail corner=typical vin=1.4 iload=1m mode=%s gm_pass_us=%.5g g_out_us=%.5g g_gate_us=%.5g c_out_pf=%.5g c_gate_pf=%.5g miller_pf=%.5g cc_pf=%.5g gm_gate_us=%.5g beta=%.5f" \
+        [dict get $point mode] [expr {1e6 * [dict get $pass gm]}] \
+        [expr {1e6 * ([dict get $pass gds] + 1.0 / [dict get $point passives r_divider])}] \
+        [expr {1e6 * [dict get $gain g_gate]}] \
+        [expr {1e12 * ([dict get $point passives c_out] + [dict get $point passives c_divider] / 2)}] \
+        [expr {1e12 * [dict get $gain c_gate_node]}] \
+        [expr {1e12 * ([dict get $pass cgd] + [dict get $pass cgdol] + [dict get $design cc2])}] \
+        [expr {1e12 * [dict get $design cc]}] \
+        [expr {1e6 * ([dict get $bias gm_second] + $share * [dict get $design sink_per_pulldown] * [dict get $bias gm_main] / 2)}] \
+        [dict get $gain beta]]
+
     # hand-over and headroom
     say "## follower"
     foreach corner $corners {
@@ -189,8 +206,8 @@ proc report::transients {design corners} {
             set heavy [loop::point $design $name $vin 10m]
             set release [transient::droop $name $vin $c_out $c_gate [dict get $path pullup] $k \
                 [expr {[dict get $heavy pass_current] - $start}] [dict get $heavy pass_current] $delay -1]
-            say [format "step corner=%s vin=%s tau_ns=%.1f undershoot_mv=%.1f parked_mv=%.1f parked_undershoot_mv=%.1f gate_move_mv=%.0f c_gate_pf=%.2f slew_ua=%.1f needed_slew_ua=%.1f overshoot_mv=%.1f" \
-                $name $vin [expr {1e9 * [dict get $full tau]}] \
+            say [format "step corner=%s vin=%s tau_ns=%.1f c_out_pf=%.2f rest_mv=%.2f undershoot_mv=%.1f parked_mv=%.1f parked_undershoot_mv=%.1f gate_move_mv=%.0f c_gate_pf=%.2f slew_ua=%.1f needed_slew_ua=%.1f overshoot_mv=%.1f" \
+                $name $vin [expr {1e9 * [dict get $full tau]}] [expr {1e12 * $c_out}] [expr {1000 * $v_rest}] \
                 [expr {1000 * [transient::parked [dict get $full droop] $v_rest]}] \
                 [expr {1000 * $v_parked}] [expr {1000 * [transient::parked [dict get $full droop] $v_parked]}] \
                 [expr {1000 * [dict get $full gate_move]}] [expr {1e12 * $c_gate}] [expr {1e6 * $drive}] \
@@ -228,8 +245,8 @@ proc report::faults {design corners} {
         set fault [budget::fault $design $name $coefficients]
         set mean [dict get $fault mean_pct]
         set sigma [dict get $fault faulted_sigma_pct]
-        say [format "fault corner=%s offset_mv=%.2f mean_pct=%.3f sigma3_pct=%.3f low_pct=%.3f high_pct=%.3f healthy_sigma3_pct=%.3f" \
-            $name [dict get $fault offset_mv] $mean [expr {3 * $sigma}] [expr {$mean - 3 * $sigma}] \
+        say [format "fault corner=%s pair_na=%.2f gate_step_mv=%.3f offset_mv=%.2f mean_pct=%.3f sigma3_pct=%.3f low_pct=%.3f high_pct=%.3f healthy_sigma3_pct=%.3f" \
+            $name [dict get $fault pair_na] [dict get $fault gate_step_mv] [dict get $fault offset_mv] $mean [expr {3 * $sigma}] [expr {$mean - 3 * $sigma}] \
             [expr {$mean + 3 * $sigma}] [expr {3 * [dict get $fault sigma_pct]}]]
     }
 }

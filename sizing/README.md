@@ -1,1 +1,1 @@
-The sizing script of the LDO goes here. It is not written yet, see the row manlo:check:sizing in signoff/pending.
+The sizing script of the LDO: `make sizing` prints its report, described in doc/sizing.md.
