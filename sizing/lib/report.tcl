@@ -85,10 +85,9 @@ proc report::run {design corners} {
     foreach corner $corners {
         set name [dict get $corner name]
         set passives [loop::passives $design $name]
-        say [format "passives corner=%s r_divider_mohm=%.4f c_divider_pf=%.3f c_out_pf=%.2f divider_pole_hz=%.4g" \
+        say [format "passives corner=%s r_divider_mohm=%.4f c_divider_pf=%.3f c_out_pf=%.2f" \
             $name [expr {1e-6 * [dict get $passives r_divider]}] [expr {1e12 * [dict get $passives c_divider]}] \
-            [expr {1e12 * [dict get $passives c_out]}] \
-            [expr {1.0 / (2 * acos(-1) * [dict get $passives r_group] * 5.0 / 6.0 * [dict get $passives c_divider] / 2)}]]
+            [expr {1e12 * [dict get $passives c_out]}]]
     }
 
     # loop at every point
