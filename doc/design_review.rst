@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
+The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - A 0 to 10 mA step in 1 us from no load. The 100 pF holds 15 pC within 150 mV, which a 10 mA/us ramp uses up in about 55 ns. The pass gate must fall about 0.3 V by then, which needs 15 uA to 20 uA on 2 pF to 3.5 pF, but the follower only sources current and the amplifier's pull-down is about 2 uA.
      - critical (undershoot)
      - A capacitively coupled NMOS pull-down on the pass gate, tens of microamperes within about 50 ns and nanoamperes at rest. The sizing script estimates the undershoot as k tau^2 / (2 C_out).
-     - Not built yet: the ``loadstep`` bench (LDO top schematic and benches) and the estimate in the sizing script (Sizing script in Tcl).
+     - The sizing script's estimate, 75.6 mV to 111.3 mV with the targets of doc/sizing.md (``step`` lines of ``make sizing``, held to a hand figure by ``tests/cases/sizing/hand_point.tcl``). Not built yet: the ``loadstep`` bench (LDO top schematic and benches).
    * - R2
      - 3.3 V in and 10 mA. The pass gate sits near 2.29 V, and a follower with its body at ``vss`` reaches only 2.14 V from a ``vout1`` of 3.05 V, so it is off at heavy load above about 1.9 V in.
      - critical (phase margin, line regulation)
@@ -26,7 +26,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - 100 uA and 1 mA with a fixed gate-side pole. The loop bandwidth grows with the pass transconductance while the pole stays near 300 kHz, which leaves 6° to 33° of margin, and the 150 kohm that sets the pole costs about 15 uA.
      - critical (phase margin, quiescent current)
      - Miller compensation across the pass device at every load (``cc`` and ``cc2``), with the amplifier's transconductance following the pass current through the adaptive bias.
-     - Not built yet: the sweep of the sizing script over ten loads, every corner and both supply ends (Sizing script in Tcl), and the ``loop`` bench at 100 uA and 1 mA.
+     - The sizing script's 60 points, worst 50.25° (``make sizing``, the case ``sizing_report``). Not built yet: the ``loop`` bench at 100 uA and 1 mA.
    * - R4
      - The follower takes over between 1 mA and 10 mA, where its 1/gm is close to the second output's impedance and the gate pole falls inside the crossover. No locked load looked there.
      - major (phase margin)
@@ -41,7 +41,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - The planted half-width input-pair fault. The gm-boost pair on the same inputs halves the shift of ``vout`` to about 1.0 % to 1.7 %, so mean plus 3 sigma leaves ±2 % only at slow_hot.
      - major (a planted fault may pass)
      - The patch halves every unit of one side of the main pair, and the sizing script predicts the faulted mean and 3 sigma. A fault that stays inside ±2 % is listed as a miss, and the design is not weakened to catch it.
-     - Not built yet: the fault entry of ``signoff/ldo.toml`` (LDO layout) and the prediction (Sizing script in Tcl).
+     - The sizing script's prediction (``fault`` lines of ``make sizing``, its gate step checked by a second simulation): the faulted band is +1.29 % to +2.17 % at typical, +1.77 % to +2.68 % at slow_hot and +1.02 % to +1.89 % at fast_cold, so fast_cold is a listed miss. Not built yet: the fault entry of ``signoff/ldo.toml`` (LDO layout).
    * - R7
      - Compensation capacitor removed. The loop crosses unity near -270°, which a wrapped phase reads as +90°, so a margin taken from it passes.
      - major (a planted fault may pass)
@@ -56,7 +56,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - 1.2 Mohm of ``rppd`` at 1 um width carries about 0.65 pF, a pole near 1 MHz to 3 MHz at the tap that the thesis's loop equations leave out.
      - minor (phase margin near a MHz crossover)
      - The divider's RC in the sizing model, and a feed-forward capacitor where needed.
-     - Not built yet: an AC run from ``sense`` to the tap against the sizing script's pole.
+     - The ladder of six RC sections in the sizing model, lowest pole 3.1 MHz at typical, so no feed-forward capacitor is drawn. Not built yet: an AC run from ``sense`` to the tap against that pole.
    * - R10
      - CI on 2 cores runs about 320 simulations and five extractions, none timed, and a dummy ring around 13 by 13 capacitor units alone costs about 12 minutes of extraction and 101,000 um² of area.
      - major (60-minute CI, area row)
@@ -71,12 +71,12 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - A small step from no load (to 20 uA in 1 us) lets ``vout`` fall at about 0.2 V/us, which a coupling path sized for the full step hardly sees, while ``cc2`` and the slow amplifier raise the pass current only to about 9 uA. ``vout`` can fall 200 mV or more.
      - critical (undershoot at light load)
      - ``loadstep`` also steps from no load to 10 uA, 20 uA, 100 uA and 1 mA with 1 us and 10 us edges, and reports the worst as ``undershoot_mv``. The coupling time constant is sized for these steps.
-     - Not built yet: the ``loadstep`` bench and the coupling sizing (Sizing script in Tcl).
+     - The sizing script's small steps, with a detector held by 2 nA: every step fires and the worst is 108.8 mV (``small_step`` lines of ``make sizing``). Not built yet: the ``loadstep`` bench.
    * - R13
      - At no load a fixed 0.25 uA follower sink must be balanced by the second output. With 0.3 uS that needs 0.8 V of input error, and an output sized to carry it gives about 3.7 uS and only about 24° of margin with 2 pF of ``cc2``.
      - critical (regulation or phase margin at no load)
      - The follower sink is derived from the sensed current only, so it is nearly zero while the follower is off, and the sizing script computes the amplifier's transconductance from the real branch currents of the second output.
-     - Not built yet: the sizing script (Sizing script in Tcl) and the ``loop`` bench at no load.
+     - The sizing script takes every transconductance from the branch currents of the device sweeps (``make sizing``). The sink copies the main output's pull-down, see R20. Not built yet: the ``loop`` bench at no load.
    * - R14
      - The pull-down and pull-up are driven from ``vout`` inside the block, so the probe between ``vout`` and ``sense`` does not break them, and at rest the AC analysis sees almost none of their gain. A lasting oscillation through them can pass every row.
      - critical (stability not seen)
@@ -91,12 +91,12 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - A full step 1 us after a 10 mA release. The overshoot of the release parks the pull-down's detection node below conduction, and the nanoampere bias brings it back at only 18 mV/us to 36 mV/us, so the pull-down stays blind until ``vout`` has fallen 90 mV to 110 mV. The droop then grows as (sqrt(V_r) + sqrt(0.15 V))^2 to 320 mV to 380 mV.
      - critical (undershoot)
      - The detection node's swing away from conduction is clamped to about one n Vt, and the sizing script's undershoot estimate carries the delay term.
-     - Not built yet: the 1 us repeat of ``loadstep`` after the release at every corner (LDO top schematic and benches), and the sizing script's undershoot estimate with the delay term (Sizing script in Tcl).
+     - The sizing script's estimate with the delay term, 92.8 mV to 140.1 mV with the clamp at 0.25 n Vt. With one n Vt it gives about 235 mV at slow_hot, so the clamp target is 0.25 n Vt (doc/sizing.md). Not built yet: the 1 us repeat of ``loadstep`` after the release at every corner (LDO top schematic and benches).
    * - R17
      - A follower sink of 1/100 of the pass current. The sink grows as the gate falls, so at no load it acts as about -0.28 uS at the gate against 0.03 uS of the second output, which leaves 36° at tt and 34° at ff -40 °C. At 100 uA it needs 0.5 uA to 1 uA that the second output cannot give, and the gate latches low. At 10 mA a 100 uA sink leaves the follower only 55 mV to 66 mV of headroom at 3.3 V.
      - critical (phase margin, regulation)
      - The sink ratio is at most 1/500. The sizing model carries the sink as a negative conductance at the gate, the second output's range must exceed the sink at every load below the hand-over, and the follower headroom is checked with the sink at its full-load current.
-     - Not built yet: the sizing script's no-load and 100 uA rows with the sink term (Sizing script in Tcl), ``loop`` at no load and 100 uA, and ``follower_ua`` at 3.3 V and 10 mA at every corner (LDO top schematic and benches).
+     - The sizing script's study lines, which show the sensed sink at 1/500 failing as well (R20), and the follower headroom at 3.3 V and 10 mA with the sink at its full 15 uA: 130 mV to 159 mV. Not built yet: ``loop`` at no load and 100 uA, and ``follower_ua`` at 3.3 V and 10 mA at every corner (LDO top schematic and benches).
    * - R18
      - The ``settling`` row taken over the last 2 us before the 1 us and 10 us repeats. At no load ``vout`` falls only about 10 mV/us, so the row could only be met with an overshoot under about 24 mV, which no pull-up of the planned speed gives. A row that is never met does not gate, and ringing would go unseen.
      - major (the check of R14 lost)
@@ -107,3 +107,8 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - major (a margin may pass wrongly)
      - ``loop`` fails when its low-frequency phase shows positive feedback.
      - Not built yet: the ``loop`` measure on a network with negative DC loop gain, in ``tests/cases/``.
+   * - R20
+     - A follower sink copied from the sensed pass current at 1/500. It is a conductance of -gm_pass/500 at the gate, and while the follower is off only the second output's few nanosiemens stand against it. The net gate conductance is negative at every light load (-0.047 uS at no load, -3.8 uS at 100 uA, typical), so the loop's DC gain turns negative (L(0) = -118 at no load). Holding it positive would take a second-output bias of about a fifth of the load current.
+     - critical (regulation, phase margin)
+     - The sink copies the main output's class-AB pull-down, as M20 copies M18 in the reference thesis. It is nearly zero while the main output sits at its rail, and its signal adds transconductance at the gate instead of a negative conductance.
+     - The ``study`` lines of ``make sizing``, and the 60 points with the new sink. Not built yet: ``loop`` at no load and 100 uA (LDO top schematic and benches).
