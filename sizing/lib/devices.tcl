@@ -142,16 +142,20 @@ proc devices::run {folder deck names} {
     check_output [file join $folder devices.out]
 }
 
-# ngspice goes on after a missing vector or a failed analysis, so its log is read for them.
-proc devices::check_output {file} {
+proc devices::read_text {file what} {
     if {![file readable $file]} {
-        fail "no ngspice output $file"
+        fail "no $what $file"
     }
     set handle [open $file r]
     set text [read $handle]
     close $handle
-    foreach line [split $text \n] {
-        if {[regexp {(?:^|\s|\S)(Error:.*|error:.*|.*simulation\(s\) aborted.*)$} $line -> what]} {
+    return $text
+}
+
+# ngspice goes on after a missing vector or a failed analysis, so its log is read for them.
+proc devices::check_output {file} {
+    foreach line [split [read_text $file "ngspice output"] \n] {
+        if {[regexp {(Error:.*|error:.*|simulation\(s\) aborted.*)$} $line -> what]} {
             fail "ngspice reported an error in $file: [string trim $what]"
         }
     }
@@ -159,12 +163,7 @@ proc devices::check_output {file} {
 
 # Reads one sweep written by wrdata: columns of x and value pairs, all numbers.
 proc devices::read_sweep {file columns} {
-    if {![file readable $file]} {
-        fail "no sweep data $file"
-    }
-    set handle [open $file r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $file "sweep data"]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -196,17 +195,9 @@ proc devices::read_sweep {file columns} {
 
 # Reads 'name = value' printed by ngspice, exactly once, as a positive number.
 proc devices::read_printed {file name} {
-    if {![file readable $file]} {
-        fail "no ngspice output $file"
-    }
-    set handle [open $file r]
-    set text [read $handle]
-    close $handle
+    check_output $file
     set values {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
-            fail "ngspice reported an error in $file: [string trim $line]"
-        }
+    foreach line [split [read_text $file "ngspice output"] \n] {
         if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
             lappend values $value
         }
