@@ -9,6 +9,9 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
    * - run
      - commit
      - wall time
+   * - ``bash .ci/run`` (build with the sizing report, 204 own tests, both sign-off runs with three primitive faults)
+     - 3bd40e0
+     - 97 s
    * - ``bash .ci/run`` (build, 167 own tests, both sign-off runs with three primitive faults)
      - 3cd6a76
      - 68 s
