@@ -18,18 +18,20 @@ proc loop::passives {design corner} {
     set units [expr {[dict get $design divider_groups] * [dict get $design divider_units_per_group]}]
     set r_unit [devices::value $corner r_unit]
     set c_unit [devices::value $corner c_res]
+
+    # the input device on the tap, taken at the minimum tail
+    set input [devices::at_current $corner pair [expr {[dict get $design tail_min] / 2}]]
     dict create \
         r_group [expr {$r_unit * [dict get $design divider_units_per_group]}] \
         c_group [expr {$c_unit * [dict get $design divider_units_per_group]}] \
         r_divider [expr {$r_unit * $units}] \
         c_divider [expr {$c_unit * $units}] \
         c_out [expr {[devices::value $corner c_cap] * [dict get $design output_units]}] \
-        c_input [expr {[dict get [devices::at_current $corner pair 1e-8] cgg]
-            + [dict get [devices::at_current $corner pair 1e-8] cgsol] + [dict get [devices::at_current $corner pair 1e-8] cgdol]}]
+        c_input [expr {[dict get $input cgg] + [dict get $input cgsol] + [dict get $input cgdol]}]
 }
 
 # Bias of every branch at pass current I_PASS: adaptive tail, outputs, follower and sink.
-proc loop::bias {design corner vin pass_current} {
+proc loop::bias {design corner pass_current} {
     set sense [expr {$pass_current / [dict get $design sense_ratio]}]
     set tail [expr {[dict get $design tail_min] + [dict get $design tail_per_sense] * $sense}]
     set pair [devices::at_current $corner pair [expr {$tail / 2}]]
@@ -72,7 +74,7 @@ proc loop::point {design corner vin load} {
     set divider_current [expr {[dict get $design vout] / [dict get $passives r_divider]}]
     set pass_current [expr {[current $load] + $divider_current}]
     set pass [devices::at_current $corner pass[vname $vin] $pass_current]
-    set bias [bias $design $corner $vin $pass_current]
+    set bias [bias $design $corner $pass_current]
 
     # With the main output at its top rail the follower's gate-source voltage is the pass
     # device's source-gate voltage less that rail's headroom. While the current it then gives
