@@ -5,7 +5,8 @@ export PYTHON
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
-CELLS = pass_array guard_ring_sub guard_ring_nwell follower_iso
+CELLS = pass_array guard_ring_sub guard_ring_nwell follower_iso diff_pair_cc diff_pair_cc_small \
+        cascode_mirror_n1 cascode_mirror_n4 cascode_mirror_p1 cascode_mirror_p4
 GDS = $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES = layout/cells.tcl layout/make_cell.tcl $(wildcard layout/lib/*.tcl) $(wildcard layout/primitives/*.tcl)
 

@@ -57,6 +57,48 @@ proc draw::end_cell {previous} {
     popbox
 }
 
+# Loads CELL for editing. Without a display the box keeps the old cell's coordinates, so it is reset.
+proc draw::enter {cell} {
+    load $cell
+    box 0 0 0 0
+}
+
+# Extent of TYPES inside a window of CELL as {x1 y1 x2 y2} in microns. Ask for allm1 rather than
+# metal1, because a contact tile is a type of its own.
+proc draw::span {cell types x1 y1 x2 y2} {
+    set edit [cellname list window]
+    draw::enter $cell
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    select clear
+    select area $types
+    set saved [units]
+    units microns
+    set extent [select bbox]
+    units {*}$saved
+    select clear
+    draw::enter $edit
+    lassign $extent x1 y1 x2 y2
+    # an empty selection reports one grid square at the origin
+    if {$x2 - $x1 < 0.01} {
+        error "no $types in $cell"
+    }
+    return $extent
+}
+
+# Bounding box of CELL in microns
+proc draw::extent {cell} {
+    set edit [cellname list window]
+    draw::enter $cell
+    select top cell
+    set saved [units]
+    units microns
+    set extent [box values]
+    units {*}$saved
+    select clear
+    draw::enter $edit
+    return $extent
+}
+
 # Tap rings work in integer nanometres on the 5 nm grid; round picks
 # nearest, down or up (down and up keep a box's edges outside the box)
 proc draw::nm {microns {round nearest}} {

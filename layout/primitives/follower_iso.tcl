@@ -1,49 +1,5 @@
 # hv NMOS follower in its own p-well: body on the source, n-buried layer and an n-well ring
 # tied to the drain around it, and a substrate ring around everything.
-namespace eval follower_iso {}
-
-# Loads CELL for editing. Without a display the box keeps the old cell's coordinates, so it is reset.
-proc follower_iso::enter {cell} {
-    load $cell
-    box 0 0 0 0
-}
-
-# Extent of TYPES inside a window of CELL as {x1 y1 x2 y2} in microns. Ask for allm1 rather than
-# metal1, because a contact tile is a type of its own.
-proc follower_iso::span {cell types x1 y1 x2 y2} {
-    set edit [cellname list window]
-    follower_iso::enter $cell
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    select clear
-    select area $types
-    set saved [units]
-    units microns
-    set extent [select bbox]
-    units {*}$saved
-    select clear
-    follower_iso::enter $edit
-    lassign $extent x1 y1 x2 y2
-    # an empty selection reports one grid square at the origin
-    if {$x2 - $x1 < 0.01} {
-        error "follower_iso: no $types in $cell"
-    }
-    return $extent
-}
-
-# Bounding box of CELL in microns
-proc follower_iso::extent {cell} {
-    set edit [cellname list window]
-    follower_iso::enter $cell
-    select top cell
-    set saved [units]
-    units microns
-    set extent [box values]
-    units {*}$saved
-    select clear
-    follower_iso::enter $edit
-    return $extent
-}
-
 proc follower_iso {cellname args} {
     set options [draw::options follower_iso $args {fingers 10 w 10 l 0.5 clearance 1.2}]
     dict with options {}
@@ -52,7 +8,7 @@ proc follower_iso {cellname args} {
     }
     set edit [cellname list window]
 
-    follower_iso::enter $cellname
+    draw::enter $cellname
     magic::gencell sg13g2::sg13_hv_nmos device w $w l $l nf $fingers \
         guard 1 conn_gates 1 viagate 100 viasrc 90 viadrn 90
     set device [instance list celldef device]
@@ -69,7 +25,7 @@ proc follower_iso {cellname args} {
     set half_y [expr {($dy2 - $dy1) / 2.0}]
 
     # stripe pitch from the generator's own port labels, strap heights from its Metal2
-    follower_iso::enter $device
+    draw::enter $device
     set saved [units]
     units microns
     findlabel D0
@@ -77,13 +33,13 @@ proc follower_iso {cellname args} {
     findlabel S1
     lassign [box values] second_x
     units {*}$saved
-    follower_iso::enter $cellname
+    draw::enter $cellname
     set pitch [expr {$second_x - $first_x}]
     if {abs($first_x + $fingers / 2.0 * $pitch) > 0.005} {
         error "follower_iso: device not centred on its own origin"
     }
-    lassign [follower_iso::span $device allm2 -0.01 0 0.01 [expr {$w / 2.0}]] - - - stripe_top
-    lassign [follower_iso::span $device allm2 -0.01 [expr {$w / 2.0}] 0.01 $half_y] - gate_y1 - gate_y2
+    lassign [draw::span $device allm2 -0.01 0 0.01 [expr {$w / 2.0}]] - - - stripe_top
+    lassign [draw::span $device allm2 -0.01 [expr {$w / 2.0}] 0.01 $half_y] - gate_y1 - gate_y2
     set stripes {}
     for {set i 0} {$i <= $fingers} {incr i} {
         lappend stripes [expr {($i - $fingers / 2.0) * $pitch}]
@@ -96,21 +52,21 @@ proc follower_iso {cellname args} {
     set well ${cellname}_well
     set substrate ${cellname}_sub
     guard_ring_nwell $well box [list -$inner_x -$inner_y $inner_x $inner_y] isolate 1 net d
-    follower_iso::enter $cellname
-    lassign [follower_iso::extent $well] wx1 wy1 wx2 wy2
+    draw::enter $cellname
+    lassign [draw::extent $well] wx1 wy1 wx2 wy2
     set margin [expr {$clearance + 1.0}]
     guard_ring_sub $substrate box [list [expr {$wx1 - $margin}] [expr {$wy1 - $margin}] \
         [expr {$wx2 + $margin}] [expr {$wy2 + $margin}]]
-    follower_iso::enter $cellname
+    draw::enter $cellname
     box 0 0 0 0
     getcell $well child 0 0 parent 0 0
     getcell $substrate child 0 0 parent 0 0
     select clear
-    lassign [follower_iso::extent $substrate] x1 y1 x2 y2
+    lassign [draw::extent $substrate] x1 y1 x2 y2
 
     # body: outer stripes (source) to the device's own ptap ring
     set outer [lindex $stripes end]
-    lassign [follower_iso::span $device allm1 [expr {$outer + 0.2}] -0.01 $half_x 0.01] - - guard_x2
+    lassign [draw::span $device allm1 [expr {$outer + 0.2}] -0.01 $half_x 0.01] - - guard_x2
     set tie_y [expr {min(3.0, $w / 2.0 - 1.0)}]
     draw::rect metal1 -$guard_x2 -$tie_y -$outer $tie_y
     draw::rect metal1 $outer -$tie_y $guard_x2 $tie_y
@@ -131,7 +87,7 @@ proc follower_iso {cellname args} {
     }
 
     # n-well ring to the drain strap, through Metal2 on its right side
-    lassign [follower_iso::span $well allm1 [expr {$inner_x - 0.01}] -0.01 $wx2 0.01] ring_x1 - ring_x2
+    lassign [draw::span $well allm1 [expr {$inner_x - 0.01}] -0.01 $wx2 0.01] ring_x1 - ring_x2
     set pad_y1 [expr {-$strap_out + 0.1}]
     set pad_y2 [expr {-$strap_in - 0.1}]
     draw::rect metal2 [expr {$ring_x1 - 0.6}] $pad_y1 $ring_x2 $pad_y2
@@ -145,11 +101,11 @@ proc follower_iso {cellname args} {
     draw::port d metal3 [expr {$x2 - 0.5}] -$strap_out $x2 -$strap_in
     draw::port s metal3 [expr {$x2 - 0.5}] $strap_in $x2 $strap_out
     draw::port g metal2 $x1 $gate_y1 [expr {$x1 + 0.5}] $gate_y2
-    lassign [follower_iso::span $substrate allm1 $x1 -0.01 [expr {$wx1 - 0.01}] 0.01] vss_x1 - vss_x2
+    lassign [draw::span $substrate allm1 $x1 -0.01 [expr {$wx1 - 0.01}] 0.01] vss_x1 - vss_x2
     draw::rect metal1 $vss_x1 -0.5 $vss_x2 0.5
     draw::port vss metal1 $vss_x1 -0.5 $vss_x2 0.5
 
     if {$edit ne "" && $edit ne "(UNNAMED)" && $edit ne $cellname} {
-        follower_iso::enter $edit
+        draw::enter $edit
     }
 }
