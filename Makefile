@@ -8,12 +8,13 @@ SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 CELLS = pass_array guard_ring_sub guard_ring_nwell follower_iso diff_pair_cc diff_pair_cc_small \
         cascode_mirror_n1 cascode_mirror_n4 cascode_mirror_p1 cascode_mirror_p4
 GDS = $(CELLS:%=build/gds/%.gds)
+PICTURES = $(CELLS:%=doc/pictures/%.png)
 LAYOUT_SOURCES = layout/cells.tcl layout/make_cell.tcl $(wildcard layout/lib/*.tcl) $(wildcard layout/primitives/*.tcl)
 
-.PHONY: all gds sizing structure test check signoff mc crossings datasheet clean
+.PHONY: all gds pictures sizing structure test check signoff mc crossings datasheet clean
 .DELETE_ON_ERROR:
 
-all: gds bench/.spiceinit sizing
+all: gds bench/.spiceinit sizing pictures
 
 gds: $(GDS)
 
@@ -23,6 +24,13 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 	  -rcfile $(MAGICRC) ../../../layout/make_cell.tcl > make_cell.out 2>&1 \
 	  || { tail -20 make_cell.out; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+# layout pictures for the documents
+pictures: $(PICTURES)
+
+doc/pictures/%.png: build/gds/%.gds layout/picture.py
+	@mkdir -p doc/pictures
+	$(PYTHON) layout/picture.py $< $@
 
 # the kit's ngspice start-up file beside the decks
 bench/.spiceinit: $(SPICEINIT)
