@@ -84,6 +84,21 @@ proc check_arguments {generator parameters} {
         follower_iso {
             return [list follower_iso]
         }
+        diff_pair_cc {
+            if {![dict exists $parameters units]} {
+                error "no units in the cell list"
+            }
+            return [list diff_pair --units [dict get $parameters units]]
+        }
+        cascode_mirror {
+            foreach key {ratio polarity} {
+                if {![dict exists $parameters $key]} {
+                    error "no $key in the cell list"
+                }
+            }
+            return [list mirror --ratio [dict get $parameters ratio] \
+                        --polarity [dict get $parameters polarity]]
+        }
     }
     return {}
 }

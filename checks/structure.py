@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+from fractions import Fraction
 
 import klayout.db as db
 
@@ -38,6 +39,9 @@ CONT_SPACE = 0.18
 # spacing on both sides: 0.16 + 2 * 0.18 = 0.52 um, i.e. one missing
 # contact in a row at minimum pitch.
 GAP_TOO_WIDE = CONT_SIZE + 2 * CONT_SPACE
+
+# manufacturing grid, the most two centroids may lie apart
+GRID = 0.005
 
 
 class CannotRun(Exception):
@@ -604,6 +608,345 @@ def check_follower_iso(drawing, report):
     check_wells(drawing, report, wiring)
 
 
+# matched rows
+
+class Unit:
+    def __init__(self, drawing, gate, gate_net, diffusions):
+        self.gate = gate
+        self.box = gate.bbox()
+        self.gate_net = gate_net
+        self.diffusions = diffusions
+        center = self.box.center()
+        self.where = drawing.point(center.x, center.y)
+
+
+class Row:
+    def __init__(self, number, units, drawing):
+        self.number = number
+        self.units = sorted(units, key=lambda unit: (unit.box.center().x, unit.box.bottom))
+        bottom = min(unit.box.bottom for unit in units)
+        top = max(unit.box.top for unit in units)
+        self.name = f"row {number} at y = {drawing.um((bottom + top) / 2):.3f} um"
+
+
+def net_key(net):
+    return None if net is None else key(net)
+
+
+def read_units(drawing, wiring):
+    """Every gate with its gate net and the nets of the diffusions beside it."""
+    poly = drawing.region("GatPoly")
+    active = drawing.region("Activ")
+    implant = drawing.region("pSD", needed=False)
+    gates = (poly & active).merged()
+
+    # Each piece is probed on its own layer: a probe of ndiff inside NWell
+    # answers with the well's net even where the diffusion is p+.
+    diffusions = {"pdiff": ((active & implant) - poly).merged(),
+                  "ndiff": (active - implant - poly).merged()}
+    units = []
+    for gate in polygons(gates):
+        x, y = inner_point(db.Region(gate))
+        gate_net = wiring.net_at("GatPoly", db.Point(int(x), int(y)))
+        nets = []
+        for layer, region in diffusions.items():
+            for piece in polygons(region.interacting(db.Region(gate).sized(1))):
+                x, y = inner_point(db.Region(piece))
+                nets.append(net_key(wiring.net_at(layer, db.Point(int(x), int(y)))))
+        units.append(Unit(drawing, gate, net_key(gate_net), nets))
+    return units
+
+
+def rows_of(drawing, units):
+    """Gates grouped into rows by overlapping y spans, numbered from the top like the generators."""
+    groups = []
+    for unit in sorted(units, key=lambda unit: (unit.box.bottom, unit.box.left)):
+        if groups and unit.box.bottom < groups[-1][1]:
+            groups[-1][0].append(unit)
+            groups[-1][1] = max(groups[-1][1], unit.box.top)
+        else:
+            groups.append([[unit], unit.box.top])
+    groups.reverse()
+    return [Row(number, group, drawing) for number, (group, _) in enumerate(groups)]
+
+
+def resolve_ports(report, wiring, names):
+    """Net key of each port, or None after a finding."""
+    nets = {}
+    for name in names:
+        net = wiring.port_net(report, name)
+        if net is not None:
+            nets[name] = key(net)
+    if len(nets) < len(names):
+        return None
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            if nets[first] == nets[second]:
+                report.fail(f"ports {first} and {second} are one net")
+                return None
+    return nets
+
+
+def label_names(wiring):
+    """Port names of each labelled net key."""
+    names = {}
+    for port, labels in sorted(wiring.ports.items()):
+        for metal, point in labels:
+            net = wiring.net_at(metal, point)
+            if net is not None and port not in names.setdefault(key(net), []):
+                names[key(net)].append(port)
+    return names
+
+
+def on_words(names, net):
+    return net_words(names.get(net, []))
+
+
+def check_dummies(report, rows, describe, rail, rail_net, names):
+    """Dummies at both ends of every row, each with its diffusions on the rail."""
+    for row in rows:
+        for unit in row.units:
+            if unit.gate_net != rail_net:
+                continue
+            for net in unit.diffusions:
+                if net != rail_net:
+                    report.fail(f"{row.name}: dummy at {unit.where} has a diffusion "
+                                f"{on_words(names, net)}, not on {rail}")
+            if len(unit.diffusions) != 2:
+                report.fail(f"{row.name}: dummy at {unit.where} has {len(unit.diffusions)} "
+                            f"diffusions, expected 2")
+
+        left = 0
+        while left < len(row.units) and row.units[left].gate_net == rail_net:
+            left += 1
+        right = 0
+        while right < len(row.units) and row.units[-1 - right].gate_net == rail_net:
+            right += 1
+        report.figure(f"{row.name}: dummies at the left end {left}, at the right end {right}")
+        for side, count, unit in (("left", left, row.units[0]), ("right", right, row.units[-1])):
+            if count == 0:
+                report.fail(f"{row.name}: no dummy at the {side} end, it holds "
+                            f"{describe(unit)} at {unit.where}")
+
+
+def centroid(units):
+    """Area-weighted centroid of the units' gates, exact in dbu, or None without area."""
+    area = moment_x = moment_y = 0
+    for unit in units:
+        contours = [list(unit.gate.each_point_hull())]
+        contours += [list(unit.gate.each_point_hole(index)) for index in range(unit.gate.holes())]
+        # Hull and holes run in opposite senses, so the signed sums take the holes out.
+        for points in contours:
+            for first, second in zip(points, points[1:] + points[:1]):
+                cross = first.x * second.y - second.x * first.y
+                area += cross
+                moment_x += (first.x + second.x) * cross
+                moment_y += (first.y + second.y) * cross
+    if area == 0:
+        return None
+    return Fraction(moment_x, 3 * area), Fraction(moment_y, 3 * area)
+
+
+# common-centroid pair
+
+PAIR_PORTS = ["g1", "g2", "d1", "d2", "s", "vss"]
+
+
+def check_diff_pair(drawing, report, units_per_side):
+    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+        drawing.region(name)
+    wiring = Wiring(drawing, devices=True)
+    ports = resolve_ports(report, wiring, PAIR_PORTS)
+    if ports is None:
+        return
+    names = label_names(wiring)
+    units = read_units(drawing, wiring)
+    if not units:
+        report.fail("no gate in the cell")
+        return
+    rows = rows_of(drawing, units)
+    sides = {ports["g1"]: "1", ports["g2"]: "2", ports["vss"]: "dummy"}
+
+    def word(unit):
+        if unit.gate_net in sides:
+            return sides[unit.gate_net]
+        return "[" + (" ".join(names.get(unit.gate_net, [])) or "none") + "]"
+
+    def describe(unit):
+        side = sides.get(unit.gate_net)
+        if side in ("1", "2"):
+            return f"a side {side} unit"
+        return f"a gate {on_words(names, unit.gate_net)}"
+
+    # row patterns and stray gates
+    report.figure(f"gates = {len(units)} in {len(rows)} row(s)")
+    for row in rows:
+        report.figure(f"{row.name}: {' '.join(word(unit) for unit in row.units)}")
+        for unit in row.units:
+            if unit.gate_net not in sides:
+                report.fail(f"{row.name}: gate at {unit.where} is {on_words(names, unit.gate_net)}, "
+                            f"not on g1, g2 or vss")
+
+    check_dummies(report, rows, describe, "vss", ports["vss"], names)
+
+    # units per side
+    members = {}
+    for side in ("1", "2"):
+        members[side] = [unit for unit in units if sides.get(unit.gate_net) == side]
+        report.figure(f"units on side {side} = {len(members[side])} (expected {units_per_side})")
+        if len(members[side]) != units_per_side:
+            report.fail(f"side {side} has {len(members[side])} units on g{side}, "
+                        f"expected {units_per_side}")
+
+    # centroids
+    centers = {side: centroid(members[side]) for side in members}
+    for side, center in centers.items():
+        if center is None:
+            report.fail(f"side {side} has no gate area, so no centroid")
+        else:
+            report.figure(f"side {side} centroid = ({drawing.um(float(center[0])):.4f}, "
+                          f"{drawing.um(float(center[1])):.4f}) um")
+    if None in centers.values():
+        return
+    limit = drawing.to_dbu(GRID)
+    offsets = [centers["1"][axis] - centers["2"][axis] for axis in (0, 1)]
+    report.figure(f"centroid offset dx = {drawing.um(float(offsets[0])):.4f} um, "
+                  f"dy = {drawing.um(float(offsets[1])):.4f} um (limit {GRID:.3f} um)")
+    for axis, offset in zip("xy", offsets):
+        if abs(offset) > limit:
+            report.fail(f"centroids of side 1 and side 2 lie {drawing.um(float(abs(offset))):.4f} um "
+                        f"apart in {axis}, more than {GRID:.3f} um")
+
+
+# cascoded mirror
+
+MIRROR_RAILS = {"n": "vss", "p": "vdd"}
+
+
+def check_mirror(drawing, report, ratio, polarity):
+    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+        drawing.region(name)
+    rail = MIRROR_RAILS[polarity]
+    wiring = Wiring(drawing, devices=True)
+    ports = resolve_ports(report, wiring, ["iin", "iout", "vcas", rail])
+    if ports is None:
+        return
+    names = label_names(wiring)
+    units = read_units(drawing, wiring)
+    if not units:
+        report.fail("no gate in the cell")
+        return
+    rows = rows_of(drawing, units)
+    report.figure(f"gates = {len(units)} in {len(rows)} row(s)")
+
+    # row roles from the gates they hold
+    roles = {}
+    for row in rows:
+        mirror = sum(unit.gate_net == ports["iin"] for unit in row.units)
+        cascode = sum(unit.gate_net == ports["vcas"] for unit in row.units)
+        if mirror == cascode:
+            report.fail(f"{row.name} holds {mirror} gate(s) on iin and {cascode} on vcas, "
+                        f"so it is neither the mirror nor the cascode row")
+            continue
+        role = "mirror" if mirror > cascode else "cascode"
+        roles[row.number] = role
+        row.name = f"{role} {row.name}"
+    for role in ("mirror", "cascode"):
+        count = list(roles.values()).count(role)
+        if count != 1:
+            report.fail(f"{count} {role} rows, expected 1")
+    if len(rows) != 2:
+        report.fail(f"{len(rows)} row(s), expected a mirror and a cascode row")
+
+    # cascodes first, since they name the branches
+    kinds = {}
+    branches = {"ref": set(), "out": set()}
+    problems = {}
+    for role in ("cascode", "mirror"):
+        for row in rows:
+            if roles.get(row.number) != role:
+                continue
+            gate = ports["iin"] if role == "mirror" else ports["vcas"]
+            for unit in row.units:
+                if unit.gate_net == ports[rail]:
+                    kinds[id(unit)] = "dummy"
+                    continue
+                if unit.gate_net != gate:
+                    problems[id(unit)] = (f"gate at {unit.where} is {on_words(names, unit.gate_net)}, "
+                                          f"not on {'iin' if role == 'mirror' else 'vcas'} or {rail}")
+                    continue
+                if role == "cascode":
+                    kind, problem = cascode_kind(unit, ports, branches)
+                else:
+                    kind, problem = mirror_kind(unit, ports, branches, rail)
+                if problem:
+                    problems[id(unit)] = f"{role} unit at {unit.where} {problem}"
+                else:
+                    kinds[id(unit)] = kind
+
+    # patterns and counts
+    for row in rows:
+        report.figure(f"{row.name}: "
+                      + " ".join(kinds.get(id(unit), "?") for unit in row.units))
+        for unit in row.units:
+            if id(unit) in problems:
+                report.fail(f"{row.name}: {problems[id(unit)]}")
+        if row.number not in roles:
+            continue
+        found = [kinds.get(id(unit)) for unit in row.units]
+        references, outputs = found.count("ref"), found.count("out")
+        report.figure(f"{row.name}: reference units {references}, output units {outputs} "
+                      f"(expected 1 and {ratio})")
+        if references != 1:
+            report.fail(f"{row.name}: {references} reference units, expected 1")
+        if outputs != ratio:
+            report.fail(f"{row.name}: {outputs} output units, expected {ratio}")
+
+    def describe(unit):
+        kind = kinds.get(id(unit))
+        if kind == "ref":
+            return "the reference unit"
+        if kind == "out":
+            return "an output unit"
+        return f"a gate {on_words(names, unit.gate_net)}"
+
+    check_dummies(report, rows, describe, rail, ports[rail], names)
+
+
+def cascode_kind(unit, ports, branches):
+    """A cascode's branch from the port on one diffusion; the other is the branch's inner node."""
+    if len(unit.diffusions) != 2:
+        return None, f"has {len(unit.diffusions)} diffusions, expected 2"
+    found = []
+    for index, net in enumerate(unit.diffusions):
+        for port, kind in (("iin", "ref"), ("iout", "out")):
+            if net == ports[port]:
+                found.append((kind, unit.diffusions[1 - index]))
+    if not found:
+        return None, "has no diffusion on iin or iout"
+    if len(found) > 1:
+        return None, "has its diffusions on both iin and iout"
+    kind, inner = found[0]
+    branches[kind].add(inner)
+    return kind, None
+
+
+def mirror_kind(unit, ports, branches, rail):
+    """A mirror unit's branch from the cascode that its non-rail diffusion feeds."""
+    inner = [net for net in unit.diffusions if net != ports[rail]]
+    if len(unit.diffusions) != 2:
+        return None, f"has {len(unit.diffusions)} diffusions, expected 2"
+    if len(inner) == 2:
+        return None, f"has no diffusion on {rail}"
+    if not inner:
+        return None, f"has both diffusions on {rail}"
+    kinds = [kind for kind in ("ref", "out") if inner[0] in branches[kind]]
+    if len(kinds) != 1:
+        where = "both branches" if kinds else "no cascode"
+        return None, f"drains into {where}"
+    return kinds[0], None
+
+
 # command line
 
 def main():
@@ -627,6 +970,13 @@ def main():
 
     commands.add_parser("follower_iso")
 
+    pair = commands.add_parser("diff_pair")
+    pair.add_argument("--units", type=int, required=True, help="units on each side")
+
+    mirror = commands.add_parser("mirror")
+    mirror.add_argument("--ratio", type=int, required=True, help="output units per reference unit")
+    mirror.add_argument("--polarity", choices=sorted(MIRROR_RAILS), required=True)
+
     arguments = parser.parse_args()
     report = Report(arguments.check)
     try:
@@ -638,8 +988,12 @@ def main():
             check_sub_ring(drawing, report, arguments.box, arguments.net)
         elif arguments.check == "nwell_ring":
             check_nwell_ring(drawing, report, arguments.box, arguments.isolate, arguments.net)
-        else:
+        elif arguments.check == "follower_iso":
             check_follower_iso(drawing, report)
+        elif arguments.check == "diff_pair":
+            check_diff_pair(drawing, report, arguments.units)
+        else:
+            check_mirror(drawing, report, arguments.ratio, arguments.polarity)
     except CannotRun as problem:
         print(f"fail: {problem}")
         print(f"verdict: {arguments.check} cannot run")

@@ -146,6 +146,151 @@ case structure_follower_bulay_partial -expect fail -says {nBuLay misses 38\.800 
 case structure_follower_device_outside -expect fail -says {no closed isolating n-well ring around 8 gates} -- \
     {*}$structure_py $planted/follower_device_outside.gds follower_iso
 
+# common-centroid pair
+# The planted pair has rows 0 (1 2 2 1) at y 15 and 1 (2 1 1 2) at y 0,
+# 10 um by 2 um gates on a 4 um pitch, so moving one of the four side 1
+# units by 20 nm moves its side's centroid by 5 nm, one grid step.
+case structure_pair_good \
+    -says {row 0 at y = 20\.000 um: dummy 1 2 2 1 dummy\nrow 1 at y = 5\.000 um: dummy 2 1 1 2 dummy\n.*dummies at the left end 1, at the right end 1\n.*units on side 1 = 4 \(expected 4\)\nunits on side 2 = 4 .*dx = 0\.0000 um, dy = 0\.0000 um.*diff_pair passes} -- \
+    {*}$structure_py $planted/cells/diff_pair_cc.gds diff_pair --units 4
+case structure_pair_small_good -says {row 0 at y = 2\.000 um: dummy 1 2 2 1 dummy\n.*units on side 2 = 2 .*diff_pair passes} -- \
+    {*}$structure_py $planted/cells/diff_pair_cc_small.gds diff_pair --units 2
+case structure_pair_units_one_more -expect fail -says {side 1 has 4 units on g1, expected 5} -- \
+    {*}$structure_py $planted/cells/diff_pair_cc.gds diff_pair --units 5
+case structure_pair_units_one_fewer -expect fail -says {side 2 has 4 units on g2, expected 3} -- \
+    {*}$structure_py $planted/cells/diff_pair_cc.gds diff_pair --units 3
+case structure_pair_side1_extra -expect fail -says {side 1 has 5 units on g1, expected 4} -- \
+    {*}$structure_py $planted/pair_side1_extra.gds diff_pair --units 4
+case structure_pair_side2_short -expect fail -says {side 2 has 3 units on g2, expected 4} -- \
+    {*}$structure_py $planted/pair_side2_short.gds diff_pair --units 4
+
+# centroids one and two grid steps apart, each axis alone and both together
+case structure_pair_dx_one_step -says {dx = 0\.0050 um, dy = 0\.0000 um.*diff_pair passes} -- \
+    {*}$structure_py $planted/pair_dx_one_step.gds diff_pair --units 4
+case structure_pair_dx_two_steps -expect fail -says {lie 0\.0100 um apart in x, more than 0\.005 um} -- \
+    {*}$structure_py $planted/pair_dx_two_steps.gds diff_pair --units 4
+case structure_pair_dy_one_step -says {dx = 0\.0000 um, dy = 0\.0050 um.*diff_pair passes} -- \
+    {*}$structure_py $planted/pair_dy_one_step.gds diff_pair --units 4
+case structure_pair_dy_two_steps -expect fail -says {lie 0\.0100 um apart in y, more than 0\.005 um} -- \
+    {*}$structure_py $planted/pair_dy_two_steps.gds diff_pair --units 4
+case structure_pair_dx_two_dy_one -expect fail \
+    -says {dx = 0\.0100 um, dy = 0\.0050 um.*apart in x, more than 0\.005 um\nverdict: diff_pair fails, 1 finding} -- \
+    {*}$structure_py $planted/pair_dx_two_dy_one.gds diff_pair --units 4
+case structure_pair_dx_one_dy_two -expect fail \
+    -says {dx = 0\.0050 um, dy = 0\.0100 um.*apart in y, more than 0\.005 um\nverdict: diff_pair fails, 1 finding} -- \
+    {*}$structure_py $planted/pair_dx_one_dy_two.gds diff_pair --units 4
+
+# end dummies
+case structure_pair_left_dummy_missing -expect fail \
+    -says {row 0 at y = 20\.000 um: no dummy at the left end, it holds a side 1 unit at \(5\.600, 20\.000\).*fails, 1 finding} -- \
+    {*}$structure_py $planted/pair_left_dummy_missing.gds diff_pair --units 4
+case structure_pair_right_dummy_missing -expect fail \
+    -says {row 1 at y = 5\.000 um: no dummy at the right end, it holds a side 2 unit at \(17\.600, 5\.000\).*fails, 1 finding} -- \
+    {*}$structure_py $planted/pair_right_dummy_missing.gds diff_pair --units 4
+case structure_pair_ends_left_then_right -expect fail \
+    -says {row 0 [^\n]*no dummy at the left end.*fail: row 1 [^\n]*no dummy at the right end.*fails, 2 finding} -- \
+    {*}$structure_py $planted/pair_ends_left_then_right.gds diff_pair --units 4
+case structure_pair_ends_right_then_left -expect fail \
+    -says {row 0 [^\n]*no dummy at the right end.*fail: row 1 [^\n]*no dummy at the left end.*fails, 2 finding} -- \
+    {*}$structure_py $planted/pair_ends_right_then_left.gds diff_pair --units 4
+case structure_pair_dummy_diffusion -expect fail \
+    -says {row 0 at y = 20\.000 um: dummy at \(21\.600, 20\.000\) has a diffusion on s, not on vss} -- \
+    {*}$structure_py $planted/pair_dummy_diffusion.gds diff_pair --units 4
+
+# gates and ports
+case structure_pair_gate_no_port -expect fail \
+    -says {row 1 at y = 5\.000 um: dummy 2 \[none\] 1 2 dummy.*gate at \(9\.600, 5\.000\) is on no port, not on g1, g2 or vss} -- \
+    {*}$structure_py $planted/pair_gate_no_port.gds diff_pair --units 4
+case structure_pair_gate_on_drain -expect fail -says {gate at \(9\.600, 20\.000\) is on d2, not on g1, g2 or vss} -- \
+    {*}$structure_py $planted/pair_gate_on_drain.gds diff_pair --units 4
+case structure_pair_no_g2_label -expect fail -says {no port g2 labelled on metal} -- \
+    {*}$structure_py $planted/pair_no_g2_label.gds diff_pair --units 4
+case structure_pair_g1_on_vss -expect fail -says {ports g1 and vss are one net} -- \
+    {*}$structure_py $planted/pair_g1_on_vss.gds diff_pair --units 4
+case structure_pair_no_side2 -expect fail -says {side 2 has 0 units on g2.*side 2 has no gate area, so no centroid} -- \
+    {*}$structure_py $planted/pair_no_side2.gds diff_pair --units 4
+case structure_pair_no_poly -expect fail -says {layer GatPoly \(5/0\) not found.*diff_pair cannot run} -- \
+    {*}$structure_py $planted/pair_no_poly.gds diff_pair --units 4
+
+# cascoded mirror
+# The NMOS cases have the cascode row (row 0) at y 15 over the mirror row,
+# the PMOS ones the mirror row (row 0) over the cascodes.
+case structure_mirror_n4_good \
+    -says {cascode row 0 at y = 20\.000 um: dummy ref out out out out dummy\ncascode row 0 [^\n]*reference units 1, output units 4 \(expected 1 and 4\)\nmirror row 1 at y = 5\.000 um: dummy ref out out out out dummy\n.*dummies at the left end 1, at the right end 1\n.*mirror passes} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_n4.gds mirror --ratio 4 --polarity n
+case structure_mirror_n1_good -says {reference units 1, output units 1 .*reference units 1, output units 1 .*mirror passes} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_n1.gds mirror --ratio 1 --polarity n
+case structure_mirror_p4_good \
+    -says {mirror row 0 at y = 20\.000 um: dummy ref out out out out dummy\n.*cascode row 1 at y = 5\.000 um: dummy ref out out out out dummy\n.*mirror passes} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_p4.gds mirror --ratio 4 --polarity p
+case structure_mirror_p1_good -says {mirror passes} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_p1.gds mirror --ratio 1 --polarity p
+case structure_mirror_ratio_one_more -expect fail -says {4 output units, expected 5} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_n4.gds mirror --ratio 5 --polarity n
+case structure_mirror_ratio_one_fewer -expect fail -says {4 output units, expected 3} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_n4.gds mirror --ratio 3 --polarity n
+case structure_mirror_n1_as_ratio_two -expect fail -says {1 output units, expected 2} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_n1.gds mirror --ratio 2 --polarity n
+case structure_mirror_out_extra_mirror_row -expect fail \
+    -says {mirror row 1 at y = 5\.000 um: 5 output units, expected 4\n.*fails, 1 finding} -- \
+    {*}$structure_py $planted/mirror_n_out_extra_mirror.gds mirror --ratio 4 --polarity n
+case structure_mirror_out_extra_cascode_row -expect fail \
+    -says {cascode row 0 at y = 20\.000 um: 5 output units, expected 4\n.*fails, 1 finding} -- \
+    {*}$structure_py $planted/mirror_n_out_extra_cascode.gds mirror --ratio 4 --polarity n
+case structure_mirror_p_out_extra -expect fail -says {cascode row 1 at y = 5\.000 um: 5 output units, expected 4} -- \
+    {*}$structure_py $planted/mirror_p_out_extra.gds mirror --ratio 4 --polarity p
+case structure_mirror_two_references -expect fail -says {mirror row 1 [^\n]*: 2 reference units, expected 1} -- \
+    {*}$structure_py $planted/mirror_n_two_references.gds mirror --ratio 4 --polarity n
+
+# mirror end dummies
+case structure_mirror_left_dummy_missing -expect fail \
+    -says {mirror row 1 at y = 5\.000 um: no dummy at the left end, it holds the reference unit at \(5\.600, 5\.000\).*fails, 1 finding} -- \
+    {*}$structure_py $planted/mirror_n_left_dummy_missing.gds mirror --ratio 4 --polarity n
+case structure_mirror_right_dummy_missing -expect fail \
+    -says {cascode row 0 at y = 20\.000 um: no dummy at the right end, it holds an output unit at \(21\.100, 20\.000\).*fails, 1 finding} -- \
+    {*}$structure_py $planted/mirror_n_right_dummy_missing.gds mirror --ratio 4 --polarity n
+case structure_mirror_ends_left_then_right -expect fail \
+    -says {cascode row 0 [^\n]*no dummy at the right end[^\n]*\n.*fail: mirror row 1 [^\n]*no dummy at the left end.*fails, 2 finding} -- \
+    {*}$structure_py $planted/mirror_n_ends_left_then_right.gds mirror --ratio 4 --polarity n
+case structure_mirror_ends_right_then_left -expect fail \
+    -says {cascode row 0 [^\n]*no dummy at the left end[^\n]*\n.*fail: mirror row 1 [^\n]*no dummy at the right end.*fails, 2 finding} -- \
+    {*}$structure_py $planted/mirror_n_ends_right_then_left.gds mirror --ratio 4 --polarity n
+case structure_mirror_p_right_dummy_missing -expect fail \
+    -says {mirror row 0 at y = 20\.000 um: no dummy at the right end, it holds an output unit} -- \
+    {*}$structure_py $planted/mirror_p_right_dummy_missing.gds mirror --ratio 4 --polarity p
+
+# mirror branches, rows and ports
+case structure_mirror_drain_open -expect fail \
+    -says {mirror row 1 [^\n]*: mirror unit at \(13\.600, 5\.000\) drains into no cascode} -- \
+    {*}$structure_py $planted/mirror_n_drain_open.gds mirror --ratio 4 --polarity n
+case structure_mirror_cascode_astray -expect fail \
+    -says {cascode unit at \(17\.100, 20\.000\) has no diffusion on iin or iout} -- \
+    {*}$structure_py $planted/mirror_n_cascode_astray.gds mirror --ratio 4 --polarity n
+case structure_mirror_cascode_across -expect fail \
+    -says {cascode unit at \(13\.100, 20\.000\) has its diffusions on both iin and iout} -- \
+    {*}$structure_py $planted/mirror_n_cascode_across.gds mirror --ratio 4 --polarity n
+case structure_mirror_unit_shorted -expect fail -says {mirror unit at \(5\.600, 5\.000\) has both diffusions on vss} -- \
+    {*}$structure_py $planted/mirror_n_mirror_shorted.gds mirror --ratio 4 --polarity n
+case structure_mirror_branches_joined -expect fail -says {mirror unit at \(5\.600, 5\.000\) drains into both branches} -- \
+    {*}$structure_py $planted/mirror_n_branches_joined.gds mirror --ratio 4 --polarity n
+case structure_mirror_cascode_gate_below -expect fail \
+    -says {mirror row 1 [^\n]*: gate at \(21\.600, 5\.000\) is on vcas, not on iin or vss} -- \
+    {*}$structure_py $planted/mirror_n_cascode_gate_below.gds mirror --ratio 4 --polarity n
+case structure_mirror_one_row -expect fail \
+    -says {0 cascode rows, expected 1\nfail: 1 row\(s\), expected a mirror and a cascode row} -- \
+    {*}$structure_py $planted/mirror_n_one_row.gds mirror --ratio 4 --polarity n
+case structure_mirror_dummy_row -expect fail \
+    -says {row 0 at y = 35\.000 um holds 0 gate\(s\) on iin and 0 on vcas.*3 row\(s\), expected} -- \
+    {*}$structure_py $planted/mirror_n_dummy_row.gds mirror --ratio 4 --polarity n
+case structure_mirror_no_vcas_label -expect fail -says {no port vcas labelled on metal} -- \
+    {*}$structure_py $planted/mirror_n_no_vcas_label.gds mirror --ratio 4 --polarity n
+case structure_mirror_p_checked_as_n -expect fail -says {no port vss labelled on metal} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_p4.gds mirror --ratio 4 --polarity n
+case structure_mirror_n_checked_as_p -expect fail -says {no port vdd labelled on metal} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_n4.gds mirror --ratio 4 --polarity p
+case structure_mirror_polarity_unknown -expect fail -says {invalid choice: 'x'} -- \
+    {*}$structure_py $planted/cells/cascode_mirror_n4.gds mirror --ratio 4 --polarity x
+
 # unreadable inputs
 case structure_missing_pass_array -expect fail -says {no such file} -- \
     {*}$structure_py $planted/missing.gds pass_array --segments 2 --fingers 4
@@ -163,11 +308,23 @@ case structure_no_top_cell -expect fail -says {holds no top cell} -- \
     {*}$structure_py $planted/no_cell.gds pass_array --segments 2 --fingers 4
 case structure_two_top_cells -expect fail -says {holds 2 top cells} -- \
     {*}$structure_py $planted/two_tops.gds sub_ring --box 0 0 9.7 9.7
+case structure_missing_diff_pair -expect fail -says {no such file.*verdict: diff_pair cannot run} -- \
+    {*}$structure_py $planted/missing.gds diff_pair --units 4
+case structure_missing_mirror -expect fail -says {no such file.*verdict: mirror cannot run} -- \
+    {*}$structure_py $planted/missing.gds mirror --ratio 4 --polarity n
+case structure_text_file_diff_pair -expect fail -says {cannot read .*unknown format.*verdict: diff_pair cannot run} -- \
+    {*}$structure_py $planted/text_file.gds diff_pair --units 4
+case structure_text_file_mirror -expect fail -says {cannot read .*unknown format.*verdict: mirror cannot run} -- \
+    {*}$structure_py $planted/text_file.gds mirror --ratio 4 --polarity p
+case structure_truncated_diff_pair -expect fail -says {cannot read .*end-of-file.*verdict: diff_pair cannot run} -- \
+    {*}$structure_py $planted/truncated.gds diff_pair --units 4
+case structure_truncated_mirror -expect fail -says {cannot read .*end-of-file.*verdict: mirror cannot run} -- \
+    {*}$structure_py $planted/truncated.gds mirror --ratio 4 --polarity n
 case structure_unknown_check -expect fail -says {invalid choice} -- \
     {*}$structure_py $planted/ring_sub_good.gds ring_count
 
 # run over a cell list
-case structure_run_planted -says {verdict: structure passes, 4 cell} -- \
+case structure_run_planted -says {verdict: structure passes, 10 cell} -- \
     tclsh checks/run_structure.tcl --gds $planted/cells
 case structure_run_ring_deleted -expect fail -says {follower_iso: no closed substrate ring} -- \
     tclsh checks/run_structure.tcl --cells tests/cases/structure/fault_cells.tcl --gds $planted/fault
@@ -177,11 +334,18 @@ case structure_run_no_cell_list -expect fail -says {cannot read the cell list} -
     tclsh checks/run_structure.tcl --cells $planted/no_cells.tcl
 case structure_run_unchecked_cell -expect fail -says {rppd_ladder: no structure check for rppd_ladder} -- \
     tclsh checks/run_structure.tcl --cells tests/cases/structure/unchecked_cells.tcl --gds $planted/cells
+case structure_run_pair_no_units -expect fail -says {diff_pair_cc: cannot check, no units in the cell list} -- \
+    tclsh checks/run_structure.tcl --cells $planted/list_pair_no_units.tcl --gds $planted/cells
+case structure_run_mirror_no_ratio -expect fail -says {cascode_mirror_n4: cannot check, no ratio in the cell list} -- \
+    tclsh checks/run_structure.tcl --cells $planted/list_mirror_no_ratio.tcl --gds $planted/cells
+case structure_run_mirror_no_polarity -expect fail \
+    -says {cascode_mirror_n4: cannot check, no polarity in the cell list} -- \
+    tclsh checks/run_structure.tcl --cells $planted/list_mirror_no_polarity.tcl --gds $planted/cells
 case structure_run_unknown_option -expect fail -says {unknown option} -- \
     tclsh checks/run_structure.tcl --cell layout/cells.tcl
 
 # cells built by make
-case structure_cells -says {verdict: structure passes, 4 cell} -- \
+case structure_cells -says {verdict: structure passes, 10 cell} -- \
     tclsh checks/run_structure.tcl
 # Hand count on guard_ring_sub (box 0 0 20 20): the contact centre line is
 # the box plus the 0.5 um band, 20.5 um, rounded up to whole 0.34 um
@@ -189,6 +353,19 @@ case structure_cells -says {verdict: structure passes, 4 cell} -- \
 # four sides gives 4 x 61 = 244 contacts and gaps of 0.34 - 0.16 = 0.18 um.
 case structure_hand_count_sub_ring -says {contacts = 244\n.*worst gap = 0\.180 um} -- \
     {*}$structure_py build/gds/guard_ring_sub.gds sub_ring --box 0 0 20 20
+# Hand count on diff_pair_cc: columns 3.48 um apart (2.68 um of active and a 0.8 um gap), each
+# gate 1.34 um into its active, rows with their active at 0 to 10 um and -15.1 to -5.1 um. Side 1
+# holds columns 1 and 4 of the top row and 2 and 3 of the bottom row, side 2 the others, so both
+# centroids are x = 1.34 + 3.48 * (1 + 4 + 2 + 3) / 4 = 10.04 um, y = (5 + 5 - 10.1 - 10.1) / 4 = -2.55 um.
+case structure_diff_pair_cc_figures \
+    -says {: dummy 1 2 2 1 dummy\n[^\n]*: dummy 2 1 1 2 dummy\n.*side 1 centroid = \(10\.0400, -2\.5500\) um\nside 2 centroid = \(10\.0400, -2\.5500\) um\n.*dx = 0\.0000 um, dy = 0\.0000 um} -- \
+    {*}$structure_py build/gds/diff_pair_cc.gds diff_pair --units 4
+case structure_cascode_mirror_n4_figures \
+    -says {reference units 1, output units 4 .*reference units 1, output units 4 .*mirror passes} -- \
+    {*}$structure_py build/gds/cascode_mirror_n4.gds mirror --ratio 4 --polarity n
+case structure_cascode_mirror_p4_figures \
+    -says {reference units 1, output units 4 .*reference units 1, output units 4 .*mirror passes} -- \
+    {*}$structure_py build/gds/cascode_mirror_p4.gds mirror --ratio 4 --polarity p
 case structure_pass_array_figures -says {fingers = 128 .*strapped ends = 256 of 256} -- \
     {*}$structure_py build/gds/pass_array.gds pass_array --segments 8 --fingers 16 --hv
 

@@ -12,6 +12,8 @@ LAYERS = {
     "Metal1": (8, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
@@ -30,6 +32,19 @@ ENDCAP = 0.5
 STRAP = 0.4
 GATE_LINE = 0.3
 GATE_BAR = (-0.6, -0.3)
+
+# matched units and their routing
+UNIT_DIFFUSION = 0.6
+UNIT_CONTACT = 0.4
+GATE_CONTACT = 0.7
+GATE_FOOT = 0.9
+PAD = 0.26
+TRACK = 0.3
+TRACK_START = 1.5
+TRACK_PITCH = 0.6
+VIA = 0.19
+SPINE_START = 1.0
+SPINE_PITCH = 0.8
 
 # labels go on the text datatype of their metal
 LABEL_DATATYPE = 25
@@ -55,6 +70,8 @@ class Builder:
         self.layout = layout
         self.regions = {name: db.Region() for name in LAYERS}
         self.labels = []
+        self.terminals = []
+        self.ports = []
 
     def rect(self, layer, *corners):
         self.regions[layer].insert(box(*corners))
@@ -125,6 +142,65 @@ class Builder:
         if thick:
             self.rect("ThickGateOx", x - 0.5, bottom - STRAP - 0.5, right + 0.5, top + STRAP + 0.5)
 
+    def unit(self, x, y, width, length, nets, pmos=False, up=0.0):
+        bottom = y + up
+        end = x + 2 * UNIT_DIFFUSION + length
+        gate_left = x + UNIT_DIFFUSION
+        self.rect("Activ", x, bottom, end, bottom + width)
+        self.rect("GatPoly", gate_left, bottom - GATE_FOOT, gate_left + length, bottom + width + ENDCAP)
+        self.rect("ThickGateOx", x - 0.3, bottom - GATE_FOOT - 0.3, end + 0.3,
+                  bottom + width + ENDCAP + 0.3)
+        if pmos:
+            self.rect("pSD", x - IMPLANT, bottom - IMPLANT, end + IMPLANT, bottom + width + IMPLANT)
+        gate, left, right = nets
+        places = [(gate, gate_left + length / 2, bottom - GATE_CONTACT),
+                  (left, x + UNIT_DIFFUSION / 2, bottom + UNIT_CONTACT),
+                  (right, end - UNIT_DIFFUSION / 2, bottom + UNIT_CONTACT)]
+        for net, contact_x, contact_y in places:
+            self.regions["Cont"].insert(contact(contact_x, contact_y))
+            self.terminals.append((y, net, contact_x, contact_y))
+
+    def route(self):
+        """Joins the unit terminals of each net: Metal1 down to a Metal2 track under the row,
+        tracks to a Metal3 spine left of every unit."""
+        if not self.terminals:
+            if self.ports:
+                raise ValueError("port without units")
+            return
+        nets = []
+        for _, net, _, _ in self.terminals:
+            if net not in nets:
+                nets.append(net)
+        left = min(x for _, _, x, _ in self.terminals) - UNIT_DIFFUSION
+        spines = {net: left - SPINE_START - index * SPINE_PITCH for index, net in enumerate(nets)}
+
+        def track_y(row, net):
+            return row - TRACK_START - nets.index(net) * TRACK_PITCH
+
+        # stubs and tracks
+        reach = {}
+        for row, net, x, y in self.terminals:
+            level = track_y(row, net)
+            self.rect("Metal1", x - PAD / 2, level - TRACK / 2, x + PAD / 2, y + PAD / 2)
+            self.rect("Via1", x - VIA / 2, level - VIA / 2, x + VIA / 2, level + VIA / 2)
+            reach[(row, net)] = max(reach.get((row, net), x), x)
+        levels = {}
+        for (row, net), right in reach.items():
+            level = track_y(row, net)
+            spine = spines[net]
+            self.rect("Metal2", spine - TRACK / 2, level - TRACK / 2, right + TRACK / 2, level + TRACK / 2)
+            self.rect("Via2", spine - VIA / 2, level - VIA / 2, spine + VIA / 2, level + VIA / 2)
+            levels.setdefault(net, []).append(level)
+
+        # spines and their labels
+        for net, spine in spines.items():
+            low, high = min(levels[net]), max(levels[net])
+            self.rect("Metal3", spine - TRACK / 2, low - TRACK / 2, spine + TRACK / 2, high + TRACK / 2)
+        for net, text in self.ports:
+            if net not in spines:
+                raise ValueError(f"port on {net}, which no unit uses")
+            self.label("Metal3", text, spines[net], min(levels[net]))
+
     def contact_edit(self, action, x, y, dx=0.0, dy=0.0):
         target = contact(x, y)
         kept = db.Region()
@@ -141,6 +217,7 @@ class Builder:
         self.regions["Cont"] = kept
 
     def fill(self, cell):
+        self.route()
         for name, region in self.regions.items():
             if not region.is_empty():
                 cell.shapes(self.layout.layer(*LAYERS[name])).insert(region)
@@ -193,6 +270,14 @@ def build_cell(layout, cells, name):
                 straps = next((word for word in arguments[5:]
                                if word in ("top", "bottom", "both", "none")), "both")
                 builder.comb(*numbers, straps=straps, thick="thick" in arguments[5:])
+            elif command == "unit":
+                options = arguments[7:]
+                up = float(options[options.index("up") + 1]) if "up" in options else 0.0
+                builder.unit(*map(float, arguments[:4]), arguments[4:7], pmos="p" in options, up=up)
+            elif command == "ports":
+                builder.ports.extend((net, net) for net in arguments)
+            elif command == "port":
+                builder.ports.append((arguments[0], arguments[1]))
             elif command == "contact":
                 builder.contact_edit(arguments[0], *map(float, arguments[1:]))
             elif command == "place":
@@ -206,7 +291,10 @@ def build_cell(layout, cells, name):
                 raise ValueError(f"unknown command {command}")
         except (IndexError, KeyError, ValueError) as problem:
             raise SystemExit(f"{where}: {problem}")
-    builder.fill(cell)
+    try:
+        builder.fill(cell)
+    except ValueError as problem:
+        raise SystemExit(f"{os.path.join(HERE, name)}.txt: {problem}")
     return cell
 
 
@@ -225,6 +313,14 @@ def write_case(name, output):
             data = handle.read()
         with open(target, "wb") as handle:
             handle.write(data[:int(words[2])])
+        return target
+    if commands[0] == "cell":
+        target = os.path.join(output, name + ".tcl")
+        with open(target, "w") as handle:
+            handle.write("set cells {\n")
+            for _, words in read_description(name):
+                handle.write(f"    {words[1]} {{{' '.join(words[2:])}}}\n")
+            handle.write("}\n")
         return target
     layout = db.Layout()
     layout.dbu = DBU

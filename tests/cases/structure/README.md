@@ -18,15 +18,27 @@ comment.
 | `label LAYER NAME x y` | a label NAME on LAYER's text datatype 25 (Metal1 8/25, Metal2 10/25) |
 | `contact drop x y` | removes the contact centred at x y |
 | `contact move x y dx dy` | moves the contact centred at x y |
+| `unit x y W L GATE LEFT RIGHT [p] [up DY]` | one matched device with its Activ corner at x y: Activ W high, one GatPoly stripe L long with a contact below the Activ, a contact in each 0.6 um diffusion, ThickGateOx over it, pSD over it with `p`. GATE, LEFT and RIGHT name the nets. `up` moves the device by DY but keeps it on the tracks of row y |
+| `ports NET ...` | a label with the net's own name on each net's spine |
+| `port NET TEXT` | a label TEXT on the spine of NET |
 | `place NAME dx dy` | an instance of the cell of `NAME.txt` |
 | `orphan` | a second top cell |
 
+The units of a cell are wired by net name. Each contact gets a Metal1 strip
+down to a Metal2 track under its row, 1.5 um below y and 0.6 um apart, one
+track per net in the order the nets first appear. The tracks of a net end on
+one Metal3 spine left of the leftmost unit, 1 um out and 0.8 um apart, and
+the port labels go on the spines (Metal3 30/25). A net without a label is
+internal, as `ref` and `out` are in the mirrors.
+
 Three commands replace the whole file: `text` writes a text file, `truncate
 NAME BYTES` the first BYTES of `NAME.gds`, and `empty` a GDS library without
-cells.
+cells. A file of `cell NAME GENERATOR PARAMETERS...` lines is written as a
+cell list `NAME.tcl` for `checks/run_structure.tcl --cells` rather than as a
+GDS.
 
-LAYER is one of Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD, NWell,
-nBuLay and ThickGateOx. Only labels in the top cell are ports to the
+LAYER is one of Activ, GatPoly, Cont, Metal1, Via1, Metal2, Via2, Metal3,
+pSD, NWell, nBuLay and ThickGateOx. Only labels in the top cell are ports to the
 checks, so a cell that places another one labels its ports again. A ring
 whose centre line is a whole number of pitches a side (for example the
 9.7 um box, 10.2 um = 30 pitches) has 0.18 um gaps all round, which the gap
