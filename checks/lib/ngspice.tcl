@@ -101,3 +101,36 @@ proc run_ngspice {folder deck log} {
         fail "ngspice failed on $deck: see [file join $folder $log]"
     }
 }
+
+# Reads every value NAME that an ngspice output prints, of either sign; an error anywhere is a failure.
+proc read_values {log name} {
+    if {![file readable $log]} {
+        fail "no ngspice output $log"
+    }
+    set file [open $log r]
+    set text [read $file]
+    close $file
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
+            fail "ngspice reported an error in $log: [string trim $line]"
+        }
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                fail "$name in $log is not a number: '$value'"
+            }
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+# Reads the one value NAME that an ngspice output prints, of either sign.
+proc read_signed_figure {log name} {
+    set values [read_values $log $name]
+    if {[llength $values] != 1} {
+        fail "expected one '$name = number' line in $log, found [llength $values]"
+    }
+    return [lindex $values 0]
+}

@@ -1,0 +1,4 @@
+* cascode_mirror_n4 stand-in: the output is open
+.subckt cascode_mirror_n4 iin iout vcas vss
+rin iin vss 2meg
+.ends cascode_mirror_n4

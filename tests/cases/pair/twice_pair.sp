@@ -1,0 +1,19 @@
+* diff_pair_cc offset printed twice
+vcm cm 0 1.0
+vdiff diff 0 0
+egate1 g1 cm diff 0 0.5
+egate2 g2 cm diff 0 -0.5
+vdrain1 d1 0 {vdd - 0.6}
+vdrain2 d2 0 {vdd - 0.6}
+itail s 0 40n
+xdut g1 g2 d1 d2 s 0 diff_pair_cc
+
+.control
+dc vdiff -50m 50m 0.05m
+let imbalance = i(vdrain1) - i(vdrain2)
+meas dc crossing find v(diff) when imbalance=0
+let offset_mv = crossing * 1000
+print offset_mv
+print offset_mv
+.endc
+.end
