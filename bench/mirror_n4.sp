@@ -1,13 +1,13 @@
 * cascode_mirror_n4 ratio and output resistance, against a simple mirror of the same units
-* vcas sits 0.25 V above the reference gate, so the mirror devices keep about 0.2 V across them at every corner.
+* vcas sits 0.17 V above the reference gate, which leaves the mirror devices about 0.18 V at every corner.
 vsupply vdd 0 {vdd}
 vsense_in vdd feed 0
 iref feed iin 250n
 ecascode vcas shift iin 0 1
-vshift shift 0 0.25
+vshift shift 0 0.17
 vout out 0 0.4 ac 1
 vsense_cascode out iout 0
-xdut iin iout vcas 0 cascode_mirror_n4
+xdut iin iout vcas vdd 0 cascode_mirror_n4
 
 * simple mirror
 isimple vdd gate 250n

@@ -1,13 +1,13 @@
 * cascode_mirror_p1 ratio and output resistance, against a simple mirror of the same units
-* vcas sits 0.25 V below the reference gate, so the mirror devices keep about 0.2 V across them at every corner.
+* vcas sits 0.20 V below the reference gate, which leaves the mirror devices about 0.19 V at every corner.
 vsupply vdd 0 {vdd}
 iref iin return 250n
 vsense_in return 0 0
 ecascode vcas shift iin 0 1
-vshift shift 0 -0.25
+vshift shift 0 -0.20
 vout out 0 0.2 ac 1
 vsense_cascode iout out 0
-xdut iin iout vcas vdd cascode_mirror_p1
+xdut iin iout vcas vdd 0 cascode_mirror_p1
 
 * simple mirror
 isimple gate 0 250n

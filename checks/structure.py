@@ -702,8 +702,20 @@ def on_words(names, net):
     return net_words(names.get(net, []))
 
 
-def check_dummies(report, rows, describe, rail, rail_net, names):
-    """Dummies at both ends of every row, each with its diffusions on the rail."""
+def shorted(unit):
+    """A unit whose gate and both diffusions are one net, a dummy inside a well of its own."""
+    return (unit.gate_net is not None and len(unit.diffusions) == 2
+            and all(net == unit.gate_net for net in unit.diffusions))
+
+
+def check_dummies(report, rows, describe, rail, rail_net, names, others=False):
+    """Dummies at both ends of every row, each with its diffusions on the rail.
+
+    With others, a shorted unit on any net counts as a dummy too.
+    """
+    def dummy(unit):
+        return unit.gate_net == rail_net or (others and shorted(unit))
+
     for row in rows:
         for unit in row.units:
             if unit.gate_net != rail_net:
@@ -717,10 +729,10 @@ def check_dummies(report, rows, describe, rail, rail_net, names):
                             f"diffusions, expected 2")
 
         left = 0
-        while left < len(row.units) and row.units[left].gate_net == rail_net:
+        while left < len(row.units) and dummy(row.units[left]):
             left += 1
         right = 0
-        while right < len(row.units) and row.units[-1 - right].gate_net == rail_net:
+        while right < len(row.units) and dummy(row.units[-1 - right]):
             right += 1
         report.figure(f"{row.name}: dummies at the left end {left}, at the right end {right}")
         for side, count, unit in (("left", left, row.units[0]), ("right", right, row.units[-1])):
@@ -868,7 +880,7 @@ def check_mirror(drawing, report, ratio, polarity):
                 continue
             gate = ports["iin"] if role == "mirror" else ports["vcas"]
             for unit in row.units:
-                if unit.gate_net == ports[rail]:
+                if unit.gate_net == ports[rail] or shorted(unit):
                     kinds[id(unit)] = "dummy"
                     continue
                 if unit.gate_net != gate:
@@ -910,7 +922,7 @@ def check_mirror(drawing, report, ratio, polarity):
             return "an output unit"
         return f"a gate {on_words(names, unit.gate_net)}"
 
-    check_dummies(report, rows, describe, rail, ports[rail], names)
+    check_dummies(report, rows, describe, rail, ports[rail], names, others=True)
 
 
 def cascode_kind(unit, ports, branches):

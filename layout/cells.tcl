@@ -6,8 +6,8 @@ set cells {
     follower_iso       {follower_iso fingers 10 w 10 l 0.5}
     diff_pair_cc       {diff_pair_cc w 10 l 2 units 4 rows 2 dummies 1}
     diff_pair_cc_small {diff_pair_cc w 4 l 1 units 2 rows 1 dummies 1}
-    cascode_mirror_n1  {cascode_mirror polarity n ratio 1 w 10 l 2 wc 10 lc 1 dummies 1}
-    cascode_mirror_n4  {cascode_mirror polarity n ratio 4 w 10 l 2 wc 10 lc 1 dummies 1}
-    cascode_mirror_p1  {cascode_mirror polarity p ratio 1 w 10 l 2 wc 10 lc 1 dummies 1}
-    cascode_mirror_p4  {cascode_mirror polarity p ratio 4 w 10 l 2 wc 10 lc 1 dummies 1}
+    cascode_mirror_n1  {cascode_mirror polarity n ratio 1 w 10 l 2 wc 20 lc 4 dummies 1}
+    cascode_mirror_n4  {cascode_mirror polarity n ratio 4 w 10 l 2 wc 20 lc 4 dummies 1}
+    cascode_mirror_p1  {cascode_mirror polarity p ratio 1 w 10 l 2 wc 20 lc 4 dummies 1}
+    cascode_mirror_p4  {cascode_mirror polarity p ratio 4 w 10 l 2 wc 20 lc 4 dummies 1}
 }

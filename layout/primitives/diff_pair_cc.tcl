@@ -14,7 +14,7 @@ proc diff_pair_cc {cellname args} {
     }
 
     # ABBA along the first row, BAAB along the second
-    set dummy [list type sg13_hv_nmos w $w l $l dummy 1]
+    set dummy [list type sg13_hv_nmos w $w l $l dummy vss]
     set layout {}
     for {set row 0} {$row < $rows} {incr row} {
         set units_of_row [lrepeat $dummies $dummy]
@@ -35,5 +35,6 @@ proc diff_pair_cc {cellname args} {
         set channel {{d1 top} {d2 top} {s top}}
         set gates {top {g1 g2}}
     }
-    rows::draw $cellname $layout $channel $gates {g1 g2 d1 d2 s} vss sub
+    rows::draw $cellname [dict create rows $layout channel $channel gates $gates \
+        outer {kind sub net vss} ports {g1 g2 d1 d2 s vss}]
 }

@@ -218,6 +218,12 @@ case structure_pair_no_poly -expect fail -says {layer GatPoly \(5/0\) not found.
 case structure_mirror_n4_good \
     -says {cascode row 0 at y = 20\.000 um: dummy ref out out out out dummy\ncascode row 0 [^\n]*reference units 1, output units 4 \(expected 1 and 4\)\nmirror row 1 at y = 5\.000 um: dummy ref out out out out dummy\n.*dummies at the left end 1, at the right end 1\n.*mirror passes} -- \
     {*}$structure_py $planted/cells/cascode_mirror_n4.gds mirror --ratio 4 --polarity n
+# cascode-row dummies inside the cascodes' own well, shorted on its net
+case structure_mirror_well_dummies -says {cascode row 0 [^\n]*: dummy ref out out out out dummy\n.*dummies at the left end 1, at the right end 1\n.*mirror passes} -- \
+    {*}$structure_py $planted/mirror_n_well_dummies.gds mirror --ratio 4 --polarity n
+case structure_mirror_well_dummy_open -expect fail \
+    -says {cascode row 0 [^\n]*: no dummy at the left end} -- \
+    {*}$structure_py $planted/mirror_n_well_dummy_open.gds mirror --ratio 4 --polarity n
 case structure_mirror_n1_good -says {reference units 1, output units 1 .*reference units 1, output units 1 .*mirror passes} -- \
     {*}$structure_py $planted/cells/cascode_mirror_n1.gds mirror --ratio 1 --polarity n
 case structure_mirror_p4_good \

@@ -1,5 +1,5 @@
 * cascode_mirror_n4 stand-in: a simple mirror with 1 uS more only above 1.61 V, past the range
-.subckt cascode_mirror_n4 iin iout vcas vss
+.subckt cascode_mirror_n4 iin iout vcas vdd vss
 xref iin iin vss vss sg13_hv_nmos w=10u l=2u ng=1
 xout1 iout iin vss vss sg13_hv_nmos w=10u l=2u ng=1
 xout2 iout iin vss vss sg13_hv_nmos w=10u l=2u ng=1
