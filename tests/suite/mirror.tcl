@@ -96,3 +96,15 @@ case mirror_compare_bad_tolerance -expect fail -says {tolerance must be} -- \
     tclsh $compare -tolerance 2%
 case mirror_compare_one_log -expect fail -says {give both} -- \
     tclsh $compare -schematic-log $cases/schematic_4_0000.out
+
+# study of the cascodes' body, size and vcas offset, on the drawn design only
+set study sizing/mirror_study.tcl
+case mirror_study_drawn -timeout 120 \
+    -says {inner_20x4\s+258\.1\s+109\.38\s+267\.71\s+559\.07\s+109\.18\s+948\.41} -- \
+    tclsh $study inner_20x4
+case mirror_study_unknown_variant -expect fail -says {unknown variant or option nokit_body} -- \
+    tclsh $study nokit_body
+case mirror_study_missing_bench -expect fail -says {cannot read} -- \
+    tclsh $study -benches $cases/nokit_absent inner_20x4
+case mirror_study_no_offset_source -expect fail -says {no vshift line} -- \
+    tclsh $study -benches $cases/no_vshift inner_20x4

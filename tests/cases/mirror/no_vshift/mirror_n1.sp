@@ -1,0 +1,3 @@
+* mirror_n1 bench with no vcas offset source
+vsupply vdd 0 {vdd}
+.end
