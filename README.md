@@ -40,7 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `schematic/` | SPICE schematics of the cells, written apart from the layouts |
 | `bench/` | ngspice benches |
 | `checks/` | own layout checks (KLayout Python) and comparison scripts |
-| `sizing/` | sizing script and its library, sizes in `sizing/design.tcl` (doc/sizing.md) |
+| `sizing/` | sizing script and its library, sizes in `sizing/design.tcl` (doc/sizing.md), the mirror study |
 | `model/` | Verilog-A model of the LDO (not built yet) |
 | `cace/` | CACE datasheet source (not built yet) |
 | `lef/` | committed LEF (not built yet) |
@@ -53,7 +53,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | target | does |
 |---|---|
-| `make` | GDS of every drawn cell in `build/gds/`, the kit's `.spiceinit` beside the benches, the sizing report |
+| `make` | GDS of every drawn cell in `build/gds/`, its picture in `doc/pictures/`, the kit's `.spiceinit` beside the benches, the sizing report |
 | `make sizing` | the sizing report: loop poles and margins at 60 points, pass width, load steps, budget and fault prediction, also in `build/sizing/report.txt` |
 | `make structure` | own structure checks on the built GDS |
 | `make test` | own tests, ending in `N passed, N failed` |
@@ -62,6 +62,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Status
 
-The pass array, both guard rings and the isolated-well follower are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.rst`. The rings' LVS waits on the sign-off command, which refuses a cell with no device, and our structure check stands in for it by tracing each ring's taps to their port through the drawn metal. The LDO's rows, benches and remaining primitives are not built yet, and each stands in `signoff/pending`.
+The pass array, both guard rings, the isolated-well follower, the common-centroid input pair (two instances) and the cascoded bias mirrors (1:1 and 1:4 of each polarity) are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.md`. The rings' LVS waits on the sign-off command, which refuses a cell with no device, and our structure check stands in for it by tracing each ring's taps to their port through the drawn metal. The capacitor array, the divider ladder and the LDO's rows and benches are not built yet, and each stands in `signoff/pending`.
 
 The sizing script shows 45° or more of phase margin at all 60 points (three corners, both supply ends, ten loads) and a budget of 1.5 uA to 1.7 uA at no load, with the sizes and their reasons in doc/sizing.md. It does so with transient-path targets that the amplifier design must still meet.

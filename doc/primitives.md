@@ -1,0 +1,179 @@
+# Primitives
+
+The LDO is laid out from a small set of primitive cells, each drawn by a Magic Tcl generator in `layout/primitives/` with the kit's own device generators and our own placement and routing. Each cell has a SPICE schematic in `schematic/` written apart from its layout, a structure check in `checks/structure.py` that reads its GDS, and it is signed off on its own by `signoff run signoff/primitives.toml`. The cells that `make` builds and their parameters are listed in `layout/cells.tcl`, and `make` also draws the pictures below from the GDS (`layout/picture.py`, with the kit's KLayout colours).
+
+Eight cells are drawn so far. The capacitor array and the divider ladder are not drawn yet and stand in `signoff/pending`.
+
+## pass_array
+
+The pass device is a row of hv PMOS segments, each one kit device of several fingers. A poly strap runs above and below the active of every segment and is contacted to a narrow Metal1 gate line on both sides, so every finger is driven from both ends. The two gate lines meet in Metal1 bars at the ends of the row. Source and drain columns rise on Metal2 to a 10 um wide source bus above the row and a drain bus below it, each Metal1 and Metal2 joined by a via array. The body is tied by 1 um wide n-well tap strips between the segments, joined to the source bus.
+
+| port | meaning |
+|---|---|
+| `vin` | source and body |
+| `gate` | gate |
+| `vout` | drain |
+
+| parameter | LDO instance |
+|---|---|
+| `segments` | 8 |
+| `fingers` (per segment) | 16 |
+| `w` (per finger) | 11 um |
+| `l` | 0.4 um |
+
+That is 1408 um of total width at 0.4 um. The figure of 0.90 mA per 100 um at 0.15 V in the manlo architecture (section Pass device) on the slow corner at 125 °C gives about 12.7 mA for this width, so about 118 mV at 10 mA with the gate at 0 V. The extracted cell measures 115.7 mV there (results below). The margin to 150 mV is kept for the gate drive that the amplifier cannot give at 1.4 V in, and the array is not wider, so that the fault that cuts half its fingers, which about doubles the drop, is seen by the dropout row.
+
+![pass_array](pictures/pass_array.png)
+
+## guard_ring_sub and guard_ring_nwell
+
+Both rings are drawn outside a given inner box as a 0.5 um band of tap active under a 0.5 um Metal1 band, with one contact every 0.34 um (the minimum contact pitch) all the way round, corners included. The band is widened until every side holds a whole number of pitches. The substrate ring uses p+ taps. The n-well ring puts its n+ taps in a 1 um n-well band, because Magic draws n-buried layer under every tapped n-well and that layer needs 1 um width. With `isolate 1` the n-well ring also draws n-buried layer under the whole box, which cuts the p-well inside off the substrate.
+
+| cell | port | parameters |
+|---|---|---|
+| `guard_ring_sub` | `vss` (Metal1 ring) | `box {x1 y1 x2 y2}`, `net` |
+| `guard_ring_nwell` | `vdd` (Metal1 ring) | `box {x1 y1 x2 y2}`, `isolate 0\|1`, `net` |
+
+## follower_iso
+
+`follower_iso` is the test cell of the buffer in the error amplifier: an hv NMOS follower of 10 fingers of 10 um at 0.5 um whose body is tied to its source inside an isolated p-well. The kit's device generator draws the device with its own p-tap ring, which Metal1 bridges tie to the source. `guard_ring_nwell` with isolate surrounds it and is tied to the drain, and `guard_ring_sub` surrounds everything. Magic extracts the p-well inside the n-buried layer as a net of its own, so the device's body lands on `s` and LVS matches a schematic with the body on the source.
+
+| port | meaning |
+|---|---|
+| `d` | drain and n-well ring |
+| `g` | gate |
+| `s` | source and body |
+| `vss` | substrate ring |
+
+The diodes from the p-well to the n-buried layer (`s` to `d`) and from the n-buried layer to the substrate (`d` to `vss`) are not extracted. Both are reverse biased in use.
+
+![follower_iso](pictures/follower_iso.png)
+
+## Matched rows
+
+The pair and the mirrors share one router, `layout/lib/rows.tcl`. Every unit is one kit device with one gate, and the units of a row are placed on a common column pitch, each centred in its column and all in the same orientation (drain left, source right), so that no unit is mirrored against another. Two rows face each other across a routing channel. Each unit drops its drain and source on Metal2 straight into Metal3 tracks of the channel and its gate pad into Metal3 tracks outside its row. A net with tracks in several places is joined by a Metal4 line beyond the row ends. Dummies have the size of their row's units, with gate, drain and source covered in Metal1 and strapped to the tap ring round their row. A row may sit in rings of its own (its own well), and one substrate ring goes round the whole cell.
+
+## diff_pair_cc
+
+The input pair of the error amplifier is an hv NMOS pair with its units in a common-centroid pattern. The first row is drawn ABBA and the second BAAB, so each side has two units in each row and the two sides' centroids coincide in x and in y. Both sides share the source track in the middle of the channel. The drain tracks lie on either side of it, and the order is swapped between the rows (side 1 nearer in the first row, side 2 nearer in the second), so both sides see the same drain wiring in sum. The gate tracks are swapped the same way. With one row the pattern is ABBA and only the drain wiring differs between the sides.
+
+| port | meaning |
+|---|---|
+| `g1`, `g2` | gates of side 1 and side 2 |
+| `d1`, `d2` | drains |
+| `s` | common source |
+| `vss` | substrate ring, body and dummies |
+
+| parameter | meaning | `diff_pair_cc` (OTA) | `diff_pair_cc_small` |
+|---|---|---|---|
+| `w` | unit width | 10 um | 4 um |
+| `l` | unit length | 2 um | 1 um |
+| `units` | units per side | 4 | 2 |
+| `rows` | rows (1 or 2), each a whole number of ABBA groups | 2 | 1 |
+| `dummies` | dummy columns at each row end | 1 | 1 |
+
+The OTA instance is 40 um by 2 um per side, which keeps the pair in weak inversion at the tens of nanoamperes of the amplifier's minimum bias.
+
+![diff_pair_cc](pictures/diff_pair_cc.png)
+
+![diff_pair_cc_small](pictures/diff_pair_cc_small.png)
+
+## cascode_mirror
+
+The bias mirrors of the amplifier are wide-swing cascoded mirrors. The mirror devices take their gate from `iin`, which is the drain of the reference cascode, and both cascodes are biased from `vcas`. The cascodes sit in their own row above the mirror row, with the reference unit in the middle of each row and the output units split on both sides of it. A ratio of 1:N is drawn as one reference unit and N output units in each row.
+
+Every cascode has its body on `out`, the inner node of the output branch, in a well of its own: for NMOS an isolated p-well inside an n-well ring on `vdd` with n-buried layer under it, for PMOS an n-well apart from the mirror devices' n-well on `vdd`. The reference cascode shares that well, because the two inner nodes sit within tens of millivolts of each other whenever the output cascode conducts. The cascode-row dummies are shorted on `out` inside the well. Both polarities carry both rails, so the NMOS cell has `vdd` for its isolating ring and the PMOS cell has `vss` for the substrate ring between the two n-wells.
+
+The well is needed for the output resistance at fast_cold. With the cascode's body on the rail, its impact-ionisation current at 3.3 V and -40 °C leaves through the body, past the cascode, so it caps the output resistance near that of a simple mirror of the same units. The attempts below were run by `tclsh sizing/mirror_study.tcl` at commit f34fefc on the 1:1 schematics with the project's benches (the rail variants with their own `vcas` offsets). The figure is the least output resistance over the output range divided by that of the simple mirror.
+
+| cascodes | body | `vcas` offset | NMOS typical / slow_hot / fast_cold | PMOS typical / slow_hot / fast_cold |
+|---|---|---|---|---|
+| 10 um by 1 um | rail | 0.25 V | 74.1 / 30.8 / 6.33 | 160 / 27.2 / 7.01 |
+| 10 um by 4 um | rail | 0.25 V | 168.9 / 68.9 / 6.75 | 134.3 / 18.2 / 6.03 |
+| 20 um by 4 um | rail | 0.35 V | 71.1 / 26.5 / 8.72 | 440.8 / 33.8 / 9.08 |
+| 20 um by 4 um (drawn) | `out` | 0.17 V (n), 0.20 V (p) | 258.1 / 109.4 / 267.7 | 559.1 / 109.2 / 948.4 |
+
+With the body on the rail the fast_cold minimum sits at the far end of the range (3.1 V out for NMOS, 0.2 V out for PMOS), where the cascode holds more than about 2.1 V. Length and width hardly move it, and a larger offset only trades it against slow_hot, where the mirror devices then lack headroom. With the body on `out` the minimum moves to the headroom end of the range at every corner.
+
+| port | meaning |
+|---|---|
+| `iin` | reference current in (NMOS) or out (PMOS), and the mirror gates |
+| `iout` | output |
+| `vcas` | cascode gate bias |
+| `vdd` | NMOS: isolating ring of the cascode well. PMOS: mirror devices' source, body and n-well |
+| `vss` | NMOS: mirror devices' source and body, substrate ring. PMOS: substrate ring |
+
+| parameter | meaning | `_n1` | `_n4` | `_p1` | `_p4` |
+|---|---|---|---|---|---|
+| `polarity` | n or p | n | n | p | p |
+| `ratio` | output units per reference unit | 1 | 4 | 1 | 4 |
+| `w`, `l` | mirror unit | 10 um, 2 um | 10 um, 2 um | 10 um, 2 um | 10 um, 2 um |
+| `wc`, `lc` | cascode unit | 20 um, 4 um | 20 um, 4 um | 20 um, 4 um | 20 um, 4 um |
+| `dummies` | dummy columns at each row end | 1 | 1 | 1 | 1 |
+
+The benches hold `vcas` at a fixed offset beyond the reference gate voltage, 0.17 V for NMOS and 0.20 V for PMOS, which leaves the mirror devices about 0.18 V to 0.19 V at every corner. The amplifier's bias must make `vcas` the same way, for example with the reference current through a resistor above a diode-connected mirror unit. The slow_hot output resistance stays above 50 times the simple mirror's only while that offset is within about ±45 mV (NMOS) and ±35 mV (PMOS) of these values.
+
+![cascode_mirror_n4](pictures/cascode_mirror_n4.png)
+
+![cascode_mirror_p4](pictures/cascode_mirror_p4.png)
+
+The 1:1 instances are drawn the same way with one output unit (`pictures/cascode_mirror_n1.png` and `pictures/cascode_mirror_p1.png`).
+
+## Results
+
+Figures from `signoff run signoff/primitives.toml -v` at commit f34fefc, on the extracted netlists (`pass_array` with resistance and capacitance, the others with capacitance).
+
+| cell | size (um) | area (um²) | wiring (fF) | DRC | LVS |
+|---|---|---|---|---|---|
+| `pass_array` | 124.3 by 33.6 | 4176.5 | 510.6 | clean | 8 devices, 3 ports match |
+| `guard_ring_sub` | 21.3 by 21.3 | 453.7 | 0 | clean | not run, see below |
+| `guard_ring_nwell` | 22.1 by 22.1 | 487.5 | 5.9 | clean | not run, see below |
+| `follower_iso` | 21.0 by 22.3 | 467.8 | 39.7 | clean | 1 device, 4 ports match |
+| `diff_pair_cc` | 27.4 by 32.9 | 901.0 | 60.9 | clean | 12 devices, 6 ports match |
+| `diff_pair_cc_small` | 17.2 by 12.5 | 214.6 | 11.4 | clean | 6 devices, 6 ports match |
+| `cascode_mirror_n1` | 34.2 by 52.6 | 1799.3 | 54.3 | clean | 8 devices, 5 ports match |
+| `cascode_mirror_n4` | 50.5 by 52.6 | 2657.4 | 116.9 | clean | 14 devices, 5 ports match |
+| `cascode_mirror_p1` | 30.8 by 53.6 | 1652.0 | 48.2 | clean | 8 devices, 5 ports match |
+| `cascode_mirror_p4` | 47.5 by 53.6 | 2544.9 | 111.7 | clean | 14 devices, 5 ports match |
+
+| row | limit | typical | slow_hot | fast_cold |
+|---|---|---|---|---|
+| `pass.dropout_mv` at 1.4 V, 10 mA, gate at 0 V | at most 150 mV | 87.3 | 115.7 | 66.6 |
+| `follower.vgs_mv` at 3.3 V, 2 uA, source at 2.3 V | at most 700 mV | 523.3 | 468.2 | 524.8 |
+| `pair.offset_mv`, mean ± 3 sigma of 40 samples | within ±5 mV | -4.04 to 3.83 | -4.03 to 3.81 | -4.05 to 3.84 |
+| `mirror_n1.ratio_error_pct` | within ±2 % | +0.017 | +0.013 | +0.050 |
+| `mirror_n1.rout_ratio` | at least 50 | 258.1 | 109.4 | 267.7 |
+| `mirror_n4.ratio_error_pct` | within ±2 % | +0.017 | +0.013 | +0.050 |
+| `mirror_n4.rout_ratio` | at least 50 | 258.1 | 109.4 | 267.7 |
+| `mirror_p1.ratio_error_pct` | within ±2 % | +0.001 | -0.020 | +0.001 |
+| `mirror_p1.rout_ratio` | at least 50 | 559.1 | 109.2 | 947.9 |
+| `mirror_p4.ratio_error_pct` | within ±2 % | +0.001 | -0.013 | +0.001 |
+| `mirror_p4.rout_ratio` | at least 50 | 559.1 | 110.0 | 948.5 |
+
+The pair bench (`bench/pair.sp`) runs a 40 nA tail, the common mode at 1.0 V and both drains at `vdd` - 0.6 V, where the PMOS diode loads will hold them, and sweeps the differential input for equal drain currents. The seeds are fixed, so the three corners draw the same 40 samples. The mirror benches put 250 nA into the reference and sweep the output from 0.4 V to `vdd` - 0.2 V (NMOS) or from 0.2 V to `vdd` - 0.4 V (PMOS). They print the ratio error of largest magnitude and the least output resistance from an AC run every 50 mV, divided by that of a simple mirror of the same units at the same point. The ratio error row is nominal. Over 40 mismatch samples at typical on the extracted cells, `signoff sim signoff/primitives.toml mirror_n4 --corner typical --samples 40` at commit f34fefc gives a sigma of 3.69 % for the 1:4 NMOS mirror and 1.88 % for the 1:4 PMOS one. That spread is set by the 10 um by 2 um mirror units in weak inversion, and the amplifier's bias must allow for it.
+
+The well diodes of the mirrors (the NMOS cascode well to its ring, the PMOS cascode well to the substrate) are not extracted, as for `follower_iso`.
+
+Sign-off's LVS refuses an analog cell whose schematic holds no device, and a guard ring has none, so the two rings stand in `signoff/pending` with a 'tool:' reason. The LVS of `follower_iso` does not stand in for them. Its schematic has no well or substrate net, so `signoff run signoff/primitives.toml --only lvs,pex` on a copy of commit a7b2f22 with each fault patch applied still reports 1 device and 4 ports matching when the via1 array under the drain pad is deleted, which leaves the isolating ring, its n-well and its n-buried layer floating (`Rfloat0 ... 1e15` in the extracted netlist), and when the `vss` pad is drawn clear of the substrate ring. What stands in for the rings' LVS is the structure check below.
+
+## Structure checks
+
+`checks/structure.py` reads each GDS with KLayout. Besides counting fingers and ring contacts, it traces nets with KLayout's netlist extractor on a flat copy of the cell, so that two placements of one ring cell are two nets, and only labels in the top cell count as ports. A ring cell carries a label of its own, which says nothing about whether the cell that places it joins the ring to anything.
+
+For the rings, nets run from the metal stack down through contacts into the taps, from n+ taps into their n-well and from the n-well into n-buried layer. The substrate is not a conductor here, so a substrate ring reaches `vss` through its own metal or not at all. A ring passes when its taps are on the port it is drawn for (`vss` for `guard_ring_sub`, `vdd` for `guard_ring_nwell`, `d` and `vss` in `follower_iso`), when every piece of n-buried layer under an isolating ring is on the ring's net, and when every n-well and n-buried layer net of the cell reaches some port. Two planted faults in `signoff/primitives.toml` apply this to the real `follower_iso`: `well_tie_deleted` removes the via1 array of the drain pad and `substrate_tie_cut` moves the `vss` pad clear of the substrate ring.
+
+For `pass_array` the nets run through the metal stack only, because the gate poly joins both straps of every finger and would hide a cut gate line. A gate end counts as strapped when its poly strap carries a contact under Metal1 that the metal joins to the `gate` port. A strap that also carries a contact off that net fails, since that is a gate line cut partway.
+
+For the matched rows every gate is a unit, with the nets of its gate and of the diffusions on either side. Units are grouped into rows by their height. In `diff_pair_cc` a unit belongs to side 1 or side 2 by its gate net (`g1` or `g2`), and a gate on `vss` is a dummy. Each side must hold the given number of units, every row must end in a dummy at both ends, and the area-weighted centroids of the two sides' gates must lie within one grid step (0.005 um) of each other in x and in y. In `cascode_mirror` the row whose gates are on `iin` is the mirror row and the row on `vcas` the cascode row. A cascode with a diffusion on `iout` is an output unit and one on `iin` the reference, and a mirror unit belongs to the branch whose cascode its drain feeds. Each row must hold one reference unit and as many output units as the ratio, and end in a dummy at both ends, which is a gate on the rail or a unit shorted on one net (the cascode-row dummies inside their well). The planted fault `pair_centroid_split` draws the pair AABB in both rows, which LVS still matches, and the centroid check reports the sides 6.96 um apart in x.
+
+`make structure` at commit f34fefc counts on the built cells: 128 fingers in `pass_array`, all under thick oxide, with all 256 poly contacts joined to `gate` through Metal1, so every finger is strapped at both ends; 244 contacts on `guard_ring_sub` with a worst gap of 0.18 um, which is the hand count of 61 pitches of 0.34 um on each side of the 20.74 um centre line, and its taps on `vss`; 248 contacts on `guard_ring_nwell` with no part of the box outside n-buried layer and its taps on `vdd`; and in `follower_iso` one isolating n-well ring of 176 contacts with its taps on `d` inside one substrate ring of 248 contacts on `vss`. No cell has a floating well net. In `diff_pair_cc` it finds `dummy 1 2 2 1 dummy` over `dummy 2 1 1 2 dummy`, four units a side and both centroids at (10.040, -2.550) um. That is the hand count of the layout: columns 3.48 um apart, each gate 1.34 um into its active, side 1 in columns 1 and 4 of the first row and 2 and 3 of the second, so x = 1.34 + 3.48 × (1 + 4 + 2 + 3) / 4 = 10.04 um and y = (5 + 5 - 10.1 - 10.1) / 4 = -2.55 um. Each mirror has one reference and one or four output units in both rows and a dummy at every row end.
+
+## Comparisons
+
+`tclsh checks/pass_compare.tcl` runs one finger of the schematic device at 10 mA / 128 and the extracted array at 10 mA, both at tt, 27 °C and 1.4 V, and fails when they differ by more than 5 %. At commit 646aa50 routing adds 3.2 % (array 87.31 mV against one finger 84.64 mV). One finger fewer in every segment raises the drop by 6.7 % (128 / 120) on top of the routing, so it fails, but one finger too many lowers it by 5.9 % (128 / 136), which the routing brings back to -2.9 %, so it passes. That case is kept in the tests as a listed miss, and the structure check's finger count catches it.
+
+`tclsh checks/follower_compare.tcl` runs the extracted cell and the schematic device with its body on the source and on `vss` at tt, 27 °C and 3.3 V. The cell must agree with the body-tied device within 2 mV and lie at least 20 mV from the body-at-`vss` one. At commit 646aa50 it gives 523.26 mV for the cell and the body-tied device, and 927.54 mV with the body at `vss`.
+
+`tclsh tests/cases/pair/pelgrom.tcl` works the pair's offset sigma by hand from the kit's hv NMOS mismatch coefficients and compares it with the pair bench's 40 samples on the extracted cell at typical, within 30 % (40 samples give a sigma to about 11 %). Each unit of 10 um by 2 um has 7 mV um / sqrt(20 um²) = 1.565 mV of threshold spread, a side of four units 0.783 mV and the difference of the two sides 1.107 mV. The current-factor, width and length terms add 0.045 mV in weak inversion, so the hand figure is 1.108 mV. At commit f34fefc the extracted cell gives 1.312 mV (ratio 1.18), and `signoff sim signoff/primitives.toml pair --schematic --corner typical --samples 40` gives 1.03 mV on the schematic. The two netlists list the devices in a different order, so the same seeds draw different samples.
+
+`tclsh checks/mirror_compare.tcl -extract signoff/primitives.toml` runs `bench/mirror_n4_point.sp` at typical with the output at 1.0 V on the schematic and on the extracted `cascode_mirror_n4`, and fails when the current ratios differ by more than 2 %. At commit f34fefc both give 4.0003. A cell with half its output units reads -50 % and one with `iin` and `iout` exchanged -93.6 %.
