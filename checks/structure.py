@@ -759,24 +759,31 @@ def centroid(units):
     return Fraction(moment_x, 3 * area), Fraction(moment_y, 3 * area)
 
 
+def read_rows(drawing, report, port_names):
+    """Ports, their names, units and rows of a matched cell, or None after a finding."""
+    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+        drawing.region(name)
+    wiring = Wiring(drawing, devices=True)
+    ports = resolve_ports(report, wiring, port_names)
+    if ports is None:
+        return None
+    units = read_units(drawing, wiring)
+    if not units:
+        report.fail("no gate in the cell")
+        return None
+    return ports, label_names(wiring), units, rows_of(drawing, units)
+
+
 # common-centroid pair
 
 PAIR_PORTS = ["g1", "g2", "d1", "d2", "s", "vss"]
 
 
 def check_diff_pair(drawing, report, units_per_side):
-    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
-        drawing.region(name)
-    wiring = Wiring(drawing, devices=True)
-    ports = resolve_ports(report, wiring, PAIR_PORTS)
-    if ports is None:
+    found = read_rows(drawing, report, PAIR_PORTS)
+    if found is None:
         return
-    names = label_names(wiring)
-    units = read_units(drawing, wiring)
-    if not units:
-        report.fail("no gate in the cell")
-        return
-    rows = rows_of(drawing, units)
+    ports, names, units, rows = found
     sides = {ports["g1"]: "1", ports["g2"]: "2", ports["vss"]: "dummy"}
 
     def word(unit):
@@ -836,19 +843,11 @@ MIRROR_RAILS = {"n": "vss", "p": "vdd"}
 
 
 def check_mirror(drawing, report, ratio, polarity):
-    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
-        drawing.region(name)
     rail = MIRROR_RAILS[polarity]
-    wiring = Wiring(drawing, devices=True)
-    ports = resolve_ports(report, wiring, ["iin", "iout", "vcas", rail])
-    if ports is None:
+    found = read_rows(drawing, report, ["iin", "iout", "vcas", rail])
+    if found is None:
         return
-    names = label_names(wiring)
-    units = read_units(drawing, wiring)
-    if not units:
-        report.fail("no gate in the cell")
-        return
-    rows = rows_of(drawing, units)
+    ports, names, units, rows = found
     report.figure(f"gates = {len(units)} in {len(rows)} row(s)")
 
     # row roles from the gates they hold

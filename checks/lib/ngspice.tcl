@@ -8,29 +8,7 @@ proc fail {message} {
 
 # Reads the one value NAME that an ngspice output prints; anything else is a failure.
 proc read_figure {log name} {
-    if {![file readable $log]} {
-        fail "no ngspice output $log"
-    }
-    set file [open $log r]
-    set text [read $file]
-    close $file
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
-            fail "ngspice reported an error in $log: [string trim $line]"
-        }
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        fail "expected one '$name = number' line in $log, found [llength $values]"
-    }
-    set value [lindex $values 0]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
-        fail "$name in $log is not a number: '$value'"
-    }
+    set value [read_signed_figure $log $name]
     if {$value <= 0} {
         fail "$name in $log is not positive: $value"
     }
