@@ -16,8 +16,8 @@ HIDDEN_LAYERS = {
     (44, 0): "ThickGateOx",
 }
 
-# In the PMOS cells one NWell covers the whole cell and its hatching buries
-# the devices. We draw the well as an outline only.
+# In the PMOS cells the NWell covers whole rows and its hatching buries the
+# devices, so the well is drawn as an outline only.
 OUTLINED_LAYERS = {
     (31, 0): "NWell",
 }

@@ -17,7 +17,7 @@ case pair_offset_no_cell -timeout 60 -expect fail -says {ngspice failed} -- \
 case pair_offset_missing_netlist -expect fail -says {no pair netlist} -- \
     tclsh $measure 0 $cases/nokit_absent.spice
 
-# 40 samples of the schematic at typical against the hand figure
+# 40 samples of the extracted pair at typical against the hand figure
 case pair_pelgrom -timeout 300 -says {sigma agrees with the hand figure} -- tclsh $pelgrom
 
 # just past and just inside the 30 % tolerance on both sides, and a factor of 2 each way
