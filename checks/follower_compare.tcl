@@ -22,19 +22,13 @@ proc usage {message} {
 }
 
 # arguments
-if {[llength $argv] % 2} {
-    usage "options come in pairs: $argv"
-}
-foreach {option value} $argv {
-    switch -- $option {
-        -extract   { set config $value }
-        -netlist   { set netlist $value }
-        -tolerance { set tolerance $value }
-        -cell-log  { set cell_log $value }
-        -tied-log  { set tied_log $value }
-        -vss-log   { set vss_log $value }
-        default    { usage "unknown option $option" }
-    }
+read_options $argv {
+    -extract   config
+    -netlist   netlist
+    -tolerance tolerance
+    -cell-log  cell_log
+    -tied-log  tied_log
+    -vss-log   vss_log
 }
 if {![string is double -strict $tolerance] || $tolerance <= 0 || $tolerance >= 100} {
     fail "tolerance must be a number of millivolts above 0 and below 100, not '$tolerance'"

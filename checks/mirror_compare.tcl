@@ -21,18 +21,12 @@ proc usage {message} {
 }
 
 # arguments
-if {[llength $argv] % 2} {
-    usage "options come in pairs: $argv"
-}
-foreach {option value} $argv {
-    switch -- $option {
-        -extract       { set config $value }
-        -netlist       { set netlist $value }
-        -tolerance     { set tolerance $value }
-        -schematic-log { set schematic_log $value }
-        -extracted-log { set extracted_log $value }
-        default        { usage "unknown option $option" }
-    }
+read_options $argv {
+    -extract       config
+    -netlist       netlist
+    -tolerance     tolerance
+    -schematic-log schematic_log
+    -extracted-log extracted_log
 }
 if {![string is double -strict $tolerance] || $tolerance <= 0 || $tolerance >= 1} {
     fail "tolerance must be a fraction between 0 and 1, not '$tolerance'"

@@ -19,18 +19,12 @@ proc usage {message} {
 }
 
 # arguments
-if {[llength $argv] % 2} {
-    usage "options come in pairs: $argv"
-}
-foreach {option value} $argv {
-    switch -- $option {
-        -extract    { set config $value }
-        -netlist    { set netlist $value }
-        -tolerance  { set tolerance $value }
-        -array-log  { set array_log $value }
-        -finger-log { set finger_log $value }
-        default     { usage "unknown option $option" }
-    }
+read_options $argv {
+    -extract    config
+    -netlist    netlist
+    -tolerance  tolerance
+    -array-log  array_log
+    -finger-log finger_log
 }
 if {![string is double -strict $tolerance] || $tolerance <= 0 || $tolerance >= 1} {
     fail "tolerance must be a fraction between 0 and 1, not '$tolerance'"

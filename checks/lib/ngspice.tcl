@@ -6,6 +6,21 @@ proc fail {message} {
     exit 1
 }
 
+# Sets the caller's variables from option value pairs; NAMES maps each option to its variable.
+# The calling script defines usage.
+proc read_options {arguments names} {
+    if {[llength $arguments] % 2} {
+        usage "options come in pairs: $arguments"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $names $option]} {
+            usage "unknown option $option"
+        }
+        upvar 1 [dict get $names $option] variable
+        set variable $value
+    }
+}
+
 # Reads the one value NAME that an ngspice output prints; anything else is a failure.
 proc read_figure {log name} {
     set value [read_signed_figure $log $name]

@@ -17,17 +17,11 @@ proc usage {message} {
 }
 
 # arguments
-if {[llength $argv] % 2} {
-    usage "options come in pairs: $argv"
-}
-foreach {option value} $argv {
-    switch -- $option {
-        -config       { set config $value }
-        -values       { set values_file $value }
-        -mismatch-lib { set mismatch_lib $value }
-        -tolerance    { set tolerance $value }
-        default       { usage "unknown option $option" }
-    }
+read_options $argv {
+    -config       config
+    -values       values_file
+    -mismatch-lib mismatch_lib
+    -tolerance    tolerance
 }
 if {![string is double -strict $tolerance] || $tolerance <= 0 || $tolerance >= 1} {
     fail "tolerance must be a fraction between 0 and 1, not '$tolerance'"
