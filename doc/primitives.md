@@ -55,7 +55,7 @@ The pair and the mirrors share one router, `layout/lib/rows.tcl`. Every unit is 
 
 ## diff_pair_cc
 
-The input pair of the error amplifier is an hv NMOS pair with its units in a common-centroid pattern. The first row is drawn ABBA and the second BAAB, so each side has two units in each row and the two sides' centroids coincide in x and in y. Both sides share the source track in the middle of the channel. The drain tracks lie on either side of it, and the order is swapped between the rows (side 1 nearer in the first row, side 2 nearer in the second), so both sides see the same drain wiring in sum. The gate tracks are swapped the same way. With one row the pattern is ABBA and only the drain wiring differs between the sides.
+The input pair of the error amplifier is an hv NMOS pair with its units in a common-centroid pattern. The first row is drawn ABBA and the second BAAB, so each side has two units in each row and the two sides' centroids coincide in x and in y. Both sides share the source track in the middle of the channel, and each row's two drain tracks lie between the row and that track. Their order is swapped between the rows (side 1 nearer to the first row, side 2 nearer to the second), so both sides see the same drain wiring in sum. The gate tracks are swapped the same way. With one row the pattern is ABBA and only the drain wiring differs between the sides.
 
 | port | meaning |
 |---|---|
@@ -176,4 +176,4 @@ For the matched rows every gate is a unit, with the nets of its gate and of the 
 
 `tclsh tests/cases/pair/pelgrom.tcl` works the pair's offset sigma by hand from the kit's hv NMOS mismatch coefficients and compares it with the pair bench's 40 samples on the extracted cell at typical, within 30 % (40 samples give a sigma to about 11 %). Each unit of 10 um by 2 um has 7 mV um / sqrt(20 um²) = 1.565 mV of threshold spread, a side of four units 0.783 mV and the difference of the two sides 1.107 mV. The current-factor, width and length terms add 0.045 mV in weak inversion, so the hand figure is 1.108 mV. At commit f34fefc the extracted cell gives 1.312 mV (ratio 1.18), and `signoff sim signoff/primitives.toml pair --schematic --corner typical --samples 40` gives 1.03 mV on the schematic. The two netlists list the devices in a different order, so the same seeds draw different samples.
 
-`tclsh checks/mirror_compare.tcl -extract signoff/primitives.toml` runs `bench/mirror_n4_point.sp` at typical with the output at 1.0 V on the schematic and on the extracted `cascode_mirror_n4`, and fails when the current ratios differ by more than 2 %. At commit f34fefc both give 4.0003. A cell with half its output units reads -50 % and one with `iin` and `iout` exchanged -93.6 %.
+`tclsh checks/mirror_compare.tcl -extract signoff/primitives.toml` runs `bench/mirror_n4_point.sp` at typical with the output at 1.0 V on the schematic and on the extracted `cascode_mirror_n4`, and fails when the current ratios differ by more than 2 %. At commit f34fefc both give 4.0003. With `-netlist tests/cases/mirror/half_units.spice` (two output units of four) it reads -50.00 %, and with `-netlist tests/cases/mirror/swapped.spice` (`iin` and `iout` exchanged) -93.63 %.
