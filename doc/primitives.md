@@ -176,4 +176,4 @@ For the matched rows every gate is a unit, with the nets of its gate and of the 
 
 `tclsh tests/cases/pair/pelgrom.tcl` works the pair's offset sigma by hand from the kit's hv NMOS mismatch coefficients and compares it with the pair bench's 40 samples on the extracted cell at typical, within 30 % (40 samples give a sigma to about 11 %). Each unit of 10 um by 2 um has 7 mV um / sqrt(20 um²) = 1.565 mV of threshold spread, a side of four units 0.783 mV and the difference of the two sides 1.107 mV. The current-factor, width and length terms add 0.045 mV in weak inversion, so the hand figure is 1.108 mV. At commit f34fefc the extracted cell gives 1.312 mV (ratio 1.18), and `signoff sim signoff/primitives.toml pair --schematic --corner typical --samples 40` gives 1.03 mV on the schematic. The two netlists list the devices in a different order, so the same seeds draw different samples.
 
-`tclsh checks/mirror_compare.tcl -extract signoff/primitives.toml` runs `bench/mirror_n4_point.sp` at typical with the output at 1.0 V on the schematic and on the extracted `cascode_mirror_n4`, and fails when the current ratios differ by more than 2 %. At commit f34fefc both give 4.0003. With `-netlist tests/cases/mirror/half_units.spice` (two output units of four) it reads -50.00 %, and with `-netlist tests/cases/mirror/swapped.spice` (`iin` and `iout` exchanged) -93.63 %.
+`tclsh checks/mirror_compare.tcl -extract signoff/primitives.toml` runs `bench/mirror_n4_point.sp` at typical with the output at 1.0 V on the schematic and on the extracted `cascode_mirror_n4`, and fails when the current ratios differ by more than 2 %. At commit f34fefc both give 4.0003. At commit 86870b3, with `-netlist tests/cases/mirror/half_units.spice` (two output units of four) it reads -50.00 %, and with `-netlist tests/cases/mirror/swapped.spice` (`iin` and `iout` exchanged) -93.63 %.
