@@ -88,7 +88,7 @@ proc check_arguments {generator parameters} {
             if {![dict exists $parameters units]} {
                 error "no units in the cell list"
             }
-            return [list diff_pair --units [dict get $parameters units]]
+            return [list diff_pair --units [dict get $parameters units] --rings]
         }
         cascode_mirror {
             foreach key {ratio polarity} {
@@ -97,7 +97,7 @@ proc check_arguments {generator parameters} {
                 }
             }
             return [list mirror --ratio [dict get $parameters ratio] \
-                        --polarity [dict get $parameters polarity]]
+                        --polarity [dict get $parameters polarity] --rings]
         }
     }
     return {}

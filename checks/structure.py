@@ -241,14 +241,17 @@ def net_words(ports):
     return "on " + " and ".join(ports)
 
 
-def check_wells(drawing, report, wiring):
-    """Every NWell and nBuLay net reaches a port, because a floating well is an open tie."""
+def check_wells(drawing, report, wiring, inner=()):
+    """Every NWell and nBuLay net reaches a port, because a floating well is an open tie.
+
+    A well on one of the INNER net keys (a node between devices, with no port) is tied too.
+    """
     floating = 0
     for layer in ("NWell", "nBuLay"):
         for piece in polygons(drawing.region(layer, needed=False)):
             x, y = inner_point(db.Region(piece))
             net = wiring.net_at(layer, db.Point(int(x), int(y)))
-            if net is None or not wiring.ports_on(net):
+            if net is None or not (wiring.ports_on(net) or key(net) in inner):
                 floating += 1
                 report.fail(f"{layer} at {drawing.box(piece.bbox())} is on a floating net, "
                             f"no port reaches it")
@@ -771,7 +774,14 @@ def read_rows(drawing, report, port_names):
     if not units:
         report.fail("no gate in the cell")
         return None
-    return ports, label_names(wiring), units, rows_of(drawing, units)
+    return wiring, ports, label_names(wiring), units, rows_of(drawing, units)
+
+
+def check_sub_ring_round(drawing, report, wiring, units):
+    """A substrate ring on vss round every gate and n-well of a matched cell."""
+    target = db.Region([unit.gate for unit in units])
+    target = (target + drawing.region("NWell", needed=False)).merged()
+    check_ring(drawing, report, wiring, "sub", target, "every gate and n-well", "vss")
 
 
 # common-centroid pair
@@ -779,11 +789,11 @@ def read_rows(drawing, report, port_names):
 PAIR_PORTS = ["g1", "g2", "d1", "d2", "s", "vss"]
 
 
-def check_diff_pair(drawing, report, units_per_side):
+def check_diff_pair(drawing, report, units_per_side, rings=False):
     found = read_rows(drawing, report, PAIR_PORTS)
     if found is None:
         return
-    ports, names, units, rows = found
+    wiring, ports, names, units, rows = found
     sides = {ports["g1"]: "1", ports["g2"]: "2", ports["vss"]: "dummy"}
 
     def word(unit):
@@ -807,6 +817,9 @@ def check_diff_pair(drawing, report, units_per_side):
                             f"not on g1, g2 or vss")
 
     check_dummies(report, rows, describe, "vss", ports["vss"], names)
+    if rings:
+        check_sub_ring_round(drawing, report, wiring, units)
+        check_wells(drawing, report, wiring)
 
     # units per side
     members = {}
@@ -842,12 +855,12 @@ def check_diff_pair(drawing, report, units_per_side):
 MIRROR_RAILS = {"n": "vss", "p": "vdd"}
 
 
-def check_mirror(drawing, report, ratio, polarity):
+def check_mirror(drawing, report, ratio, polarity, rings=False):
     rail = MIRROR_RAILS[polarity]
     found = read_rows(drawing, report, ["iin", "iout", "vcas", rail])
     if found is None:
         return
-    ports, names, units, rows = found
+    wiring, ports, names, units, rows = found
     report.figure(f"gates = {len(units)} in {len(rows)} row(s)")
 
     # row roles from the gates they hold
@@ -922,6 +935,15 @@ def check_mirror(drawing, report, ratio, polarity):
         return f"a gate {on_words(names, unit.gate_net)}"
 
     check_dummies(report, rows, describe, rail, ports[rail], names, others=True)
+    if rings:
+        check_sub_ring_round(drawing, report, wiring, units)
+        if polarity == "n":
+            cascodes = [unit for row in rows if roles.get(row.number) == "cascode" for unit in row.units]
+            if cascodes:
+                target = db.Region([unit.gate for unit in cascodes]).merged()
+                check_ring(drawing, report, wiring, "nwell", target, "the cascode row", "vdd",
+                           isolate=True, label="isolating n-well ring")
+        check_wells(drawing, report, wiring, inner=branches["ref"] | branches["out"])
 
 
 def cascode_kind(unit, ports, branches):
@@ -983,10 +1005,12 @@ def main():
 
     pair = commands.add_parser("diff_pair")
     pair.add_argument("--units", type=int, required=True, help="units on each side")
+    pair.add_argument("--rings", action="store_true", help="also the tap rings and wells")
 
     mirror = commands.add_parser("mirror")
     mirror.add_argument("--ratio", type=int, required=True, help="output units per reference unit")
     mirror.add_argument("--polarity", choices=sorted(MIRROR_RAILS), required=True)
+    mirror.add_argument("--rings", action="store_true", help="also the tap rings and wells")
 
     arguments = parser.parse_args()
     report = Report(arguments.check)
@@ -1002,9 +1026,9 @@ def main():
         elif arguments.check == "follower_iso":
             check_follower_iso(drawing, report)
         elif arguments.check == "diff_pair":
-            check_diff_pair(drawing, report, arguments.units)
+            check_diff_pair(drawing, report, arguments.units, arguments.rings)
         else:
-            check_mirror(drawing, report, arguments.ratio, arguments.polarity)
+            check_mirror(drawing, report, arguments.ratio, arguments.polarity, arguments.rings)
     except CannotRun as problem:
         print(f"fail: {problem}")
         print(f"verdict: {arguments.check} cannot run")

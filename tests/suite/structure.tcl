@@ -330,7 +330,10 @@ case structure_unknown_check -expect fail -says {invalid choice} -- \
     {*}$structure_py $planted/ring_sub_good.gds ring_count
 
 # run over a cell list
-case structure_run_planted -says {verdict: structure passes, 10 cell} -- \
+# The matched stand-ins in cells/ carry no tap rings, and the run asks for rings on the matched
+# cells, so exactly those six fail while the four others pass.
+case structure_run_planted -expect fail \
+    -says {diff_pair_cc: no closed substrate ring around every gate.*cascode_mirror_n4: no closed isolating n-well ring around the cascode row.*verdict: structure fails, 10 cell\(s\) checked, failed: diff_pair_cc, diff_pair_cc_small, cascode_mirror_n1, cascode_mirror_n4, cascode_mirror_p1, cascode_mirror_p4\n} -- \
     tclsh checks/run_structure.tcl --gds $planted/cells
 case structure_run_ring_deleted -expect fail -says {follower_iso: no closed substrate ring} -- \
     tclsh checks/run_structure.tcl --cells tests/cases/structure/fault_cells.tcl --gds $planted/fault
@@ -393,6 +396,36 @@ case structure_cut_pass_metals -says {Metal2: erased} -- \
     {*}$cut build/gds/pass_array.gds $real/pass_array_no_metal.gds Metal1 Via1 Metal2
 case structure_pass_array_metals_removed -expect fail -says {port gate label at .* lies on no Metal1} -- \
     {*}$structure_py $real/pass_array_no_metal.gds pass_array --segments 8 --fingers 16 --hv
+# matched cells with their rings' contacts removed all round (windows over each ring's sides)
+case structure_cut_mirror_n4_isolating_ring -says {erased} -- \
+    {*}$cut build/gds/cascode_mirror_n4.gds $real/mirror_n4_isolation_open.gds \
+    Cont@-4.84,-7.475,-3.84,25.145 Cont@41.4,-7.475,42.4,25.145 \
+    Cont@-4.84,24.145,42.4,25.145 Cont@-4.84,-7.475,42.4,-6.475
+case structure_mirror_n4_isolating_ring_open -expect fail \
+    -says {isolating n-well ring 1 [^\n]*taps are on no port, not on vdd.*is on a floating net} -- \
+    {*}$structure_py $real/mirror_n4_isolation_open.gds mirror --ratio 4 --polarity n --rings
+case structure_mirror_n4_isolating_ring_open_unasked -- \
+    {*}$structure_py $real/mirror_n4_isolation_open.gds mirror --ratio 4 --polarity n
+case structure_cut_mirror_p4_cascode_well -says {erased} -- \
+    {*}$cut build/gds/cascode_mirror_p4.gds $real/mirror_p4_well_open.gds \
+    Cont@-3.31,-5.775,-2.31,23.445 Cont@39.87,-5.775,40.87,23.445 \
+    Cont@-3.31,22.445,40.87,23.445 Cont@-3.31,-5.775,40.87,-4.775
+case structure_mirror_p4_cascode_well_open -expect fail -says {NWell at [^\n]* is on a floating net} -- \
+    {*}$structure_py $real/mirror_p4_well_open.gds mirror --ratio 4 --polarity p --rings
+case structure_cut_mirror_p4_substrate_ring -says {erased} -- \
+    {*}$cut build/gds/cascode_mirror_p4.gds $real/mirror_p4_substrate_open.gds \
+    Cont@-4.96,-28.52,-4.16,25.08 Cont@41.72,-28.52,42.52,25.08 \
+    Cont@-4.96,24.28,42.52,25.08 Cont@-4.96,-28.52,42.52,-27.72
+case structure_mirror_p4_substrate_ring_open -expect fail \
+    -says {substrate ring 1 [^\n]*taps are on no port, not on vss} -- \
+    {*}$structure_py $real/mirror_p4_substrate_open.gds mirror --ratio 4 --polarity p --rings
+case structure_cut_pair_substrate_ring -says {erased} -- \
+    {*}$cut build/gds/diff_pair_cc.gds $real/pair_substrate_open.gds \
+    Cont@-3.67,-18.98,-2.87,13.88 Cont@22.95,-18.98,23.75,13.88 \
+    Cont@-3.67,13.08,23.75,13.88 Cont@-3.67,-18.98,23.75,-18.18
+case structure_pair_substrate_ring_open -expect fail \
+    -says {substrate ring 1 [^\n]*taps are on no port, not on vss} -- \
+    {*}$structure_py $real/pair_substrate_open.gds diff_pair --units 4 --rings
 case structure_cut_nothing_there -expect fail -says {nothing to erase} -- \
     {*}$cut build/gds/pass_array.gds $real/unused.gds Via1@500,500,501,501
 case structure_cut_unknown_layer -expect fail -says {unknown layer Metal9} -- \
