@@ -164,9 +164,9 @@ For the rings, nets run from the metal stack down through contacts into the taps
 
 For `pass_array` the nets run through the metal stack only, because the gate poly joins both straps of every finger and would hide a cut gate line. A gate end counts as strapped when its poly strap carries a contact under Metal1 that the metal joins to the `gate` port. A strap that also carries a contact off that net fails, since that is a gate line cut partway.
 
-For the matched rows every gate is a unit, with the nets of its gate and of the diffusions on either side. Units are grouped into rows by their height. In `diff_pair_cc` a unit belongs to side 1 or side 2 by its gate net (`g1` or `g2`), and a gate on `vss` is a dummy. Each side must hold the given number of units, every row must end in a dummy at both ends, and the area-weighted centroids of the two sides' gates must lie within one grid step (0.005 um) of each other in x and in y. In `cascode_mirror` the row whose gates are on `iin` is the mirror row and the row on `vcas` the cascode row. A cascode with a diffusion on `iout` is an output unit and one on `iin` the reference, and a mirror unit belongs to the branch whose cascode its drain feeds. Each row must hold one reference unit and as many output units as the ratio, and end in a dummy at both ends, which is a gate on the rail or a unit shorted on one net (the cascode-row dummies inside their well). The planted fault `pair_centroid_split` draws the pair AABB in both rows. On a copy of commit b752675 with that patch, `signoff run signoff/primitives.toml --only drc,lvs` still passed the pair (12 devices and 6 ports match), and on a copy of commit 86870b3 the centroid check (`checks/structure.py build/gds/diff_pair_cc.gds diff_pair --units 4`) reports the sides 6.96 um apart in x.
+For the matched rows every gate is a unit, with the nets of its gate and of the diffusions on either side. Units are grouped into rows by their height. In `diff_pair_cc` a unit belongs to side 1 or side 2 by its gate net (`g1` or `g2`), and a gate on `vss` is a dummy. Each side must hold the given number of units, every row must end in a dummy at both ends, and the area-weighted centroids of the two sides' gates must lie within one grid step (0.005 um) of each other in x and in y. In `cascode_mirror` the row whose gates are on `iin` is the mirror row and the row on `vcas` the cascode row. A cascode with a diffusion on `iout` is an output unit and one on `iin` the reference, and a mirror unit belongs to the branch whose cascode its drain feeds. Each row must hold one reference unit and as many output units as the ratio, and end in a dummy at both ends, which is a gate on the rail or a unit shorted on one net (the cascode-row dummies inside their well). For the built cells `make structure` also traces the rings and wells of the matched cells, as for `follower_iso`: a closed substrate ring round every gate and n-well with its taps on `vss`, in the NMOS mirrors an isolating n-well ring round the cascode row with its taps and n-buried layer on `vdd`, and no n-well or n-buried layer on a floating net (a well on a mirror's inner node counts as tied). LVS cannot see these ties, because `vdd` of the NMOS mirror and `vss` of the PMOS mirror meet no device in the schematics. The planted fault `pair_centroid_split` draws the pair AABB in both rows. On a copy of commit b752675 with that patch, `signoff run signoff/primitives.toml --only drc,lvs` still passed the pair (12 devices and 6 ports match), and on a copy of commit 86870b3 the centroid check (`checks/structure.py build/gds/diff_pair_cc.gds diff_pair --units 4`) reports the sides 6.96 um apart in x.
 
-`make structure` at commit f34fefc counts on the built cells: 128 fingers in `pass_array`, all under thick oxide, with all 256 poly contacts joined to `gate` through Metal1, so every finger is strapped at both ends; 244 contacts on `guard_ring_sub` with a worst gap of 0.18 um, which is the hand count of 61 pitches of 0.34 um on each side of the 20.74 um centre line, and its taps on `vss`; 248 contacts on `guard_ring_nwell` with no part of the box outside n-buried layer and its taps on `vdd`; and in `follower_iso` one isolating n-well ring of 176 contacts with its taps on `d` inside one substrate ring of 248 contacts on `vss`. No cell has a floating well net. In `diff_pair_cc` it finds `dummy 1 2 2 1 dummy` over `dummy 2 1 1 2 dummy`, four units a side and both centroids at (10.040, -2.550) um. That is the hand count of the layout: columns 3.48 um apart, each gate 1.34 um into its active, side 1 in columns 1 and 4 of the first row and 2 and 3 of the second, so x = 1.34 + 3.48 × (1 + 4 + 2 + 3) / 4 = 10.04 um and y = (5 + 5 - 10.1 - 10.1) / 4 = -2.55 um. Each mirror has one reference and one or four output units in both rows and a dummy at every row end.
+`make structure` at commit f34fefc counts on the built cells: 128 fingers in `pass_array`, all under thick oxide, with all 256 poly contacts joined to `gate` through Metal1, so every finger is strapped at both ends; 244 contacts on `guard_ring_sub` with a worst gap of 0.18 um, which is the hand count of 61 pitches of 0.34 um on each side of the 20.74 um centre line, and its taps on `vss`; 248 contacts on `guard_ring_nwell` with no part of the box outside n-buried layer and its taps on `vdd`; and in `follower_iso` one isolating n-well ring of 176 contacts with its taps on `d` inside one substrate ring of 248 contacts on `vss`. No cell has a floating well net. In `diff_pair_cc` it finds `dummy 1 2 2 1 dummy` over `dummy 2 1 1 2 dummy`, four units a side and both centroids at (10.040, -2.550) um. That is the hand count of the layout: columns 3.48 um apart, each gate 1.34 um into its active, side 1 in columns 1 and 4 of the first row and 2 and 3 of the second, so x = 1.34 + 3.48 × (1 + 4 + 2 + 3) / 4 = 10.04 um and y = (5 + 5 - 10.1 - 10.1) / 4 = -2.55 um. Each mirror has one reference and one or four output units in both rows and a dummy at every row end. At commit 76ca791 it finds the substrate rings of `diff_pair_cc`, `cascode_mirror_n4` and `cascode_mirror_p4` closed with 348, 600 and 588 contacts, a worst gap of 0.18 um and their taps on `vss`, the isolating ring of `cascode_mirror_n4` with 458 contacts on `vdd` and n-buried layer under its whole inside, and no floating well net in any of them.
 
 ## Comparisons
 
