@@ -12,6 +12,8 @@ set variants {
     rail_10x4   {rail  10 4 0.25}
     rail_20x4   {rail  20 4 0.35}
     inner_20x4  {inner 20 4 {n 0.17 p 0.20}}
+    inner_low   {inner 20 4 {n 0.12 p 0.16}}
+    inner_high  {inner 20 4 {n 0.22 p 0.23}}
 }
 set corners {typical slow_hot fast_cold}
 
