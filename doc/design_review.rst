@@ -113,7 +113,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - The sink copies the main output's class-AB pull-down, as M20 copies M18 in the reference thesis. It is nearly zero while the main output sits at its rail, and its signal adds transconductance at the gate instead of a negative conductance.
      - The ``study`` lines of ``make sizing``, and the 60 points with the new sink. Not built yet: ``loop`` at no load and 100 uA (LDO top schematic and benches).
    * - R21
-     - A cascoded bias mirror with its cascodes' bodies on the rail, at ff, -40 °C and 3.3 V. Above about 2.1 V across a cascode, its impact-ionisation current leaves through the body, past the cascode, so the output resistance falls to about 6 times that of a simple mirror of the same units (3.1 V out for NMOS, 0.2 V out for PMOS). Longer (4 um) and wider (20 um) cascodes and a larger ``vcas`` offset (0.35 V) change it by less than 1.5 times.
+     - A cascoded bias mirror with its cascodes' bodies on the rail, at ff, -40 °C and 3.3 V with the output at the far end of its range. The cascode's impact-ionisation current leaves through the body, past the cascode, so the least output resistance is only 6.3 (NMOS) and 7.0 (PMOS) times that of a simple mirror of the same units. Longer (4 um) and wider (20 um) cascodes and a larger ``vcas`` offset (0.35 V) change it by less than 1.5 times (``tclsh sizing/mirror_study.tcl`` at commit 8a08ffb).
      - major (bias current follows the output)
      - Every cascode sits in a well of its own on the output branch's inner node (an isolated p-well for NMOS, an n-well for PMOS), so that current returns through the mirror device. The cascodes are 20 um by 4 um, with ``vcas`` 0.17 V (NMOS) and 0.20 V (PMOS) beyond the reference gate.
      - Rows ``mirror_n1_rout_ratio`` to ``mirror_p4_rout_ratio`` of ``signoff run signoff/primitives.toml`` at three corners, and the attempts in the primitives notes (section cascode_mirror).

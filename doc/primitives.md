@@ -84,7 +84,7 @@ The bias mirrors of the amplifier are wide-swing cascoded mirrors. The mirror de
 
 Every cascode has its body on `out`, the inner node of the output branch, in a well of its own: for NMOS an isolated p-well inside an n-well ring on `vdd` with n-buried layer under it, for PMOS an n-well apart from the mirror devices' n-well on `vdd`. The reference cascode shares that well, because the two inner nodes sit within tens of millivolts of each other whenever the output cascode conducts. The cascode-row dummies are shorted on `out` inside the well. Both polarities carry both rails, so the NMOS cell has `vdd` for its isolating ring and the PMOS cell has `vss` for the substrate ring between the two n-wells.
 
-The well is needed for the output resistance at fast_cold. With the cascode's body on the rail, its impact-ionisation current at 3.3 V and -40 °C leaves through the body, past the cascode, so it caps the output resistance near that of a simple mirror of the same units. The attempts below were run by `tclsh sizing/mirror_study.tcl` at commit f34fefc on the 1:1 schematics with the project's benches (the rail variants with their own `vcas` offsets). The figure is the least output resistance over the output range divided by that of the simple mirror.
+The well is needed for the output resistance at fast_cold. With the cascode's body on the rail, its impact-ionisation current at 3.3 V and -40 °C leaves through the body, past the cascode, so it caps the output resistance near that of a simple mirror of the same units. The attempts below were run by `tclsh sizing/mirror_study.tcl` at commit 8a08ffb on the 1:1 schematics with the project's benches (the rail variants with their own `vcas` offsets). The figure is the least output resistance over the output range divided by that of the simple mirror.
 
 | cascodes | body | `vcas` offset | NMOS typical / slow_hot / fast_cold | PMOS typical / slow_hot / fast_cold |
 |---|---|---|---|---|
@@ -92,8 +92,10 @@ The well is needed for the output resistance at fast_cold. With the cascode's bo
 | 10 um by 4 um | rail | 0.25 V | 168.9 / 68.9 / 6.75 | 134.3 / 18.2 / 6.03 |
 | 20 um by 4 um | rail | 0.35 V | 71.1 / 26.5 / 8.72 | 440.8 / 33.8 / 9.08 |
 | 20 um by 4 um (drawn) | `out` | 0.17 V (n), 0.20 V (p) | 258.1 / 109.4 / 267.7 | 559.1 / 109.2 / 948.4 |
+| 20 um by 4 um | `out` | 0.12 V (n), 0.16 V (p) | 161.8 / 70.8 / 211.8 | 287.1 / 63.0 / 692.2 |
+| 20 um by 4 um | `out` | 0.22 V (n), 0.23 V (p) | 201.1 / 59.7 / 248.6 | 536.2 / 69.4 / 950.2 |
 
-With the body on the rail the fast_cold minimum sits at the far end of the range (3.1 V out for NMOS, 0.2 V out for PMOS), where the cascode holds more than about 2.1 V. Length and width hardly move it, and a larger offset only trades it against slow_hot, where the mirror devices then lack headroom. With the body on `out` the minimum moves to the headroom end of the range at every corner.
+With the body on the rail the fast_cold figure stays near 6 to 9 whatever the cascode's length, width or offset, because the current that sets it never passes through the cascode. A larger offset only trades it against slow_hot, where the mirror devices then lack headroom.
 
 | port | meaning |
 |---|---|
@@ -111,7 +113,7 @@ With the body on the rail the fast_cold minimum sits at the far end of the range
 | `wc`, `lc` | cascode unit | 20 um, 4 um | 20 um, 4 um | 20 um, 4 um | 20 um, 4 um |
 | `dummies` | dummy columns at each row end | 1 | 1 | 1 | 1 |
 
-The benches hold `vcas` at a fixed offset beyond the reference gate voltage, 0.17 V for NMOS and 0.20 V for PMOS, which leaves the mirror devices about 0.18 V to 0.19 V at every corner. The amplifier's bias must make `vcas` the same way, for example with the reference current through a resistor above a diode-connected mirror unit. The slow_hot output resistance stays above 50 times the simple mirror's only while that offset is within about ±45 mV (NMOS) and ±35 mV (PMOS) of these values.
+The benches hold `vcas` at a fixed offset beyond the reference gate voltage, 0.17 V for NMOS and 0.20 V for PMOS, which leaves the mirror devices about 0.18 V to 0.19 V at every corner. The amplifier's bias must make `vcas` the same way, for example with the reference current through a resistor above a diode-connected mirror unit. The last two rows of the study show the slow_hot output resistance still above 50 times the simple mirror's with the offset at 0.12 V and 0.22 V (NMOS) and at 0.16 V and 0.23 V (PMOS), so the bias must hold it within that window.
 
 ![cascode_mirror_n4](pictures/cascode_mirror_n4.png)
 
