@@ -1,5 +1,5 @@
 * cascode_mirror_n4 ratio and output resistance, against a simple mirror of the same units
-* vcas sits 0.17 V above the reference gate, which leaves the mirror devices about 0.18 V at every corner.
+* vcas sits 0.17 V above the reference gate. The cascodes have the mirror units' W/L and their bodies on their sources, so the mirror devices keep about that offset across them.
 vsupply vdd 0 {vdd}
 vsense_in vdd feed 0
 iref feed iin 250n

@@ -1,5 +1,5 @@
 * cascode_mirror_p1 ratio and output resistance, against a simple mirror of the same units
-* vcas sits 0.20 V below the reference gate, which leaves the mirror devices about 0.19 V at every corner.
+* vcas sits 0.20 V below the reference gate. The cascodes have the mirror units' W/L and their bodies on their sources, so the mirror devices keep about that offset across them.
 vsupply vdd 0 {vdd}
 iref iin return 250n
 vsense_in return 0 0

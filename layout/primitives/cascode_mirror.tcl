@@ -2,7 +2,8 @@
 # The cascodes sit in a well of their own on the output branch's inner node, their body, because at
 # 3.3 V and -40 C a cascode's impact-ionisation current leaves through its body, and with the body
 # on the rail that current bypasses the cascode and caps the output resistance near the simple mirror's.
-# The reference cascode shares the well, since both inner nodes sit within tens of millivolts.
+# The reference cascode shares the well, since with both cascodes conducting both inner nodes sit at
+# the same voltage.
 proc cascode_mirror {cellname args} {
     set options [draw::options cascode_mirror $args {polarity n ratio 1 w 10 l 2 wc 20 lc 4 dummies 1}]
     dict with options {}

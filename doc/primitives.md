@@ -82,7 +82,7 @@ The OTA instance is 40 um by 2 um per side, which keeps the pair in weak inversi
 
 The bias mirrors of the amplifier are wide-swing cascoded mirrors. The mirror devices take their gate from `iin`, which is the drain of the reference cascode, and both cascodes are biased from `vcas`. The cascodes sit in their own row above the mirror row, with the reference unit in the middle of each row and the output units split on both sides of it. A ratio of 1:N is drawn as one reference unit and N output units in each row.
 
-Every cascode has its body on `out`, the inner node of the output branch, in a well of its own: for NMOS an isolated p-well inside an n-well ring on `vdd` with n-buried layer under it, for PMOS an n-well apart from the mirror devices' n-well on `vdd`. The reference cascode shares that well, because the two inner nodes sit within tens of millivolts of each other whenever the output cascode conducts. The cascode-row dummies are shorted on `out` inside the well. Both polarities carry both rails, so the NMOS cell has `vdd` for its isolating ring and the PMOS cell has `vss` for the substrate ring between the two n-wells.
+Every cascode has its body on `out`, the inner node of the output branch, in a well of its own: for NMOS an isolated p-well inside an n-well ring on `vdd` with n-buried layer under it, for PMOS an n-well apart from the mirror devices' n-well on `vdd`. The reference cascode shares that well, because in a wide-swing mirror both inner nodes sit at the same voltage while both cascodes conduct. The cascode-row dummies are shorted on `out` inside the well. Both polarities carry both rails, so the NMOS cell has `vdd` for its isolating ring and the PMOS cell has `vss` for the substrate ring between the two n-wells.
 
 The well is needed for the output resistance at fast_cold. With the cascode's body on the rail, its impact-ionisation current at 3.3 V and -40 °C leaves through the body, past the cascode, so it caps the output resistance near that of a simple mirror of the same units. The attempts below were run by `tclsh sizing/mirror_study.tcl` at commit 8a08ffb on the 1:1 schematics with the project's benches (the rail variants with their own `vcas` offsets). The figure is the least output resistance over the output range divided by that of the simple mirror.
 
@@ -113,7 +113,7 @@ With the body on the rail the fast_cold figure stays near 6 to 9 whatever the ca
 | `wc`, `lc` | cascode unit | 20 um, 4 um | 20 um, 4 um | 20 um, 4 um | 20 um, 4 um |
 | `dummies` | dummy columns at each row end | 1 | 1 | 1 | 1 |
 
-The benches hold `vcas` at a fixed offset beyond the reference gate voltage, 0.17 V for NMOS and 0.20 V for PMOS, which leaves the mirror devices about 0.18 V to 0.19 V at every corner. The amplifier's bias must make `vcas` the same way, for example with the reference current through a resistor above a diode-connected mirror unit. The last two rows of the study show the slow_hot output resistance still above 50 times the simple mirror's with the offset at 0.12 V and 0.22 V (NMOS) and at 0.16 V and 0.23 V (PMOS), so the bias must hold it within that window.
+The benches hold `vcas` at a fixed offset beyond the reference gate voltage, 0.17 V for NMOS and 0.20 V for PMOS. The cascodes have the mirror units' W/L (20 um by 4 um against 10 um by 2 um) and their bodies on their sources, so their gate-source voltage follows the reference gate's and the mirror devices keep about the offset across them at every corner. The amplifier's bias must make `vcas` the same way, for example with the reference current through a resistor above a diode-connected mirror unit. The last two rows of the study show the slow_hot output resistance still above 50 times the simple mirror's with the offset at 0.12 V and 0.22 V (NMOS) and at 0.16 V and 0.23 V (PMOS), so the bias must hold it within that window.
 
 ![cascode_mirror_n4](pictures/cascode_mirror_n4.png)
 
