@@ -2,7 +2,7 @@
 
 The LDO is laid out from a small set of primitive cells, each drawn by a Magic Tcl generator in `layout/primitives/` with the kit's own device generators and our own placement and routing. Each cell has a SPICE schematic in `schematic/` written apart from its layout, a structure check in `checks/structure.py` that reads its GDS, and it is signed off on its own by `signoff run signoff/primitives.toml`. The cells that `make` builds and their parameters are listed in `layout/cells.tcl`, and `make` also draws the pictures below from the GDS (`layout/picture.py`, with the kit's KLayout colours).
 
-Eight cells are drawn so far. The capacitor array and the divider ladder are not drawn yet and stand in `signoff/pending`.
+Six primitives are drawn so far, in ten cells. The capacitor array and the divider ladder are not drawn yet and stand in `signoff/pending`.
 
 ## pass_array
 
