@@ -51,29 +51,30 @@ proc parameter {parameters key default} {
     return $default
 }
 
+# stop on the first key missing from a cell's parameters
+proc require {parameters args} {
+    foreach key $args {
+        if {![dict exists $parameters $key]} {
+            error "no $key in the cell list"
+        }
+    }
+}
+
 # check arguments for a generator and its parameters
 proc check_arguments {generator parameters} {
     switch -- $generator {
         pass_array {
-            foreach key {segments fingers} {
-                if {![dict exists $parameters $key]} {
-                    error "no $key in the cell list"
-                }
-            }
+            require $parameters segments fingers
             return [list pass_array --segments [dict get $parameters segments] \
                         --fingers [dict get $parameters fingers] --hv]
         }
         guard_ring_sub {
-            if {![dict exists $parameters box]} {
-                error "no box in the cell list"
-            }
+            require $parameters box
             return [list sub_ring --box {*}[dict get $parameters box] \
                         --net [parameter $parameters net vss]]
         }
         guard_ring_nwell {
-            if {![dict exists $parameters box]} {
-                error "no box in the cell list"
-            }
+            require $parameters box
             set arguments [list nwell_ring --box {*}[dict get $parameters box] \
                                --net [parameter $parameters net vdd]]
             if {[dict exists $parameters isolate] && [dict get $parameters isolate]} {
@@ -85,17 +86,11 @@ proc check_arguments {generator parameters} {
             return [list follower_iso]
         }
         diff_pair_cc {
-            if {![dict exists $parameters units]} {
-                error "no units in the cell list"
-            }
+            require $parameters units
             return [list diff_pair --units [dict get $parameters units] --rings]
         }
         cascode_mirror {
-            foreach key {ratio polarity} {
-                if {![dict exists $parameters $key]} {
-                    error "no $key in the cell list"
-                }
-            }
+            require $parameters ratio polarity
             return [list mirror --ratio [dict get $parameters ratio] \
                         --polarity [dict get $parameters polarity] --rings]
         }
