@@ -289,65 +289,195 @@ proc report::number {fields key line} {
     return $value
 }
 
-# Verdicts: every point under the margin limit, every budget over its limit, every fault
-# whose band stays inside the error limit, and the worst of each.
-proc report::judge {lines pm_limit budget_limit error_limit} {
+# Keys of the pending rows that list a sizing miss; every row must at least carry a key.
+proc report::read_pending {file} {
+    if {![file readable $file]} {
+        error "no pending list $file"
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    set keys {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_*.-]+(:[^\s:]+)+)(\s|$)} $line -> key]} {
+            error "$file line $number is not a pending row: $line"
+        }
+        if {[string match manlo:sizing:* $key]} {
+            if {[string first * $key] >= 0} {
+                error "$file line $number: a sizing row lists one miss, never a pattern: $key"
+            }
+            if {$key in $keys} {
+                error "$file lists $key twice"
+            }
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
+# the point lines a whole report must hold, as "corner=... vin=... iload=..."
+proc report::expected_points {design corners} {
+    set points {}
+    foreach corner $corners {
+        foreach vin [dict get $design supplies] {
+            foreach load [dict get $design loads] {
+                lappend points "corner=[dict get $corner name] vin=$vin iload=$load"
+            }
+        }
+    }
+    return $points
+}
+
+proc report::text {fields key line} {
+    if {![dict exists $fields $key] || [dict get $fields $key] eq ""} {
+        error "no $key in: $line"
+    }
+    dict get $fields $key
+}
+
+# Verdicts on a whole report: every point under the margin limit, every budget over its
+# limit and every fault whose band stays inside the error limit is a miss. A miss whose key
+# stands in LISTED is a listed miss; any other, and a listed key with no miss, fail.
+proc report::judge {lines points corner_names listed pm_limit budget_limit error_limit} {
     variable misses
     set misses 0
-    set pm_misses 0
-    set points 0
-    set worst_pm ""
-    set worst_budget ""
-    set faults 0
+
+    # read every line
+    set known {# ## design: passives detail follower study pass step small_step branch budget fault thesis}
+    set seen {}
+    set budgets {}
+    set faults {}
+    set number 0
     foreach line $lines {
+        incr number
         set kind [lindex [split $line] 0]
         if {[string match corner=* $kind]} {
             set fields [fields $line]
             set pm [number $fields pm_deg $line]
             foreach key {corner vin iload mode} {
-                if {![dict exists $fields $key]} {
-                    error "no $key in: $line"
-                }
+                text $fields $key $line
             }
-            incr points
             set where "corner=[dict get $fields corner] vin=[dict get $fields vin] iload=[dict get $fields iload]"
-            if {$worst_pm eq "" || $pm < [lindex $worst_pm 0]} {
-                set worst_pm [list $pm $where]
+            if {$where ni $points} {
+                error "report line $number is not a point of the design: $line"
             }
-            if {$pm < $pm_limit} {
-                puts [format "MISS pm_deg=%.2f under %.0f at %s" $pm $pm_limit $where]
-                incr misses
-                incr pm_misses
+            if {[dict exists $seen $where]} {
+                error "report line $number gives $where a second time"
             }
-        } elseif {$kind eq "budget"} {
+            dict set seen $where $pm
+        } elseif {$kind in {budget fault}} {
             set fields [fields $line]
-            set total [number $fields total_ua $line]
-            if {$worst_budget eq "" || $total > [lindex $worst_budget 0]} {
-                set worst_budget [list $total "corner=[dict get $fields corner]"]
+            set corner [text $fields corner $line]
+            if {$corner ni $corner_names} {
+                error "report line $number names a corner the design does not list: $line"
             }
-            if {$total > $budget_limit * 1e6} {
-                puts [format "MISS budget total_ua=%.3f over %.0f at corner=%s" $total [expr {$budget_limit * 1e6}] [dict get $fields corner]]
-                incr misses
+            if {$kind eq "budget"} {
+                set value [number $fields total_ua $line]
+                if {[dict exists $budgets $corner]} {
+                    error "report line $number gives the budget of corner=$corner a second time"
+                }
+                dict set budgets $corner $value
+            } else {
+                set band [list [number $fields low_pct $line] [number $fields high_pct $line]]
+                if {[dict exists $faults $corner]} {
+                    error "report line $number gives the fault of corner=$corner a second time"
+                }
+                dict set faults $corner $band
             }
-        } elseif {$kind eq "fault"} {
-            set fields [fields $line]
-            set low [number $fields low_pct $line]
-            set high [number $fields high_pct $line]
-            incr faults
-            if {$low >= -$error_limit && $high <= $error_limit} {
-                puts [format "MISS fault stays inside ±%.0f %% (%.3f to %.3f %%) at corner=%s" \
-                    $error_limit $low $high [dict get $fields corner]]
+        } elseif {$kind ni $known} {
+            error "report line $number cannot be read: '$line'"
+        }
+    }
+
+    # the whole report
+    set absent {}
+    foreach point $points {
+        if {![dict exists $seen $point]} {
+            lappend absent $point
+        }
+    }
+    if {[llength $absent] > 0} {
+        error "the report lacks [llength $absent] of [llength $points] points, the first [lindex $absent 0]"
+    }
+    foreach corner $corner_names {
+        foreach {kind table} [list budget $budgets fault $faults] {
+            if {![dict exists $table $corner]} {
+                error "the report has no $kind line for corner=$corner"
             }
         }
     }
-    if {$points == 0} {
-        error "no loop point in the report"
+
+    # misses, each with the key of the pending row that would list it
+    set found {}
+    set pm_misses 0
+    set worst_pm ""
+    foreach point $points {
+        set pm [dict get $seen $point]
+        if {$worst_pm eq "" || $pm < [lindex $worst_pm 0]} {
+            set worst_pm [list $pm $point]
+        }
+        if {$pm < $pm_limit} {
+            regexp {^corner=(\S+) vin=(\S+) iload=(\S+)$} $point -> corner vin load
+            lappend found manlo:sizing:$corner:$vin:$load [format "pm_deg=%.2f under %.0f at %s" $pm $pm_limit $point]
+            incr pm_misses
+        }
     }
-    if {$worst_budget eq ""} {
-        error "no budget line in the report"
+    set worst_budget ""
+    set inside 0
+    foreach corner $corner_names {
+        set total [dict get $budgets $corner]
+        if {$worst_budget eq "" || $total > [lindex $worst_budget 0]} {
+            set worst_budget [list $total corner=$corner]
+        }
+        if {$total > $budget_limit * 1e6} {
+            lappend found manlo:sizing:budget:$corner [format "budget total_ua=%.3f over %.0f at corner=%s" \
+                $total [expr {$budget_limit * 1e6}] $corner]
+        }
+        lassign [dict get $faults $corner] low high
+        if {$low >= -$error_limit && $high <= $error_limit} {
+            lappend found manlo:sizing:fault:$corner [format "fault stays inside ±%.0f %% (%.3f to %.3f %%) at corner=%s" \
+                $error_limit $low $high $corner]
+            incr inside
+        }
     }
+
+    # listed or not
+    set listed_misses 0
+    set used {}
+    foreach {key miss} $found {
+        if {$key in $listed} {
+            puts "listed miss $miss ($key)"
+            lappend used $key
+            incr listed_misses
+        } else {
+            puts "MISS $miss"
+            incr misses
+        }
+    }
+    set unused 0
+    foreach key $listed {
+        if {$key ni $used} {
+            puts "UNUSED pending row $key: no miss of this report stands under it"
+            incr unused
+        }
+    }
+
     puts [format "sizing: %d points, worst pm_deg=%.2f at %s, %d under %.0f" \
-        $points [lindex $worst_pm 0] [lindex $worst_pm 1] $pm_misses $pm_limit]
+        [llength $points] [lindex $worst_pm 0] [lindex $worst_pm 1] $pm_misses $pm_limit]
     puts [format "sizing: worst budget total_ua=%.3f at %s (limit %.0f)" \
         [lindex $worst_budget 0] [lindex $worst_budget 1] [expr {$budget_limit * 1e6}]]
+    puts [format "sizing: %d of %d fault bands inside ±%.0f %%" $inside [llength $corner_names] $error_limit]
+    if {$misses + $unused > 0} {
+        puts [format "sizing: FAIL, %d misses not in the pending list, %d pending rows with no miss" $misses $unused]
+    } elseif {$listed_misses > 0} {
+        puts "sizing: OPEN, all $listed_misses misses are listed"
+    } else {
+        puts "sizing: PASS"
+    }
+    incr misses $unused
 }

@@ -3,7 +3,7 @@ set sizing sizing/sizing.tcl
 set cases tests/cases/sizing
 set report build/tests/sizing/report.txt
 
-case sizing_report -timeout 300 -says {sizing: 60 points, worst pm_deg=} -- \
+case sizing_report -timeout 300 -says {sizing: 60 points, worst pm_deg=.*sizing: (PASS|OPEN)} -- \
     tclsh $sizing -out $report
 case sizing_hand_point -says {agrees with the hand figures} -- \
     tclsh $cases/hand_point.tcl $report
@@ -19,32 +19,122 @@ foreach error {ugf_doubled poles_swapped zero_left} {
 case sizing_hand_point_missing -expect fail -says {no report} -- \
     tclsh $cases/hand_point.tcl $cases/nokit_absent.txt
 
-# limits just past and just inside
-case sizing_judge_pm_44_9 -expect fail -says {MISS pm_deg=44\.90 under 45 at corner=slow_hot vin=3\.3 iload=3m} -- \
-    tclsh $sizing -judge $cases/judge_pm_44_9.txt
-case sizing_judge_pm_45_1 -says {worst pm_deg=45\.10 .*, 0 under 45} -- \
-    tclsh $sizing -judge $cases/judge_pm_45_1.txt
-case sizing_judge_budget_20_1 -expect fail -says {MISS budget total_ua=20\.100 over 20} -- \
-    tclsh $sizing -judge $cases/judge_budget_20_1.txt
-case sizing_judge_budget_19_9 -says {worst budget total_ua=19\.900} -- \
-    tclsh $sizing -judge $cases/judge_budget_19_9.txt
-case sizing_judge_fault_inside -says {MISS fault stays inside ±2 % \(0\.910 to 1\.990 %\) at corner=fast_cold} -- \
-    tclsh $sizing -judge $cases/judge_fault_inside.txt
+# The judge on whole reports. report_good.txt is the output of `make sizing` at b010d3e and
+# report_cc2_2pf.txt of `tclsh sizing/sizing.tcl -set cc2=2e-12` there, with one margin miss.
+set good $cases/report_good.txt
+set cc2_2pf $cases/report_cc2_2pf.txt
+set listed_fault $cases/pending_fault_fast_cold.txt
+set none_listed $cases/pending_none.txt
+set out build/tests/sizing
 
-# the worst point and budget, listed first and last
-foreach order {first last} {
-    case sizing_judge_worst_$order \
-        -says {worst pm_deg=50\.50 at corner=typical vin=1\.4 iload=0,.*\n.*worst budget total_ua=7\.500 at corner=fast_cold} -- \
-        tclsh $sizing -judge $cases/judge_worst_pm_$order.txt
+# a copy of SOURCE with EDITS planted by judge_case.tcl, judged against PENDING
+proc judged {name source edits pending args} {
+    global sizing cases out
+    set words [lmap word $edits {string cat ' $word '}]
+    case sizing_judge_$name {*}$args -- \
+        sh -c "tclsh $cases/judge_case.tcl $source $out/$name.txt [join $words] &&\
+               tclsh $sizing -pending $pending -judge $out/$name.txt"
 }
 
-# broken inputs
-case sizing_judge_garbled -expect fail -says {pm_deg is not a number} -- \
-    tclsh $sizing -judge $cases/judge_garbled.txt
-case sizing_judge_no_points -expect fail -says {no loop point} -- \
-    tclsh $sizing -judge $cases/judge_no_points.txt
+case sizing_judge_good -says {0 under 45.*sizing: OPEN, all 1 misses are listed} -- \
+    tclsh $sizing -pending $listed_fault -judge $good
+case sizing_judge_cc2_2pf -expect fail \
+    -says {MISS pm_deg=40\.18 under 45 at corner=slow_hot vin=3\.3 iload=3m.*1 under 45.*sizing: FAIL, 1 misses} -- \
+    tclsh $sizing -pending $listed_fault -judge $cc2_2pf
 case sizing_judge_missing -expect fail -says {no report} -- \
-    tclsh $sizing -judge $cases/nokit_absent.txt
+    tclsh $sizing -pending $listed_fault -judge $cases/nokit_absent.txt
+
+# incomplete or unreadable reports
+judged indented_miss $cc2_2pf {indent {corner=slow_hot vin=3.3 iload=3m }} $listed_fault -expect fail \
+    -says {report line [0-9]+ cannot be read: '  corner=slow_hot vin=3\.3 iload=3m }
+judged no_slow_hot $cc2_2pf {drop corner=slow_hot} $listed_fault -expect fail \
+    -says {lacks 20 of 60 points, the first corner=slow_hot vin=1\.4 iload=0(\n|$)}
+judged no_faults_two_budgets $good {drop fault drop {budget corner=typical} drop {budget corner=slow_hot}} \
+    $listed_fault -expect fail -says {no budget line for corner=typical}
+judged no_faults $good {drop fault} $listed_fault -expect fail -says {no fault line for corner=typical}
+judged no_points $good {drop corner=} $listed_fault -expect fail -says {lacks 60 of 60 points}
+judged point_twice $good {copy {corner=typical vin=1.4 iload=1m }} $listed_fault -expect fail \
+    -says {gives corner=typical vin=1\.4 iload=1m a second time}
+judged budget_twice $good {copy {budget corner=slow_hot}} $listed_fault -expect fail \
+    -says {budget of corner=slow_hot a second time}
+judged unknown_corner $good {set {corner=typical vin=1.4 iload=0 } corner nokit} $listed_fault -expect fail \
+    -says {is not a point of the design: corner=nokit}
+judged garbled $good {set {corner=typical vin=1.4 iload=0 } pm_deg 6O.2} $listed_fault -expect fail \
+    -says {pm_deg is not a number}
+
+# faults inside the error band: two unlisted, the listed one at fast_cold stays listed
+judged faults_inside $good {
+    set {fault corner=typical} low_pct 0.5 set {fault corner=typical} high_pct 1.5
+    set {fault corner=slow_hot} low_pct 0.5 set {fault corner=slow_hot} high_pct 1.5
+} $listed_fault -expect fail \
+    -says {MISS fault stays inside ±2 % \(0\.500 to 1\.500 %\) at corner=typical.*MISS fault stays inside ±2 % \(0\.500 to 1\.500 %\) at corner=slow_hot.*listed miss fault stays inside ±2 % \(1\.020 to 1\.885 %\) at corner=fast_cold.*sizing: FAIL, 2 misses}
+
+# limits just past and just inside
+judged pm_44_9 $good {set {corner=slow_hot vin=3.3 iload=3m } pm_deg 44.9} $listed_fault -expect fail \
+    -says {MISS pm_deg=44\.90 under 45 at corner=slow_hot vin=3\.3 iload=3m}
+judged pm_45_1 $good {set {corner=slow_hot vin=3.3 iload=3m } pm_deg 45.1} $listed_fault \
+    -says {worst pm_deg=45\.10 at corner=slow_hot vin=3\.3 iload=3m, 0 under 45}
+judged budget_20_1 $good {set {budget corner=slow_hot} total_ua 20.1} $listed_fault -expect fail \
+    -says {MISS budget total_ua=20\.100 over 20 at corner=slow_hot}
+judged budget_19_9 $good {set {budget corner=slow_hot} total_ua 19.9} $listed_fault \
+    -says {worst budget total_ua=19\.900 at corner=slow_hot}
+judged fault_high_1_99 $good {set {fault corner=fast_cold} high_pct 1.99} $listed_fault \
+    -says {listed miss fault stays inside ±2 % \(1\.020 to 1\.990 %\) at corner=fast_cold}
+judged fault_high_2_01 $good {set {fault corner=fast_cold} high_pct 2.01} $none_listed \
+    -says {sizing: 0 of 3 fault bands inside.*sizing: PASS}
+judged fault_low_1_99 $good {set {fault corner=typical} low_pct -1.99 set {fault corner=typical} high_pct 1.5} \
+    $listed_fault -expect fail -says {MISS fault stays inside ±2 % \(-1\.990 to 1\.500 %\) at corner=typical}
+judged fault_low_2_01 $good {set {fault corner=typical} low_pct -2.01 set {fault corner=typical} high_pct 1.5} \
+    $listed_fault -says {sizing: 1 of 3 fault bands inside.*sizing: OPEN}
+
+# the worst point and budget, in both orders
+foreach {order first last where} {
+    first 45.5 45.6 {typical vin=1\.4 iload=0}
+    last 45.6 45.5 {fast_cold vin=3\.3 iload=10m}
+} {
+    judged worst_pm_$order $good [list set {corner=typical vin=1.4 iload=0 } pm_deg $first \
+        set {corner=fast_cold vin=3.3 iload=10m } pm_deg $last] $listed_fault \
+        -says "worst pm_deg=45\\.50 at corner=$where,"
+}
+foreach {order first last where} {first 7.5 7.4 typical last 7.4 7.5 fast_cold} {
+    judged worst_budget_$order $good [list set {budget corner=typical} total_ua $first \
+        set {budget corner=fast_cold} total_ua $last] $listed_fault \
+        -says "worst budget total_ua=7\\.500 at corner=$where"
+}
+
+# the pending list
+case sizing_judge_unused_row -expect fail \
+    -says {UNUSED pending row manlo:sizing:typical:1\.4:0:.*sizing: FAIL, 0 misses not in the pending list, 1 pending rows} -- \
+    sh -c "cp $listed_fault $out/pending_unused.txt &&\
+           echo 'manlo:sizing:typical:1.4:0  no miss stands here' >> $out/pending_unused.txt &&\
+           tclsh $sizing -pending $out/pending_unused.txt -judge $good"
+case sizing_judge_fault_unlisted -expect fail \
+    -says {MISS fault stays inside ±2 % \(1\.020 to 1\.885 %\) at corner=fast_cold} -- \
+    tclsh $sizing -pending $none_listed -judge $good
+case sizing_judge_pending_garbled -expect fail -says {line 2 is not a pending row} -- \
+    tclsh $sizing -pending $cases/pending_garbled.txt -judge $good
+case sizing_judge_pending_pattern -expect fail -says {line 1: a sizing row lists one miss, never a pattern} -- \
+    tclsh $sizing -pending $cases/pending_pattern.txt -judge $cc2_2pf
+case sizing_judge_pending_twice -expect fail -says {lists manlo:sizing:fault:fast_cold twice} -- \
+    sh -c "cat $listed_fault $listed_fault > $out/pending_twice.txt &&\
+           tclsh $sizing -pending $out/pending_twice.txt -judge $good"
+case sizing_judge_pending_missing -expect fail -says {no pending list} -- \
+    tclsh $sizing -pending $cases/nokit_pending.txt -judge $good
+
+# the whole run on a copy of the design with cc at 0.2 pF, unlisted and with one miss listed
+set cc_design $out/design_cc_0p2.tcl
+case sizing_design_cc_0p2 -timeout 300 -expect fail \
+    -says {MISS pm_deg=[0-9.]+ under 45 at corner=fast_cold vin=3\.3 iload=10m.*sizing: FAIL, [1-9][0-9]* misses not in the pending list} -- \
+    sh -c "tclsh $cases/design_copy.tcl sizing/design.tcl $cc_design cc 0.2e-12 &&\
+           tclsh $sizing -design $cc_design -out $out/cc_0p2.txt"
+case sizing_design_cc_0p2_one_listed -timeout 300 -expect fail \
+    -says {MISS pm_deg=[0-9.]+ under 45 at corner=slow_hot.*listed miss pm_deg=[0-9.]+ under 45 at corner=fast_cold vin=3\.3 iload=10m \(manlo:sizing:fast_cold:3\.3:10m\).*sizing: FAIL, [1-9][0-9]* misses not in the pending list} -- \
+    sh -c "tclsh $cases/design_copy.tcl sizing/design.tcl $cc_design cc 0.2e-12 &&\
+           cp signoff/pending $out/pending_cc_0p2.txt &&\
+           echo 'manlo:sizing:fast_cold:3.3:10m  listed for this case' >> $out/pending_cc_0p2.txt &&\
+           tclsh $sizing -design $cc_design -pending $out/pending_cc_0p2.txt -out $out/cc_0p2_listed.txt"
+case sizing_design_missing -expect fail -says {no design file} -- \
+    tclsh $sizing -design $cases/nokit_design.tcl -judge $good
 case sizing_unknown_option -expect fail -says {unknown option -corner} -- \
     tclsh $sizing -corner typical
 case sizing_unknown_setting -expect fail -says {-set needs name=value} -- \
