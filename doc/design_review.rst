@@ -41,7 +41,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - The planted half-width input-pair fault. The gm-boost pair on the same inputs halves the shift of ``vout`` to about 1.0 % to 1.7 %, so mean plus 3 sigma leaves ±2 % only at slow_hot.
      - major (a planted fault may pass)
      - The patch halves every unit of one side of the main pair, and the sizing script predicts the faulted mean and 3 sigma. A fault that stays inside ±2 % is listed as a miss, and the design is not weakened to catch it.
-     - The sizing script's prediction (``fault`` lines of ``make sizing``, its gate step checked by a second simulation): the faulted band is +1.29 % to +2.17 % at typical, +1.77 % to +2.68 % at slow_hot and +1.02 % to +1.89 % at fast_cold, so fast_cold is a listed miss. Not built yet: the fault entry of ``signoff/ldo.toml`` (LDO layout).
+     - The sizing script's prediction (``fault`` lines of ``make sizing``, its gate step checked by a second simulation): the faulted band is +1.29 % to +2.17 % at typical, +1.77 % to +2.68 % at slow_hot and +1.02 % to +1.89 % at fast_cold, so fast_cold is a listed miss (row ``manlo:sizing:fault:fast_cold``, which the sizing verdict reads). Not built yet: the fault entry of ``signoff/ldo.toml`` (LDO layout).
    * - R7
      - Compensation capacitor removed. The loop crosses unity near -270°, which a wrapped phase reads as +90°, so a margin taken from it passes.
      - major (a planted fault may pass)

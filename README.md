@@ -54,7 +54,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | target | does |
 |---|---|
 | `make` | GDS of every drawn cell in `build/gds/`, its picture in `doc/pictures/`, the kit's `.spiceinit` beside the benches, the sizing report |
-| `make sizing` | the sizing report: loop poles and margins at 60 points, pass width, load steps, budget and fault prediction, also in `build/sizing/report.txt` |
+| `make sizing` | the sizing report: loop poles and margins at 60 points, pass width, load steps, budget and fault prediction, also in `build/sizing/report.txt`; fails on a miss that has no `manlo:sizing:` row in `signoff/pending` |
 | `make structure` | own structure checks on the built GDS |
 | `make test` | own tests, ending in `N passed, N failed` |
 | `make check` | `make test`, then `signoff run` on `signoff/primitives.toml` and `signoff/ldo.toml` |

@@ -1,6 +1,6 @@
 # Sizing of the LDO
 
-The sizing script is our proof on paper that the LDO can be stable with 100 pF at every load and corner within 20 uA, before any amplifier is drawn. `make sizing` runs it (and `make` runs it too). It prints a report to the terminal and to `build/sizing/report.txt`. Every figure below comes from `make sizing` at commit 99f27da. The sizes live in `sizing/design.tcl`, and the script accepts `-set name=value` to try a different value without editing the file.
+The sizing script is our proof on paper that the LDO can be stable with 100 pF at every load and corner within 20 uA, before any amplifier is drawn. `make sizing` runs it (and `make` runs it too). It prints a report to the terminal and to `build/sizing/report.txt`. Every figure below comes from `make sizing` at commit 99f27da. The sizes live in `sizing/design.tcl`, and the script accepts `-set name=value` to try a different value without editing the file, or `-design FILE` to read a whole other design file.
 
 ## How the figures are made
 
@@ -15,6 +15,20 @@ corner=typical vin=1.4 iload=1m mode=handover poles_hz=... zeros_hz=... ugf_hz=6
 ```
 
 A left-half-plane root is printed with a minus sign, and a right-half-plane root with a plus sign.
+
+## Verdict
+
+After the report, the script judges it. A point under 45°, a budget over 20 uA and a fault band that stays inside ±2 % are misses. A miss is listed only by a row of its own in `signoff/pending`, one row for one miss:
+
+| miss | row |
+|---|---|
+| phase margin | `manlo:sizing:<corner>:<vin>:<load>`, for example `manlo:sizing:slow_hot:3.3:3m` |
+| budget | `manlo:sizing:budget:<corner>` |
+| fault band inside ±2 % | `manlo:sizing:fault:<corner>` |
+
+A listed miss prints as `listed miss`, and any other as `MISS`. The run exits with 1 when a miss has no row, or when a `manlo:sizing:` row has no miss under it, so `make`, `make test` and `make check` stop there. The last line is `sizing: PASS`, `sizing: OPEN` (every miss listed) or `sizing: FAIL`. The committed design has one listed miss, the fault band at fast_cold.
+
+The judge reads the whole report. Every point of the design (each corner, supply end and load of `sizing/design.tcl`) must be there exactly once, with one budget line and one fault line per corner, and a line of a kind it does not know stops it, an indented line too. `tclsh sizing/sizing.tcl -judge FILE` judges a saved report the same way, and `-pending FILE` reads another pending list, which the tests use.
 
 ## The three modes
 
@@ -64,7 +78,7 @@ All 60 points reach 45° or more. The worst is 50.25° at slow_hot, 3.3 V, 3 mA,
 | fast_cold | 1.4 | 71.8° (0) | 113.7° (1 mA) |
 | fast_cold | 3.3 | 62.6° (1 mA) | 111.2° (2 mA) |
 
-In heavy mode the margin is above 90°. At these frequencies the sink's signal path feeds the gate directly, alongside the integrator at `vout1`, and its left-half-plane zero adds phase. At no load the crossover is about 10 kHz, against a second pole at 32 kHz (typical). The thesis's table 3.4 (capacitorless LDO) gives 65.94° to 103.25° over its corners, and the report prints it beside ours for comparison only.
+In heavy mode the margin is above 90°. At these frequencies the sink's signal path feeds the gate directly, alongside the integrator at `vout1`, and its left-half-plane zero adds phase. At no load the crossover is about 10 kHz, against a second pole at 32 kHz (typical). The thesis's table 3.4 (capacitorless LDO) gives 66.94° to 103.25° over its corners, although the text below the table gives 65.94° as the lowest, and the report prints the table beside ours for comparison only.
 
 The compensation took three recorded attempts, all with the same device data.
 
@@ -143,4 +157,4 @@ Without the fault, 3 sigma is 0.43 %, 0.44 % and 0.42 % of 1.2 V. At fast_cold t
 
 ## Tests
 
-`tests/suite/sizing.tcl` runs the whole report and the hand-worked point, and it checks the fault step against its second simulation. It also puts the verdicts to their limits: a margin of 44.9° fails and one of 45.1° passes, a budget of 20.1 uA fails and one of 19.9 uA passes. The worst point and the worst budget must be found whether they come first or last. A garbled margin, a report with no point and a missing report must fail. Five kinds of spoilt device data must each stop the run with their own message. `tests/suite/sizing_math.tcl` checks the root finder and the margin routine on hand-worked loops: a two-pole loop, a three-pole loop with a negative margin (-72.78°, never wrapped to a positive figure), a loop with positive feedback, two crossings, no crossing and a pole at the origin.
+`tests/suite/sizing.tcl` runs the whole report and the hand-worked point, and it checks the fault step against its second simulation. The judge is tested on two saved whole reports, the committed design and the one with 2 pF of `cc2` (one margin miss), each with planted edits made by `tests/cases/sizing/judge_case.tcl`. The edits put each verdict at its limit: a margin of 44.9° fails and one of 45.1° passes, a budget of 20.1 uA fails and one of 19.9 uA passes, and a fault band reaching 1.99 % or -1.99 % is a miss while one reaching 2.01 % or -2.01 % is not. The worst point and the worst budget must be found whether they come first or last. An indented point line, a report without the slow_hot points, without its fault lines or two budget lines, with a point given twice, a corner the design does not name or a garbled margin must fail, and so must a missing report. Fault bands planted inside ±2 % at typical and slow_hot must fail while fast_cold stays listed. A pending row with no miss under it, a pattern or a garbled row, and a missing pending list also fail. The whole run on a copy of the design with `cc` at 0.2 pF must fail, and a copy of the pending list that lists one of its misses turns that one into a listed miss while the run still fails on the others. Five kinds of spoilt device data must each stop the run with their own message. `tests/suite/sizing_math.tcl` checks the root finder and the margin routine on hand-worked loops: a two-pole loop, a three-pole loop with a negative margin (-72.78°, never wrapped to a positive figure), a loop with positive feedback, two crossings, no crossing and a pole at the origin.
