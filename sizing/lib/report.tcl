@@ -257,10 +257,10 @@ proc report::thesis {} {
     say "thesis table 4.2 (capacitorless LDO, quiescent current in uA, scaling circuit included): 10uA 433.979; 100uA 522.977; 1mA 523.953; 10mA 600.883; 100mA 616.594"
 }
 
-# Reads a saved report, every line either a known kind or a comment.
-proc report::read_file {file} {
+# the lines of a saved report or of another text file
+proc report::read_file {file {what report}} {
     if {![file readable $file]} {
-        error "no report $file"
+        error "no $what $file"
     }
     set handle [open $file r]
     set text [read $handle]
@@ -291,15 +291,9 @@ proc report::number {fields key line} {
 
 # Keys of the pending rows that list a sizing miss; every row must at least carry a key.
 proc report::read_pending {file} {
-    if {![file readable $file]} {
-        error "no pending list $file"
-    }
-    set handle [open $file r]
-    set text [read $handle]
-    close $handle
     set keys {}
     set number 0
-    foreach line [split $text \n] {
+    foreach line [read_file $file "pending list"] {
         incr number
         if {[string trim $line] eq ""} {
             continue

@@ -26,7 +26,7 @@ After the report, the script judges it. A point under 45°, a budget over 20 uA 
 | budget | `manlo:sizing:budget:<corner>` |
 | fault band inside ±2 % | `manlo:sizing:fault:<corner>` |
 
-A listed miss prints as `listed miss`, and any other as `MISS`. The run exits with 1 when a miss has no row, or when a `manlo:sizing:` row has no miss under it, so `make`, `make test` and `make check` stop there. The last line is `sizing: PASS`, `sizing: OPEN` (every miss listed) or `sizing: FAIL`. The committed design has one listed miss, the fault band at fast_cold.
+A listed miss prints as `listed miss`, and any other as `MISS`. The run exits with 1 when a miss has no row, or when a `manlo:sizing:` row has no miss under it, so `make`, `make test` and `make check` stop there. The last line is `sizing: PASS`, `sizing: OPEN` (every miss listed) or `sizing: FAIL`. `make sizing` at commit 14ea92f ends in `sizing: OPEN`, with one listed miss, the fault band at fast_cold.
 
 The judge reads the whole report. Every point of the design (each corner, supply end and load of `sizing/design.tcl`) must be there exactly once, with one budget line and one fault line per corner, and a line of a kind it does not know stops it, an indented line too. `tclsh sizing/sizing.tcl -judge FILE` judges a saved report the same way, and `-pending FILE` reads another pending list, which the tests use.
 
