@@ -40,6 +40,10 @@ bench/.spiceinit: $(SPICEINIT)
 sizing:
 	tclsh sizing/sizing.tcl
 
+# the same report at the cross corners of the sizing script; not run in CI
+crossings:
+	tclsh sizing/sizing.tcl -corners crossings
+
 # own structure checks of every drawn cell
 structure: gds
 	tclsh checks/run_structure.tcl
@@ -53,7 +57,7 @@ signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/ldo.toml
 
-mc crossings datasheet:
+mc datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

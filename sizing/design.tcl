@@ -34,6 +34,11 @@ set design {
     mirror {type nmos w 20 l 2 ng 2 vds 0.6}
     out_n  {type nmos w 4 l 1 ng 1 vds 0.6}
     out_p  {type pmos w 4 l 1 ng 1 vds 0.6}
+    second_n {type nmos w 4 l 4 ng 1 vds 0.6}
+    second_p {type pmos w 4 l 4 ng 1 vds 0.6}
+    second_n_cascode 1
+    steer  {type nmos w 4 l 1 ng 1 vds 0.6}
+    steer_drop 0.35
 
     vout1_wiring 20e-15
     gate_wiring 50e-15

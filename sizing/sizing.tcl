@@ -1,7 +1,7 @@
 # LDO sizing: loop poles and margins at every corner, supply and load, pass width,
 # transient estimates, current budget and the input-pair fault prediction.
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {poly margin devices loop transient budget report} {
+foreach library {poly margin devices balance loop transient budget report} {
     source [file join $root sizing lib $library.tcl]
 }
 
@@ -11,21 +11,35 @@ set corners {
     {name slow_hot process ss temp 125 res wcs cap wcs}
     {name fast_cold process ff temp -40 res bcs cap bcs}
 }
+# cross corners of `make crossings`: temperature crossed with the process, the passives
+# crossed with the process, and the two skewed processes at both temperatures
+set crossing_corners {
+    {name ss_cold process ss temp -40 res wcs cap wcs}
+    {name ff_hot process ff temp 125 res bcs cap bcs}
+    {name sf_cold process sf temp -40}
+    {name sf_hot process sf temp 125}
+    {name fs_cold process fs temp -40}
+    {name fs_hot process fs temp 125}
+    {name ss_hot_bcs process ss temp 125 res bcs cap bcs}
+    {name ff_cold_wcs process ff temp -40 res wcs cap wcs}
+}
 set pm_limit 45.0
+set offset_limit 1.0
 set budget_limit 20e-6
 set error_limit 2.0
 
 proc usage {message} {
     puts stderr "sizing: $message"
-    puts stderr "usage: tclsh sizing/sizing.tcl ?-design FILE? ?-pending FILE? ?-devices FOLDER? ?-out FILE? ?-set NAME=VALUE ...?\n       tclsh sizing/sizing.tcl ?-design FILE? ?-pending FILE? -judge FILE"
+    puts stderr "usage: tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-design FILE? ?-pending FILE? ?-devices FOLDER? ?-out FILE? ?-set NAME=VALUE ...?\n       tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-design FILE? ?-pending FILE? -judge FILE"
     exit 2
 }
 
 set design_file [file join $root sizing design.tcl]
 set pending_file [file join $root signoff pending]
 set devices_folder ""
-set out [file join $root build sizing report.txt]
+set out ""
 set judge ""
+set which locked
 set settings {}
 if {[llength $argv] % 2} {
     usage "options come in pairs: $argv"
@@ -38,6 +52,7 @@ foreach {option value} $argv {
         -out     { set out $value }
         -judge   { set judge $value }
         -set     { lappend settings $value }
+        -corners { set which $value }
         default  { usage "unknown option $option" }
     }
 }
@@ -54,16 +69,33 @@ foreach value $settings {
     }
     dict set design $key $setting
 }
+switch -- $which {
+    locked {
+        set options {prefix manlo:sizing kinds {pm offset budget fault}}
+        set default_out [file join $root build sizing report.txt]
+    }
+    crossings {
+        # the cross corners are judged on margin and offset; budget and fault are printed
+        set corners $crossing_corners
+        set options {prefix manlo:crossing kinds {pm offset}}
+        set default_out [file join $root build sizing crossings.txt]
+    }
+    default { usage "-corners is locked or crossings, not '$which'" }
+}
+if {$out eq ""} {
+    set out $default_out
+}
 set corner_names [lmap corner $corners {dict get $corner name}]
 
 if {[catch {
     if {$judge ne ""} {
         set lines [report::read_file $judge]
         report::judge $lines [report::expected_points $design $corners] $corner_names \
-            [report::read_pending $pending_file] $pm_limit $budget_limit $error_limit
+            [report::read_pending $pending_file [dict get $options prefix]] $pm_limit $budget_limit $error_limit \
+            $offset_limit $options
         exit [expr {[report::misses] > 0 ? 1 : 0}]
     }
-    set listed [report::read_pending $pending_file]
+    set listed [report::read_pending $pending_file [dict get $options prefix]]
 
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -87,7 +119,7 @@ if {[catch {
     report::run $design $corners
     report::close_out
     report::judge [report::lines] [report::expected_points $design $corners] $corner_names \
-        $listed $pm_limit $budget_limit $error_limit
+        $listed $pm_limit $budget_limit $error_limit $offset_limit $options
 } message]} {
     puts stderr "sizing: FAIL: $message"
     exit 1

@@ -11,7 +11,8 @@ proc budget::branches {design corner vin} {
         [list "bias input ibias" [dict get $design ibias]] \
         [list "input pair, gm boosting pair and first-stage loads" [expr {$tail * (1 + [dict get $design boost_ratio])}]] \
         [list "main and second outputs" [expr {2 * [dict get $bias main] + 2 * [dict get $bias second]}]] \
-        [list "follower (sunk by the second output)" [dict get $point follower_current]] \
+        [list "follower (sunk by the second output and the sink)" [dict get $point follower_current]] \
+        [list "steering pair tail and the sink's mirror" [expr {[dict get $point pulldown] * (1 + [dict get $point steer])}]] \
         [list "transient paths at rest" [dict get $design transient_rest]] \
         [list "adaptive-bias sense and mirrors" [expr {[dict get $bias sense] * (1 + [dict get $design sense_mirrors])}]] \
         [list "divider" [dict get $point divider_current]] \

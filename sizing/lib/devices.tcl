@@ -2,6 +2,10 @@
 namespace eval devices {
     variable op_vars {ids gm gds cgg cgs cgd cgsol cgdol vdss}
     variable tables {}
+    variable quick
+    array set quick {}
+    # drain sweep: drain to 3.4 V in 20 mV steps, gate 0 V to 1.2 V in 50 mV steps
+    variable drain_sweep {3.4 0.02 0.0 1.2 0.05}
 }
 
 proc devices::fail {message} {
@@ -71,6 +75,16 @@ proc devices::deck {corner devices schematic_dir} {
                 set sweep "dc vg_$name 0 -1.6 -0.002"
                 set current "i(vd_$name)"
             }
+            nmos_drain - pmos_drain {
+                # drain swept at a ladder of gate voltages, for the current's drain dependence
+                set kind [string range $type 0 3]
+                set sign [expr {$kind eq "pmos" ? "-" : ""}]
+                lappend lines "vd_$name d_$name 0 0" "vg_$name g_$name 0 0" \
+                    "x$name d_$name g_$name 0 0 sg13_hv_$kind w=${w}u l=${l}u ng=$ng"
+                set sweep "dc vd_$name 0 ${sign}[lindex $devices::drain_sweep 0] ${sign}[lindex $devices::drain_sweep 1]\
+                    vg_$name ${sign}[lindex $devices::drain_sweep 2] ${sign}[lindex $devices::drain_sweep 3] ${sign}[lindex $devices::drain_sweep 4]"
+                set current [expr {$kind eq "pmos" ? "i(vd_$name)" : "-i(vd_$name)"}]
+            }
             default { fail "unknown device type '$type' of $name" }
         }
         set saves {}
@@ -82,12 +96,16 @@ proc devices::deck {corner devices schematic_dir} {
             "wrdata $name.dat current [join $saves]" "destroy all"
     }
 
-    # passives: one rppd unit and one cmim unit, resistance at DC and capacitance at 1 MHz
-    lappend lines "vr rtop 0 dc 1 ac 1" "xres rtop 0 rbulk rppd w=1u l=20u" "vrb rbulk 0 0" \
+    # passives: one rppd unit and one cmim unit, resistance at DC and capacitance at 1 MHz.
+    # The rppd unit's capacitance is read with both ends driven together against its body,
+    # which carries the whole of it; the current through vrb is jwC, so its imaginary part is
+    # positive, and the cmim source delivers jwC, so i(vc) has a negative imaginary part.
+    lappend lines "vr rtop 0 dc 1" "xres rtop 0 0 rppd w=1u l=20u" \
+        "vrc rends 0 dc 0 ac 1" "xresc rends rends rbulk rppd w=1u l=20u" "vrb rbulk 0 0" \
         "vc ctop 0 dc 0 ac 1" "xcap ctop 0 cap_cmim w=40u l=40u"
     lappend control "save i(vr) i(vrb) i(vc)" "op" "let r_unit = 1 / abs(i(vr))" "print r_unit" "destroy all" \
-        "ac lin 1 1e6 1e6" "let c_res = abs(imag(i(vrb))) / (2 * pi * 1e6)" \
-        "let c_cap = abs(imag(i(vc))) / (2 * pi * 1e6)" "print c_res c_cap"
+        "ac lin 1 1e6 1e6" "let c_res = imag(i(vrb)) / (2 * pi * 1e6)" \
+        "let c_cap = -imag(i(vc)) / (2 * pi * 1e6)" "print c_res c_cap"
 
     lappend lines ".control" {*}$control ".endc" ".end"
     return [join $lines \n]\n
@@ -97,6 +115,7 @@ proc devices::instance_path {name type} {
     switch -- $type {
         pass - pass_drop { return "n.x$name.xseg0.nsg13_hv_pmos" }
         follower { return "n.x$name.xfollower.nsg13_hv_nmos" }
+        nmos_drain - pmos_drain { return "n.x$name.nsg13_hv_[string range $type 0 3]" }
         default { return "n.x$name.nsg13_hv_$type" }
     }
 }
@@ -217,16 +236,26 @@ proc devices::read_printed {file name} {
 proc devices::load {corner devices folder} {
     variable op_vars
     variable tables
+    variable quick
+    array unset quick "[dict get $corner name],*"
     set columns [list id {*}$op_vars]
     foreach device $devices {
         set name [lindex $device 0]
         set rows [read_sweep [file join $folder $name.dat] $columns]
+        if {[string match *_drain [lindex $device 1]]} {
+            dict set tables [dict get $corner name] $name [drain_blocks [file join $folder $name.dat] $rows]
+            continue
+        }
         set scale [expr {[string match pass* [lindex $device 1]] ? 8.0 : 1.0}]
         set clean {}
         foreach row $rows {
-            # the pass array is eight equal segments and only the first is read
-            foreach var {gm gds cgg cgs cgd cgsol cgdol} {
+            # the pass array is eight equal segments and only the first is read; conductances
+            # are taken as magnitudes, capacitances keep the sign the model gives them
+            foreach var {gm gds} {
                 dict set row $var [expr {abs([dict get $row $var]) * $scale}]
+            }
+            foreach var {cgg cgs cgd cgsol cgdol} {
+                dict set row $var [expr {[dict get $row $var] * $scale}]
             }
             dict set row ids [expr {abs([dict get $row ids]) * $scale}]
             dict set row id [expr {abs([dict get $row id])}]
@@ -309,4 +338,109 @@ proc devices::at_gate {corner name vg} {
         set previous $row
     }
     fail [format "gate voltage %.3f V is outside the sweep of %s at %s" $vg $name $corner]
+}
+
+# Splits a drain sweep into one block per gate voltage (the drain restarts at 0 in each) and
+# keeps the drain voltage and current magnitudes of every row.
+proc devices::drain_blocks {file rows} {
+    variable drain_sweep
+    lassign $drain_sweep top step first last gate_step
+    set per_block [expr {int(round($top / $step)) + 1}]
+    set blocks_expected [expr {int(round(($last - $first) / $gate_step)) + 1}]
+    if {[llength $rows] != $per_block * $blocks_expected} {
+        fail "$file holds [llength $rows] rows, expected $blocks_expected gate steps of $per_block drain steps"
+    }
+    set blocks {}
+    for {set k 0} {$k < $blocks_expected} {incr k} {
+        set block {}
+        foreach row [lrange $rows [expr {$k * $per_block}] [expr {($k + 1) * $per_block - 1}]] {
+            lappend block [list [expr {abs([dict get $row sweep])}] [expr {abs([dict get $row id])}]]
+        }
+        if {[lindex $block 0 0] != 0} {
+            fail "$file: gate step $k does not start at a drain voltage of 0"
+        }
+        lappend blocks [list [expr {$first + $k * $gate_step}] $block]
+    }
+    return $blocks
+}
+
+# Current of a drain block at drain voltage VDS, by linear interpolation.
+proc devices::drain_current {block vds} {
+    set previous ""
+    foreach row $block {
+        lassign $row v i
+        if {$previous ne "" && $v >= $vds} {
+            lassign $previous v0 i0
+            return [expr {$i0 + ($i - $i0) * ($vds - $v0) / ($v - $v0)}]
+        }
+        set previous $row
+    }
+    fail [format "drain voltage %.3f V is outside the drain sweep" $vds]
+}
+
+# Ratio of the current at drain voltage VDS to the current at REFERENCE, for a device that
+# carries about CURRENT: a mirror output at VDS against its diode at REFERENCE. The gate step
+# whose current at the reference lies nearest CURRENT in its logarithm is used.
+proc devices::drain_factor {corner name current vds reference} {
+    if {$current <= 0} {
+        fail "drain factor of $name at $corner asked for a current of $current A"
+    }
+    set best ""
+    foreach block [value $corner $name] {
+        set at [drain_current [lindex $block 1] $reference]
+        if {$at <= 0} continue
+        set distance [expr {abs(log($at / $current))}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance [lindex $block 1] $at]
+        }
+    }
+    if {$best eq "" || [lindex $best 0] > log(10.0)} {
+        fail [format "the drain sweep of %s at %s has no gate step within a decade of %.3g A" $name $corner $current]
+    }
+    expr {[drain_current [lindex $best 1] $vds] / [lindex $best 2]}
+}
+
+# Drain current at gate voltage VG, by linear interpolation in the logarithm of the current,
+# with a binary search over the sweep; below the sweep, the exponential slope of its first two
+# points. This is the quick form of at_gate for the solvers, which call it many times.
+proc devices::id_at_gate {corner name vg} {
+    variable quick
+    if {![info exists quick($corner,$name)]} {
+        set vgs {}
+        set ids {}
+        foreach row [value $corner $name] {
+            lappend vgs [dict get $row vg]
+            lappend ids [expr {max([dict get $row id], 1e-30)}]
+        }
+        set quick($corner,$name) [list $vgs $ids]
+    }
+    lassign $quick($corner,$name) vgs ids
+    set last [expr {[llength $vgs] - 1}]
+    if {$vg <= [lindex $vgs 0]} {
+        set slope [expr {log([lindex $ids 1] / [lindex $ids 0]) / ([lindex $vgs 1] - [lindex $vgs 0])}]
+        return [expr {[lindex $ids 0] * exp($slope * ($vg - [lindex $vgs 0]))}]
+    }
+    if {$vg > [lindex $vgs $last]} {
+        fail [format "gate voltage %.3f V is outside the sweep of %s at %s" $vg $name $corner]
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $vgs $middle] < $vg} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set v0 [lindex $vgs $low]
+    set v1 [lindex $vgs $high]
+    set fraction [expr {$v1 == $v0 ? 0.0 : ($vg - $v0) / ($v1 - $v0)}]
+    expr {exp(log([lindex $ids $low]) + $fraction * (log([lindex $ids $high]) - log([lindex $ids $low])))}
+}
+
+# Forgets the quick tables, for a new load of the device data.
+proc devices::forget {} {
+    variable quick
+    array unset quick
 }

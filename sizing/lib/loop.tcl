@@ -43,8 +43,10 @@ proc loop::bias {design corner pass_current} {
     set second [expr {[dict get $design second_mirror] * $diode_current}]
     set main_n [devices::at_current $corner out_n $main]
     set main_p [devices::at_current $corner out_p $main]
-    set second_n [devices::at_current $corner out_n $second]
-    set second_p [devices::at_current $corner out_p $second]
+    # the steering pair's gate on vout1, taken at the pull-down's current
+    set steer [devices::at_current $corner steer $main]
+    set second_n [devices::at_current $corner second_n $second]
+    set second_p [devices::at_current $corner second_p $second]
 
     # cascoded main output, cascodes equal to the output devices
     set g_main [expr {[dict get $main_n gds] ** 2 / [dict get $main_n gm]
@@ -58,53 +60,34 @@ proc loop::bias {design corner pass_current} {
         gm_second [expr {[dict get $design second_mirror] * $gm_input}] \
         g_main $g_main \
         g_second [expr {[dict get $second_n gds] + [dict get $second_p gds]}] \
-        c_main [expr {[dict get $main_n cgdol] + [dict get $main_p cgdol] + [dict get $design vout1_wiring]}] \
+        c_main [expr {[dict get $main_n cgdol] + [dict get $main_p cgdol] + [dict get $design vout1_wiring]
+            + [dict get $steer cgg] + [dict get $steer cgsol] + [dict get $steer cgdol]}] \
+        lambda_n [expr {[dict get $main_n gds] / [dict get $main_n id]}] \
         c_second [expr {[dict get $second_n cgdol] + [dict get $second_p cgdol]}] \
         headroom $headroom \
-        sink [expr {[dict get $design sink_per_pulldown] * $main}] \
         p_load [expr {[dict get $load gm] / ([dict get $load cgg] + [dict get $load cgsol] + [dict get $load cgdol]
             + ([dict get $design main_mirror] + [dict get $design second_mirror]) * ([dict get $load cgg] + [dict get $load cgsol]))}] \
         p_mirror [expr {[dict get $mirror gm] / (2 * ([dict get $mirror cgg] + [dict get $mirror cgsol]) + [dict get $mirror cgdol])}] \
         p_boost [expr {[dict get $boost gm] / (2 * ([dict get $load cgg] + [dict get $load cgsol]) + [dict get $load cgdol])}]
 }
 
-# Operating point at one load: pass device, mode, follower and the OTA's bias.
+# Operating point at one load: the pass device, the DC balance of the gate and vout1 (see
+# balance.tcl), the follower at its solved current, and the OTA's bias.
 proc loop::point {design corner vin load} {
     set passives [passives $design $corner]
     set divider_current [expr {[dict get $design vout] / [dict get $passives r_divider]}]
     set pass_current [expr {[current $load] + $divider_current}]
     set pass [devices::at_current $corner pass[vname $vin] $pass_current]
     set bias [bias $design $corner $pass_current]
-
-    # With the main output at its top rail the follower's gate-source voltage is the pass
-    # device's source-gate voltage less that rail's headroom. While the current it then gives
-    # is below both the sink and the second output's range, the second output holds the gate
-    # (light mode). Beyond that vout1 leaves the rail and the follower drives the gate.
     set vsg [dict get $pass vg]
     set vgate [expr {$vin - $vsg}]
-    set vout1_available [expr {$vin - [dict get $bias headroom]}]
-    set railed [devices::at_gate $corner follower [expr {$vout1_available - $vgate}]]
-    set sink [dict get $bias sink]
-    set second_range [dict get $bias second]
-    set vout1_need [expr {$vgate + [dict get [devices::at_current $corner follower $sink] vg]}]
-    # Between the two, vout1 stays at the rail and the follower gives less than the sink.
-    set railed_current [dict get $railed id]
-    if {$railed_current < $sink && $railed_current < $second_range} {
-        set mode light
-        set follower $railed
-    } elseif {$railed_current < $sink} {
-        set mode handover
-        set follower $railed
-    } else {
-        set mode heavy
-        set follower [devices::at_current $corner follower $sink]
-    }
+    set state [balance::solve $design $corner $vin $load $pass_current $vgate]
+    set follower [devices::at_gate $corner follower [expr {[dict get $state vout1] - $vgate}]]
 
-    dict create mode $mode vin $vin load $load pass_current $pass_current \
+    dict merge $state [dict create vin $vin load $load pass_current $pass_current \
         divider_current $divider_current vgate $vgate vsg $vsg \
-        vout1_need $vout1_need vout1_available $vout1_available sink $sink second_range $second_range \
-        follower_current [dict get $follower id] pass $pass follower $follower bias $bias \
-        passives $passives
+        follower_current [dict get $state follower] pass $pass follower $follower bias $bias \
+        passives $passives]
 }
 
 proc loop::vname {vin} {
@@ -188,20 +171,25 @@ proc loop::gain {design point} {
     if {[dict exists $design sensed_sink_ratio]} {
         set sensed_sink [expr {[dict get $design sensed_sink_ratio] * $gm_pass}]
     }
-    set g_gate [expr {[dict get $bias g_second] + $gm_f + $g_f - $sensed_sink}]
+    # the sink: its output conductance, the part f of the pull-down's signal it copies, and the
+    # steering pair's transconductance from vout1
+    set sink [dict get $point sink]
+    set g_sink [expr {$sink * [dict get $bias lambda_n]}]
+    set sink_gm [expr {[dict get $point steer] * [dict get $point e_sink] * [dict get $design sink_per_pulldown] * [dict get $bias gm_main] / 2}]
+    set g_steer [dict get $point g_steer]
+    set g_gate [expr {[dict get $bias g_second] + $gm_f + $g_f + $g_sink - $sensed_sink}]
     set c_gate_node [expr {$c_gate + $c_gd + $cc2 + $c_gs_f + [dict get $bias c_second] + [dict get $design gate_wiring]}]
     set miller [expr {$c_gd + $cc2}]
 
-    if {[dict get $point mode] eq "heavy"} {
-        # nodes vout, gate, vout1; the sink copies half the class-AB signal current
+    if {![dict get $point railed]} {
+        # nodes vout, gate, vout1; vout1 drives the gate through the follower and through the
+        # steering pair, both in the same sense
         set y [list \
             [list [list $g_out [expr {$c_out + $miller + $cc}]] [list $gm_pass [expr {-$miller}]] [list 0 [expr {-$cc}]]] \
-            [list [list 0 [expr {-$miller}]] [list $g_gate $c_gate_node] [list [expr {-$gm_f}] [expr {-$c_gs_f}]]] \
+            [list [list 0 [expr {-$miller}]] [list $g_gate $c_gate_node] [list [expr {-$gm_f - $g_steer}] [expr {-$c_gs_f}]]] \
             [list [list 0 [expr {-$cc}]] [list 0 [expr {-$c_gs_f}]] \
                   [list [dict get $bias g_main] [expr {[dict get $bias c_main] + $cc + $c_gs_f + $c_gd_f}]]]]
-        set inject [list 0 \
-            [expr {[dict get $bias gm_second] + [dict get $design sink_per_pulldown] * [dict get $bias gm_main] / 2}] \
-            [dict get $bias gm_main]]
+        set inject [list 0 [expr {[dict get $bias gm_second] + $sink_gm}] [dict get $bias gm_main]]
         set den [det3 $y]
         set replaced [list \
             [lreplace [lindex $y 0] 0 0 [list [lindex $inject 0]]] \
@@ -209,18 +197,12 @@ proc loop::gain {design point} {
             [lreplace [lindex $y 2] 0 0 [list [lindex $inject 2]]]]
         set num [det3 $replaced]
     } else {
-        # nodes vout and gate; the railed main output holds vout1 and cc at vin. At the
-        # hand-over the pull-down of the class-AB output still moves, and the sink with it, in
-        # proportion to the part of its current the follower carries.
+        # nodes vout and gate; the railed main output holds vout1 and cc at vin, and the
+        # starved sink still copies its part f of the pull-down's signal
         set y [list \
             [list [list $g_out [expr {$c_out + $miller + $cc}]] [list $gm_pass [expr {-$miller}]]] \
             [list [list 0 [expr {-$miller}]] [list $g_gate $c_gate_node]]]
-        set gm_gate [dict get $bias gm_second]
-        if {[dict get $point mode] eq "handover"} {
-            set share [expr {[dict get $point follower_current] / [dict get $point sink]}]
-            set gm_gate [expr {$gm_gate + $share * [dict get $design sink_per_pulldown] * [dict get $bias gm_main] / 2}]
-        }
-        set inject [list 0 $gm_gate]
+        set inject [list 0 [expr {[dict get $bias gm_second] + $sink_gm}]]
         set den [det2 $y]
         set num [det2 [list \
             [lreplace [lindex $y 0] 0 0 [list [lindex $inject 0]]] \
@@ -259,5 +241,5 @@ proc loop::gain {design point} {
         }
     }
     dict create dc $dc zeros $zeros poles $poles beta [expr {[lindex $beta_num 0] / [lindex $beta_den 0]}] \
-        c_gate $c_gate c_gate_node $c_gate_node g_gate $g_gate
+        c_gate $c_gate c_gate_node $c_gate_node g_gate $g_gate gm_gate [lindex $inject 1] g_steer $g_steer
 }

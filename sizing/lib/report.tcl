@@ -42,10 +42,16 @@ proc report::misses {} {
 proc report::device_list {design} {
     set list [list {pass14 pass 0 0 0 0.2 1.4} {pass33 pass 0 0 0 2.1 3.3} {passdrop pass_drop 0 0 0 0 1.4} \
         {follower follower 0 0 0 1.0 0}]
-    foreach name {pair boost load mirror out_n out_p} {
+    foreach name {pair boost load mirror out_n out_p second_n second_p steer} {
         set device [dict get $design $name]
         lappend list [list $name [dict get $device type] [dict get $device w] [dict get $device l] \
             [dict get $device ng] [dict get $device vds] 0]
+    }
+    # drain sweeps of the output devices and the sink, for their currents off the diode's drain
+    foreach name {out_n out_p second_n second_p} {
+        set device [dict get $design $name]
+        lappend list [list ${name}_drain [dict get $device type]_drain [dict get $device w] [dict get $device l] \
+            [dict get $device ng] 0 0]
     }
     set device [dict get $design detector]
     lappend list [list detector nmos [dict get $device w] [dict get $device l] [dict get $device ng] 0.6 0]
@@ -57,29 +63,110 @@ proc report::hz_list {roots} {
     expr {$text eq "" ? "none" : $text}
 }
 
-# the loop at one point as one line of name=value fields
-proc report::point_line {design corner vin load} {
+# the loop at one point: its state, its loop gain and the margin
+proc report::evaluate {design corner vin load} {
     set point [loop::point $design $corner $vin $load]
     set gain [loop::gain $design $point]
     set measure [margin::measure_roots [dict get $gain dc] [dict get $gain zeros] [dict get $gain poles]]
-    format "corner=%s vin=%s iload=%s mode=%s poles_hz=%s zeros_hz=%s ugf_hz=%.4g pm_deg=%.2f follower_ua=%.4g dc_gain_db=%.1f vout1_need_v=%.3f vout1_avail_v=%.3f sink_ua=%.4g second_ua=%.4g gm_ota_us=%.4g" \
-        $corner $vin $load [dict get $point mode] [hz_list [dict get $gain poles]] [hz_list [dict get $gain zeros]] \
-        [dict get $measure ugf_hz] [dict get $measure pm_deg] [expr {1e6 * [dict get $point follower_current]}] \
-        [dict get $measure dc_gain_db] [dict get $point vout1_need] [dict get $point vout1_available] \
-        [expr {1e6 * [dict get $point sink]}] [expr {1e6 * [dict get $point second_range]}] \
+    dict create point $point gain $gain measure $measure
+}
+
+# one point as one line of name=value fields; EXTRA goes after iload
+proc report::point_text {corner vin load evaluated {extra ""}} {
+    set point [dict get $evaluated point]
+    set gain [dict get $evaluated gain]
+    set measure [dict get $evaluated measure]
+    format "corner=%s vin=%s iload=%s%s mode=%s poles_hz=%s zeros_hz=%s ugf_hz=%.4g pm_deg=%.2f offset_mv=%.4f follower_ua=%.4g pulldown_ua=%.4g sink_ua=%.4g second_ua=%.4g second_net_ua=%.4g steer=%.4g vout1_v=%.4f vout1_top_v=%.4f dc_gain_db=%.1f gm_ota_us=%.4g" \
+        $corner $vin $load $extra [dict get $point mode] [hz_list [dict get $gain poles]] [hz_list [dict get $gain zeros]] \
+        [dict get $measure ugf_hz] [dict get $measure pm_deg] [expr {1000 * [dict get $point offset]}] \
+        [expr {1e6 * [dict get $point follower_current]}] [expr {1e6 * [dict get $point pulldown]}] \
+        [expr {1e6 * [dict get $point sink]}] [expr {1e6 * [dict get $point second]}] \
+        [expr {1e6 * ([dict get $point second_up] - [dict get $point second_down])}] [dict get $point steer] \
+        [dict get $point vout1] [dict get $point v_top] [dict get $measure dc_gain_db] \
         [expr {1e6 * [dict get $point bias gm_input]}]
+}
+
+proc report::point_line {design corner vin load} {
+    point_text $corner $vin $load [evaluate $design $corner $vin $load]
+}
+
+# Every change of MODE_OF (a command prefix taking a load in whole microamperes) between the
+# loads LOW and HIGH, found by bisection down to 1 uA, as a list of {low high} pairs, each
+# low on the old mode and high on the new one.
+proc report::bisect {mode_of low high {low_mode ""} {high_mode ""}} {
+    if {$low_mode eq ""} {
+        set low_mode [{*}$mode_of $low]
+    }
+    if {$high_mode eq ""} {
+        set high_mode [{*}$mode_of $high]
+    }
+    if {$low_mode eq $high_mode} {
+        return {}
+    }
+    if {$high - $low <= 1} {
+        return [list [list $low $high]]
+    }
+    set middle [expr {($low + $high) / 2}]
+    set middle_mode [{*}$mode_of $middle]
+    concat [bisect $mode_of $low $middle $low_mode $middle_mode] [bisect $mode_of $middle $high $middle_mode $high_mode]
+}
+
+# Of two sides of a boundary, each {pm_deg anything...}, the one with the least margin; the
+# first on a tie.
+proc report::least {first second} {
+    expr {[lindex $second 0] < [lindex $first 0] ? $second : $first}
+}
+
+proc report::mode_at {design corner vin microamperes} {
+    dict get [loop::point $design $corner $vin ${microamperes}u] mode
+}
+
+# The loop at every fixed load of one corner and supply, and at every mode boundary between
+# them: the boundary line is the side of the bisected pair with the least margin.
+proc report::loop_lines {design corner vin} {
+    set fixed {}
+    foreach load [dict get $design loads] {
+        lappend fixed [list [expr {int(round(1e6 * [loop::current $load]))}] $load]
+    }
+    set fixed [lsort -integer -index 0 $fixed]
+    set previous ""
+    foreach entry $fixed {
+        lassign $entry microamperes load
+        set evaluated [evaluate $design $corner $vin $load]
+        say [point_text $corner $vin $load $evaluated]
+        set mode [dict get $evaluated point mode]
+        if {$previous ne "" && [lindex $previous 2] ne $mode} {
+            lassign $previous from from_load from_mode
+            foreach pair [bisect [list report::mode_at $design $corner $vin] $from $microamperes $from_mode $mode] {
+                set sides {}
+                foreach side $pair {
+                    set at [evaluate $design $corner $vin ${side}u]
+                    lappend sides [list [dict get $at measure pm_deg] ${side}u $at]
+                }
+                set low_mode [dict get [lindex $sides 0 2] point mode]
+                set high_mode [dict get [lindex $sides 1 2] point mode]
+                lassign [least {*}$sides] pm side_load at
+                set other [expr {$side_load eq [lindex $sides 0 1] ? [lindex $sides 1] : [lindex $sides 0]}]
+                say [point_text $corner $vin $side_load $at \
+                    [format " at=boundary between=%s/%s after=%s other_iload=%s other_pm_deg=%.2f" \
+                        $low_mode $high_mode $from_load [lindex $other 1] [lindex $other 0]]]
+            }
+        }
+        set previous [list $microamperes $load $mode]
+    }
 }
 
 proc report::run {design corners} {
     set loads [dict get $design loads]
     set supplies [dict get $design supplies]
     say "# manlo LDO sizing report"
-    say [format "design: cc %.2f pF, cc2 %.2f pF, C_out %d x cmim %sx%s um, divider %d x %d rppd %sx%s um, tail %.0f nA + %.2f x I_pass/%d" \
-        [expr {1e12 * [dict get $design cc]}] [expr {1e12 * [dict get $design cc2]}] \
+    say [format "design: cc %.2f pF, cc2 %.2f pF, feed-forward %.2f pF, C_out %d x cmim %sx%s um, divider %d x %d rppd %sx%s um, tail %.0f nA + %.2f x I_pass/%d, steering %.3f V below the top of vout1, sink %g x pull-down" \
+        [expr {1e12 * [dict get $design cc]}] [expr {1e12 * [dict get $design cc2]}] [expr {1e12 * [dict get $design feedforward_cap]}] \
         [dict get $design output_units] [dict get $design output_unit w] [dict get $design output_unit l] \
         [dict get $design divider_groups] [dict get $design divider_units_per_group] \
         [dict get $design divider_unit w] [dict get $design divider_unit l] \
-        [expr {1e9 * [dict get $design tail_min]}] [dict get $design tail_per_sense] [dict get $design sense_ratio]]
+        [expr {1e9 * [dict get $design tail_min]}] [dict get $design tail_per_sense] [dict get $design sense_ratio] \
+        [dict get $design steer_drop] [dict get $design sink_per_pulldown]]
 
     # passives per corner
     foreach corner $corners {
@@ -94,45 +181,50 @@ proc report::run {design corners} {
     say "## loop"
     foreach corner $corners {
         foreach vin $supplies {
-            foreach load $loads {
-                say [point_line $design [dict get $corner name] $vin $load]
-            }
+            loop_lines $design [dict get $corner name] $vin
         }
     }
 
-    # small-signal figures of the point worked by hand in doc/sizing.md
-    set point [loop::point $design typical 1.4 1m]
+    # the point worked by hand in doc/sizing.md: slow_hot, 3.3 V, no load, or the first corner
+    set first [dict get [lindex $corners 0] name]
+    set worked [expr {"slow_hot" in [lmap corner $corners {dict get $corner name}] ? "slow_hot" : $first}]
+    set point [loop::point $design $worked 3.3 0]
+    set pair [devices::at_current $worked pair [expr {[dict get $point tail] / 2}]]
+    say [format "balance corner=%s vin=3.3 iload=0 mode=%s tail_na=%.5g up_full_na=%.5g down_full_na=%.5g follower_na=%.5g sink_na=%.5g pulldown_na=%.5g steer=%.5g pair_nvt_mv=%.5g x=%.5g offset_mv=%.5g" \
+        $worked [dict get $point mode] [expr {1e9 * [dict get $point tail]}] \
+        [expr {1e9 * [dict get $point second] * [dict get $point e_up]}] \
+        [expr {1e9 * [dict get $point second] * [dict get $point e_down]}] \
+        [expr {1e9 * [dict get $point follower_current]}] [expr {1e9 * [dict get $point sink]}] \
+        [expr {1e9 * [dict get $point pulldown]}] [dict get $point steer] \
+        [expr {1000 * [dict get $pair id] / [dict get $pair gm]}] [dict get $point x] [expr {1000 * [dict get $point offset]}]]
     set gain [loop::gain $design $point]
-    set bias [dict get $point bias]
     set pass [dict get $point pass]
-    set share [expr {[dict get $point follower_current] / [dict get $point sink]}]
-    say [format "detail corner=typical vin=1.4 iload=1m mode=%s gm_pass_us=%.5g g_out_us=%.5g g_gate_us=%.5g c_out_pf=%.5g c_gate_pf=%.5g miller_pf=%.5g cc_pf=%.5g gm_gate_us=%.5g beta=%.5f" \
-        [dict get $point mode] [expr {1e6 * [dict get $pass gm]}] \
+    say [format "detail corner=%s vin=3.3 iload=0 mode=%s gm_pass_us=%.5g g_out_us=%.5g g_gate_us=%.5g c_out_pf=%.5g c_gate_pf=%.5g miller_pf=%.5g cc_pf=%.5g gm_gate_us=%.5g g_steer_us=%.5g gm_follower_us=%.5g beta=%.5f" \
+        $worked [dict get $point mode] [expr {1e6 * [dict get $pass gm]}] \
         [expr {1e6 * ([dict get $pass gds] + 1.0 / [dict get $point passives r_divider])}] \
         [expr {1e6 * [dict get $gain g_gate]}] \
         [expr {1e12 * ([dict get $point passives c_out] + [dict get $point passives c_divider] / 2)}] \
         [expr {1e12 * [dict get $gain c_gate_node]}] \
         [expr {1e12 * ([dict get $pass cgd] + [dict get $pass cgdol] + [dict get $design cc2])}] \
-        [expr {1e12 * [dict get $design cc]}] \
-        [expr {1e6 * ([dict get $bias gm_second] + $share * [dict get $design sink_per_pulldown] * [dict get $bias gm_main] / 2)}] \
-        [dict get $gain beta]]
+        [expr {1e12 * [dict get $design cc]}] [expr {1e6 * [dict get $gain gm_gate]}] \
+        [expr {1e6 * [dict get $gain g_steer]}] [expr {1e6 * [dict get $point follower gm]}] [dict get $gain beta]]
 
-    # hand-over and headroom
+    # the follower's state at 10 mA, and where it leaves the rail
     say "## follower"
     foreach corner $corners {
         set name [dict get $corner name]
         foreach vin $supplies {
             set from none
             foreach load $loads {
-                if {[dict get [loop::point $design $name $vin $load] mode] eq "heavy"} {
+                if {![dict get [loop::point $design $name $vin $load] railed]} {
                     set from $load
                     break
                 }
             }
             set full [loop::point $design $name $vin 10m]
-            say [format "follower corner=%s vin=%s conducts_from=%s headroom_at_10m_mv=%.0f sink_at_10m_ua=%.2f sink_ratio=1/%.0f" \
-                $name $vin $from [expr {1000 * ([dict get $full vout1_available] - [dict get $full vout1_need])}] \
-                [expr {1e6 * [dict get $full sink]}] [expr {[dict get $full pass_current] / [dict get $full sink]}]]
+            say [format "follower corner=%s vin=%s off_rail_from=%s headroom_at_10m_mv=%.0f vout1_at_10m_v=%.3f sink_at_10m_ua=%.3f steer_at_10m=%.3f sink_ratio=1/%.0f" \
+                $name $vin $from [expr {1000 * ([dict get $full v_top] - [dict get $full vout1])}] [dict get $full vout1] \
+                [expr {1e6 * [dict get $full sink]}] [dict get $full steer] [expr {[dict get $full pass_current] / [dict get $full sink]}]]
         }
     }
 
@@ -140,15 +232,15 @@ proc report::run {design corners} {
     say "## study: follower sink copied from the sensed pass current at 1/500"
     set study [dict merge $design {sensed_sink_ratio 0.002}]
     foreach load {0 10u 100u} {
-        set point [loop::point $study typical 1.4 $load]
+        set point [loop::point $study $first 1.4 $load]
         set gain [loop::gain $study $point]
         if {[catch {margin::measure_roots [dict get $gain dc] [dict get $gain zeros] [dict get $gain poles]} result]} {
             set result [lindex [split $result \n] 0]
         } else {
             set result [format "pm_deg=%.2f" [dict get $result pm_deg]]
         }
-        say [format "study corner=typical vin=1.4 iload=%s gate_conductance_us=%.4g loop: %s" \
-            $load [expr {1e6 * [dict get $gain g_gate]}] $result]
+        say [format "study corner=%s vin=1.4 iload=%s gate_conductance_us=%.4g loop: %s" \
+            $first $load [expr {1e6 * [dict get $gain g_gate]}] $result]
     }
 
     pass_sizing $design $corners
@@ -289,8 +381,9 @@ proc report::number {fields key line} {
     return $value
 }
 
-# Keys of the pending rows that list a sizing miss; every row must at least carry a key.
-proc report::read_pending {file} {
+# Keys of the pending rows that list a miss of this kind of run (PREFIX manlo:sizing or
+# manlo:crossing); every row must at least carry a key.
+proc report::read_pending {file {prefix manlo:sizing}} {
     set keys {}
     set number 0
     foreach line [read_file $file "pending list"] {
@@ -301,9 +394,9 @@ proc report::read_pending {file} {
         if {![regexp {^([A-Za-z0-9_*.-]+(:[^\s:]+)+)(\s|$)} $line -> key]} {
             error "$file line $number is not a pending row: $line"
         }
-        if {[string match manlo:sizing:* $key]} {
+        if {[string match $prefix:* $key]} {
             if {[string first * $key] >= 0} {
-                error "$file line $number: a sizing row lists one miss, never a pattern: $key"
+                error "$file line $number: a row of $prefix lists one miss, never a pattern: $key"
             }
             if {$key in $keys} {
                 error "$file lists $key twice"
@@ -334,16 +427,24 @@ proc report::text {fields key line} {
     dict get $fields $key
 }
 
-# Verdicts on a whole report: every point under the margin limit, every budget over its
-# limit and every fault whose band stays inside the error limit is a miss. A miss whose key
-# stands in LISTED is a listed miss; any other, and a listed key with no miss, fail.
-proc report::judge {lines points corner_names listed pm_limit budget_limit error_limit} {
+# Verdicts on a whole report. A point under the margin limit, a point whose systematic input
+# offset is OFFSET_LIMIT mV or more in either sign, a budget over its limit and a fault whose
+# band stays inside the error limit are misses (OPTIONS: prefix of the keys, and the kinds
+# judged, of pm offset budget fault). A miss whose key stands in LISTED is a listed miss; any
+# other, and a listed key with no miss, fail. Besides every fixed point of POINTS, the report
+# must hold a boundary line wherever two neighbouring fixed loads of a corner and supply are
+# in different modes, chained from the first mode to the second.
+proc report::judge {lines points corner_names listed pm_limit budget_limit error_limit {offset_limit 1.0}
+                    {options {prefix manlo:sizing kinds {pm offset budget fault}}}} {
     variable misses
     set misses 0
+    set prefix [dict get $options prefix]
+    set kinds [dict get $options kinds]
 
     # read every line
-    set known {# ## design: passives detail follower study pass step small_step branch budget fault thesis}
+    set known {# ## design: passives balance detail follower study pass step small_step branch budget fault thesis}
     set seen {}
+    set boundaries {}
     set budgets {}
     set faults {}
     set number 0
@@ -353,17 +454,42 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
         if {[string match corner=* $kind]} {
             set fields [fields $line]
             set pm [number $fields pm_deg $line]
+            set offset [number $fields offset_mv $line]
             foreach key {corner vin iload mode} {
                 text $fields $key $line
             }
-            set where "corner=[dict get $fields corner] vin=[dict get $fields vin] iload=[dict get $fields iload]"
-            if {$where ni $points} {
-                error "report line $number is not a point of the design: $line"
+            set load [dict get $fields iload]
+            if {[catch {loop::current $load}]} {
+                error "report line $number has a load that cannot be read: $line"
             }
-            if {[dict exists $seen $where]} {
-                error "report line $number gives $where a second time"
+            set base "corner=[dict get $fields corner] vin=[dict get $fields vin]"
+            if {[dict exists $fields at]} {
+                if {[dict get $fields at] ne "boundary"} {
+                    error "report line $number is at an unknown kind of point: $line"
+                }
+                set between [text $fields between $line]
+                if {![regexp {^([a-z]+)/([a-z]+)$} $between -> from to] || $from eq $to} {
+                    error "report line $number has a garbled between field: $line"
+                }
+                set after [text $fields after $line]
+                if {"$base iload=$after" ni $points} {
+                    error "report line $number is a boundary after a load the design does not list: $line"
+                }
+                set where "$base between=$between"
+                if {[dict exists $boundaries $where]} {
+                    error "report line $number gives $where a second time"
+                }
+                dict set boundaries $where [list $pm $offset $after $load $from $to]
+            } else {
+                set where "$base iload=$load"
+                if {$where ni $points} {
+                    error "report line $number is not a point of the design: $line"
+                }
+                if {[dict exists $seen $where]} {
+                    error "report line $number gives $where a second time"
+                }
+                dict set seen $where [list $pm $offset [dict get $fields mode]]
             }
-            dict set seen $where $pm
         } elseif {$kind in {budget fault}} {
             set fields [fields $line]
             set corner [text $fields corner $line]
@@ -388,7 +514,7 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
         }
     }
 
-    # the whole report
+    # the whole report: every fixed point, and the boundaries their modes call for
     set absent {}
     foreach point $points {
         if {![dict exists $seen $point]} {
@@ -397,6 +523,45 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     }
     if {[llength $absent] > 0} {
         error "the report lacks [llength $absent] of [llength $points] points, the first [lindex $absent 0]"
+    }
+    set groups {}
+    foreach point $points {
+        regexp {^(corner=\S+ vin=\S+) iload=(\S+)$} $point -> base load
+        dict lappend groups $base [list [loop::current $load] $load [lindex [dict get $seen $point] 2]]
+    }
+    set used_boundaries {}
+    dict for {base entries} $groups {
+        set entries [lsort -real -index 0 $entries]
+        for {set k 1} {$k < [llength $entries]} {incr k} {
+            lassign [lindex $entries $k-1] low low_load low_mode
+            lassign [lindex $entries $k] high high_load high_mode
+            set chain {}
+            dict for {where boundary} $boundaries {
+                if {[string match "$base between=*" $where] && [lindex $boundary 2] eq $low_load} {
+                    set at [loop::current [lindex $boundary 3]]
+                    if {$at < $low || $at > $high} {
+                        error "the boundary $where lies outside $low_load to $high_load"
+                    }
+                    lappend chain [list $at [lindex $boundary 4] [lindex $boundary 5]]
+                    lappend used_boundaries $where
+                }
+            }
+            set mode $low_mode
+            foreach link [lsort -real -index 0 $chain] {
+                if {[lindex $link 1] ne $mode} {
+                    error "the boundaries of $base after $low_load do not chain from $low_mode to $high_mode"
+                }
+                set mode [lindex $link 2]
+            }
+            if {$mode ne $high_mode} {
+                error "the report lacks the boundary of $base between $low_mode at $low_load and $high_mode at $high_load"
+            }
+        }
+    }
+    dict for {where boundary} $boundaries {
+        if {$where ni $used_boundaries} {
+            error "the report has a boundary $where where its fixed loads show no change"
+        }
     }
     foreach corner $corner_names {
         foreach {kind table} [list budget $budgets fault $faults] {
@@ -409,16 +574,33 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     # misses, each with the key of the pending row that would list it
     set found {}
     set pm_misses 0
+    set offset_misses 0
     set worst_pm ""
+    set worst_offset ""
+    set judged {}
     foreach point $points {
-        set pm [dict get $seen $point]
+        regexp {^corner=(\S+) vin=(\S+) iload=(\S+)$} $point -> corner vin load
+        lappend judged $point "$corner:$vin:$load" [lrange [dict get $seen $point] 0 1]
+    }
+    dict for {where boundary} $boundaries {
+        regexp {^corner=(\S+) vin=(\S+) between=(\S+)$} $where -> corner vin between
+        lappend judged "$where iload=[lindex $boundary 3]" "$corner:$vin:$between" [lrange $boundary 0 1]
+    }
+    foreach {point tail values} $judged {
+        lassign $values pm offset
         if {$worst_pm eq "" || $pm < [lindex $worst_pm 0]} {
             set worst_pm [list $pm $point]
         }
-        if {$pm < $pm_limit} {
-            regexp {^corner=(\S+) vin=(\S+) iload=(\S+)$} $point -> corner vin load
-            lappend found manlo:sizing:$corner:$vin:$load [format "pm_deg=%.2f under %.0f at %s" $pm $pm_limit $point]
+        if {$worst_offset eq "" || abs($offset) > abs([lindex $worst_offset 0])} {
+            set worst_offset [list $offset $point]
+        }
+        if {$pm < $pm_limit && "pm" in $kinds} {
+            lappend found $prefix:$tail [format "pm_deg=%.2f under %.0f at %s" $pm $pm_limit $point]
             incr pm_misses
+        }
+        if {abs($offset) >= $offset_limit && "offset" in $kinds} {
+            lappend found $prefix:offset:$tail [format "offset_mv=%.4f not within ±%g at %s" $offset $offset_limit $point]
+            incr offset_misses
         }
     }
     set worst_budget ""
@@ -428,13 +610,13 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
         if {$worst_budget eq "" || $total > [lindex $worst_budget 0]} {
             set worst_budget [list $total corner=$corner]
         }
-        if {$total > $budget_limit * 1e6} {
-            lappend found manlo:sizing:budget:$corner [format "budget total_ua=%.3f over %.0f at corner=%s" \
+        if {$total > $budget_limit * 1e6 && "budget" in $kinds} {
+            lappend found $prefix:budget:$corner [format "budget total_ua=%.3f over %.0f at corner=%s" \
                 $total [expr {$budget_limit * 1e6}] $corner]
         }
         lassign [dict get $faults $corner] low high
-        if {$low >= -$error_limit && $high <= $error_limit} {
-            lappend found manlo:sizing:fault:$corner [format "fault stays inside ±%.0f %% (%.3f to %.3f %%) at corner=%s" \
+        if {$low >= -$error_limit && $high <= $error_limit && "fault" in $kinds} {
+            lappend found $prefix:fault:$corner [format "fault stays inside ±%.0f %% (%.3f to %.3f %%) at corner=%s" \
                 $error_limit $low $high $corner]
             incr inside
         }
@@ -461,17 +643,22 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
         }
     }
 
-    puts [format "sizing: %d points, worst pm_deg=%.2f at %s, %d under %.0f" \
-        [llength $points] [lindex $worst_pm 0] [lindex $worst_pm 1] $pm_misses $pm_limit]
-    puts [format "sizing: worst budget total_ua=%.3f at %s (limit %.0f)" \
+    set name [lindex [split $prefix :] end]
+    puts [format "%s: %d points and %d boundaries, worst pm_deg=%.2f at %s, %d under %.0f" $name \
+        [llength $points] [dict size $boundaries] [lindex $worst_pm 0] [lindex $worst_pm 1] $pm_misses $pm_limit]
+    puts [format "%s: worst offset_mv=%.4f at %s, %d at ±%g or more" $name \
+        [lindex $worst_offset 0] [lindex $worst_offset 1] $offset_misses $offset_limit]
+    puts [format "%s: worst budget total_ua=%.3f at %s (limit %.0f)" $name \
         [lindex $worst_budget 0] [lindex $worst_budget 1] [expr {$budget_limit * 1e6}]]
-    puts [format "sizing: %d of %d fault bands inside ±%.0f %%" $inside [llength $corner_names] $error_limit]
+    if {"fault" in $kinds} {
+        puts [format "%s: %d of %d fault bands inside ±%.0f %%" $name $inside [llength $corner_names] $error_limit]
+    }
     if {$misses + $unused > 0} {
-        puts [format "sizing: FAIL, %d misses not in the pending list, %d pending rows with no miss" $misses $unused]
+        puts [format "%s: FAIL, %d misses not in the pending list, %d pending rows with no miss" $name $misses $unused]
     } elseif {$listed_misses > 0} {
-        puts "sizing: OPEN, all $listed_misses misses are listed"
+        puts "$name: OPEN, all $listed_misses misses are listed"
     } else {
-        puts "sizing: PASS"
+        puts "$name: PASS"
     }
     incr misses $unused
 }

@@ -1,11 +1,11 @@
-# Writes a copy of a sizing report with one planted error in the typical 1.4 V 1 mA line
+# Writes a copy of a sizing report with one planted error in the slow_hot 3.3 V no-load line
 lassign $argv source target error
 set handle [open $source r]
 set text [read $handle]
 close $handle
 set out {}
 foreach line [split $text \n] {
-    if {[string match "corner=typical vin=1.4 iload=1m *" $line]} {
+    if {[string match "corner=slow_hot vin=3.3 iload=0 *" $line]} {
         switch -- $error {
             ugf_doubled {
                 regexp {ugf_hz=(\S+)} $line -> ugf
@@ -13,10 +13,10 @@ foreach line [split $text \n] {
             }
             poles_swapped {
                 # the gate pole and the second pole trade places
-                regsub {poles_hz=-[0-9.e+]+,} $line "poles_hz=-1.28e+07," line
+                regsub {poles_hz=-[0-9.e+]+,} $line "poles_hz=-1.825e+04," line
             }
             zero_left {
-                regsub {,\+(5\.[0-9]+e\+08)} $line {,-\1} line
+                regsub {(zeros_hz=\S*?),\+} $line {\1,-} line
             }
             default {
                 puts stderr "plant: unknown error '$error'"
