@@ -535,6 +535,9 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
         for {set k 1} {$k < [llength $entries]} {incr k} {
             lassign [lindex $entries $k-1] low low_load low_mode
             lassign [lindex $entries $k] high high_load high_mode
+            if {$low_mode eq $high_mode} {
+                continue
+            }
             set chain {}
             dict for {where boundary} $boundaries {
                 if {[string match "$base between=*" $where] && [lindex $boundary 2] eq $low_load} {

@@ -3,7 +3,7 @@ set sizing sizing/sizing.tcl
 set cases tests/cases/sizing
 set report build/tests/sizing/report.txt
 
-case sizing_report -timeout 300 -says {sizing: 60 points, worst pm_deg=.*sizing: (PASS|OPEN)} -- \
+case sizing_report -timeout 300 -says {sizing: 60 points and [0-9]+ boundaries, worst pm_deg=.*sizing: (PASS|OPEN)} -- \
     tclsh $sizing -out $report
 case sizing_hand_point -says {agrees with the hand figures} -- \
     tclsh $cases/hand_point.tcl $report
@@ -19,10 +19,31 @@ foreach error {ugf_doubled poles_swapped zero_left} {
 case sizing_hand_point_missing -expect fail -says {no report} -- \
     tclsh $cases/hand_point.tcl $cases/nokit_absent.txt
 
-# The judge on whole reports. report_good.txt is the output of `make sizing` at b010d3e and
-# report_cc2_2pf.txt of `tclsh sizing/sizing.tcl -set cc2=2e-12` there, with one margin miss.
+# The hand-worked no-load point on a copy of the design whose sink is ten times larger
+case sizing_hand_point_sink_ten_times -timeout 300 -expect fail -says {hand_point: FAIL: sink \(nA\)} -- \
+    sh -c "tclsh $cases/design_copy.tcl sizing/design.tcl build/tests/sizing/design_sink_250.tcl sink_per_pulldown 250 &&\
+           { tclsh $sizing -design build/tests/sizing/design_sink_250.tcl -out build/tests/sizing/sink_250.txt > /dev/null; true; } &&\
+           tclsh $cases/hand_point.tcl build/tests/sizing/sink_250.txt"
+
+# a point whose gate cannot balance: a second output of a thousandth and the sink fully on
+case sizing_no_balance -timeout 300 -expect fail \
+    -says {sizing: FAIL: balance: no DC balance at corner=\S+ vin=\S+ iload=\S+: } -- \
+    sh -c "tclsh $cases/design_copy.tcl sizing/design.tcl build/tests/sizing/design_no_balance.tcl second_mirror 0.001 &&\
+           tclsh $cases/design_copy.tcl build/tests/sizing/design_no_balance.tcl build/tests/sizing/design_no_balance.tcl steer_drop -0.5 &&\
+           tclsh $sizing -design build/tests/sizing/design_no_balance.tcl -out build/tests/sizing/no_balance.txt"
+
+# boundary bisection on made-up modes, and the least margin of the two sides in both orders
+case sizing_bisect_one -says {pairs \{3211 3212\}} -- tclsh $cases/boundary_case.tcl one
+case sizing_bisect_two -says {pairs \{56 57\} \{4320 4321\}} -- tclsh $cases/boundary_case.tcl two
+case sizing_bisect_none -says {pairs \n} -- tclsh $cases/boundary_case.tcl none
+case sizing_least_first -says {least 47\.2 3211u} -- tclsh $cases/boundary_case.tcl least_first
+case sizing_least_second -says {least 47\.2 3212u} -- tclsh $cases/boundary_case.tcl least_second
+
+# The judge on whole reports. report_good.txt is the output of `make sizing` at ead69ba and
+# report_cc2_1p2pf.txt of `tclsh sizing/sizing.tcl -set cc2=1.2e-12` there, with two margin
+# misses (the no-load point at slow_hot, 3.3 V, and the boundary beside it).
 set good $cases/report_good.txt
-set cc2_2pf $cases/report_cc2_2pf.txt
+set cc2_low $cases/report_cc2_1p2pf.txt
 set listed_fault $cases/pending_fault_fast_cold.txt
 set none_listed $cases/pending_none.txt
 set out build/tests/sizing
@@ -36,18 +57,18 @@ proc judged {name source edits pending args} {
                tclsh $sizing -pending $pending -judge $out/$name.txt"
 }
 
-case sizing_judge_good -says {0 under 45.*sizing: OPEN, all 1 misses are listed} -- \
+case sizing_judge_good -says {0 under 45.*0 at ±1 or more.*sizing: OPEN, all 1 misses are listed} -- \
     tclsh $sizing -pending $listed_fault -judge $good
-case sizing_judge_cc2_2pf -expect fail \
-    -says {MISS pm_deg=40\.18 under 45 at corner=slow_hot vin=3\.3 iload=3m.*1 under 45.*sizing: FAIL, 1 misses} -- \
-    tclsh $sizing -pending $listed_fault -judge $cc2_2pf
+case sizing_judge_cc2_low -expect fail \
+    -says {MISS pm_deg=43\.31 under 45 at corner=slow_hot vin=3\.3 iload=0\n.*MISS pm_deg=43\.31 under 45 at corner=slow_hot vin=3\.3 between=light/handover iload=0u.*2 under 45.*sizing: FAIL, 2 misses} -- \
+    tclsh $sizing -pending $listed_fault -judge $cc2_low
 case sizing_judge_missing -expect fail -says {no report} -- \
     tclsh $sizing -pending $listed_fault -judge $cases/nokit_absent.txt
 
 # incomplete or unreadable reports
-judged indented_miss $cc2_2pf {indent {corner=slow_hot vin=3.3 iload=3m }} $listed_fault -expect fail \
-    -says {report line [0-9]+ cannot be read: '  corner=slow_hot vin=3\.3 iload=3m }
-judged no_slow_hot $cc2_2pf {drop corner=slow_hot} $listed_fault -expect fail \
+judged indented_miss $cc2_low {indent {corner=slow_hot vin=3.3 iload=0 }} $listed_fault -expect fail \
+    -says {report line [0-9]+ cannot be read: '  corner=slow_hot vin=3\.3 iload=0 }
+judged no_slow_hot $cc2_low {drop corner=slow_hot} $listed_fault -expect fail \
     -says {lacks 20 of 60 points, the first corner=slow_hot vin=1\.4 iload=0(\n|$)}
 judged no_faults_two_budgets $good {drop fault drop {budget corner=typical} drop {budget corner=slow_hot}} \
     $listed_fault -expect fail -says {no budget line for corner=typical}
@@ -87,6 +108,54 @@ judged fault_low_1_99 $good {set {fault corner=typical} low_pct -1.99 set {fault
 judged fault_low_2_01 $good {set {fault corner=typical} low_pct -2.01 set {fault corner=typical} high_pct 1.5} \
     $listed_fault -says {sizing: 1 of 3 fault bands inside.*sizing: OPEN}
 
+# the systematic offset at 1 mV in both signs, the worst by its size in both orders, and a
+# miss listed by its own row
+foreach {name value expect says} {
+    0_99 0.99 pass {worst offset_mv=0\.9900 at corner=typical vin=1\.4 iload=1m, 0 at ±1 or more.*sizing: OPEN}
+    1_01 1.01 fail {MISS offset_mv=1\.0100 not within ±1 at corner=typical vin=1\.4 iload=1m\n}
+    minus_0_99 -0.99 pass {worst offset_mv=-0\.9900 at corner=typical vin=1\.4 iload=1m, 0 at ±1 or more.*sizing: OPEN}
+    minus_1_01 -1.01 fail {MISS offset_mv=-1\.0100 not within ±1 at corner=typical vin=1\.4 iload=1m\n}
+} {
+    judged offset_$name $good [list set {corner=typical vin=1.4 iload=1m } offset_mv $value] $listed_fault \
+        -expect $expect -says $says
+}
+foreach {order first last where} {
+    first 0.6 -0.5 {0\.6000 at corner=typical vin=1\.4 iload=0}
+    last 0.5 -0.6 {-0\.6000 at corner=fast_cold vin=3\.3 iload=10m}
+} {
+    judged worst_offset_$order $good [list set {corner=typical vin=1.4 iload=0 } offset_mv $first \
+        set {corner=fast_cold vin=3.3 iload=10m } offset_mv $last] $listed_fault -says "worst offset_mv=$where,"
+}
+judged offset_garbled $good {set {corner=typical vin=1.4 iload=1m } offset_mv 0.1.2} $listed_fault -expect fail \
+    -says {offset_mv is not a number}
+case sizing_judge_offset_listed -says {listed miss offset_mv=1\.0100 not within ±1 at corner=typical vin=1\.4 iload=1m \(manlo:sizing:offset:typical:1\.4:1m\).*sizing: OPEN, all 2 misses are listed} -- \
+    sh -c "tclsh $cases/judge_case.tcl $good $out/offset_listed.txt 'set' 'corner=typical vin=1.4 iload=1m ' 'offset_mv' '1.01' &&\
+           cp $listed_fault $out/pending_offset.txt &&\
+           echo 'manlo:sizing:offset:typical:1.4:1m  listed for this case' >> $out/pending_offset.txt &&\
+           tclsh $sizing -pending $out/pending_offset.txt -judge $out/offset_listed.txt"
+
+# boundary lines: the one the fixed modes call for, where it lies, and its margin
+set boundary {corner=slow_hot vin=3.3 iload=0u at=boundary}
+judged no_boundary $good [list drop $boundary] $listed_fault -expect fail \
+    -says {lacks the boundary of corner=slow_hot vin=3\.3 between light at 0 and handover at 10u}
+judged boundary_after_10u $good [list set $boundary after 10u] $listed_fault -expect fail \
+    -says {lacks the boundary of corner=slow_hot vin=3\.3 between light at 0 and handover at 10u}
+case sizing_judge_boundary_no_change -expect fail \
+    -says {the report has a boundary corner=typical vin=1\.4 between=handover/heavy where its fixed loads show no change} -- \
+    sh -c "cp $good $out/boundary_no_change.txt &&\
+           echo 'corner=typical vin=1.4 iload=150u at=boundary between=handover/heavy after=100u mode=heavy pm_deg=80 offset_mv=0.1' >> $out/boundary_no_change.txt &&\
+           tclsh $sizing -pending $listed_fault -judge $out/boundary_no_change.txt"
+judged boundary_outside $good [list set $boundary iload 20u] $listed_fault -expect fail \
+    -says {the boundary corner=slow_hot vin=3\.3 between=light/handover lies outside 0 to 10u}
+judged boundary_garbled $good [list set $boundary between light-handover] $listed_fault -expect fail \
+    -says {has a garbled between field}
+judged boundary_twice $good [list copy $boundary] $listed_fault -expect fail \
+    -says {gives corner=slow_hot vin=3\.3 between=light/handover a second time}
+judged boundary_pm_44_9 $good [list set $boundary pm_deg 44.9] $listed_fault -expect fail \
+    -says {MISS pm_deg=44\.90 under 45 at corner=slow_hot vin=3\.3 between=light/handover iload=0u}
+judged boundary_pm_45_1 $good [list set $boundary pm_deg 45.1] $listed_fault \
+    -says {worst pm_deg=45\.10 at corner=slow_hot vin=3\.3 between=light/handover iload=0u, 0 under 45}
+
 # the worst point and budget, in both orders
 foreach {order first last where} {
     first 45.5 45.6 {typical vin=1\.4 iload=0}
@@ -113,8 +182,8 @@ case sizing_judge_fault_unlisted -expect fail \
     tclsh $sizing -pending $none_listed -judge $good
 case sizing_judge_pending_garbled -expect fail -says {line 2 is not a pending row} -- \
     tclsh $sizing -pending $cases/pending_garbled.txt -judge $good
-case sizing_judge_pending_pattern -expect fail -says {line 1: a sizing row lists one miss, never a pattern} -- \
-    tclsh $sizing -pending $cases/pending_pattern.txt -judge $cc2_2pf
+case sizing_judge_pending_pattern -expect fail -says {line 1: a row of manlo:sizing lists one miss, never a pattern} -- \
+    tclsh $sizing -pending $cases/pending_pattern.txt -judge $cc2_low
 case sizing_judge_pending_twice -expect fail -says {lists manlo:sizing:fault:fast_cold twice} -- \
     sh -c "cat $listed_fault $listed_fault > $out/pending_twice.txt &&\
            tclsh $sizing -pending $out/pending_twice.txt -judge $good"
