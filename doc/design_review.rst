@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script, and R21 by the benches of the cascoded mirror. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
+The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script, and R21 by the benches of the cascoded mirror. R22 to R27 came from a review of the sized plan, which used the script's own device sweeps, six cross-corner sweeps, a three-node step model and a second simulation of three loop points. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - 100 uA and 1 mA with a fixed gate-side pole. The loop bandwidth grows with the pass transconductance while the pole stays near 300 kHz, which leaves 6° to 33° of margin, and the 150 kohm that sets the pole costs about 15 uA.
      - critical (phase margin, quiescent current)
      - Miller compensation across the pass device at every load (``cc`` and ``cc2``), with the amplifier's transconductance following the pass current through the adaptive bias.
-     - The sizing script's 60 points, worst 50.25° (``make sizing``, the case ``sizing_report``). Not built yet: the ``loop`` bench at 100 uA and 1 mA.
+     - The sizing script's 60 points and their mode boundaries, worst 65.44° at commit ead69ba (``make sizing``, the case ``sizing_report``). Not built yet: the ``loop`` bench at 100 uA and 1 mA.
    * - R4
      - The follower takes over between 1 mA and 10 mA, where its 1/gm is close to the second output's impedance and the gate pole falls inside the crossover. No locked load looked there.
      - major (phase margin)
@@ -96,7 +96,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - A follower sink of 1/100 of the pass current. The sink grows as the gate falls, so at no load it acts as about -0.28 uS at the gate against 0.03 uS of the second output, which leaves 36° at tt and 34° at ff -40 °C. At 100 uA it needs 0.5 uA to 1 uA that the second output cannot give, and the gate latches low. At 10 mA a 100 uA sink leaves the follower only 55 mV to 66 mV of headroom at 3.3 V.
      - critical (phase margin, regulation)
      - The sink ratio is at most 1/500. The sizing model carries the sink as a negative conductance at the gate, the second output's range must exceed the sink at every load below the hand-over, and the follower headroom is checked with the sink at its full-load current.
-     - The sizing script's study lines, which show the sensed sink at 1/500 failing as well (R20), and the follower headroom at 3.3 V and 10 mA with the sink at its full 15 uA: 130 mV to 159 mV. Not built yet: ``loop`` at no load and 100 uA, and ``follower_ua`` at 3.3 V and 10 mA at every corner (LDO top schematic and benches).
+     - The sizing script's study lines, which show the sensed sink at 1/500 failing as well (R20), and the follower headroom at 3.3 V and 10 mA with the sink at its full-load current: 235 mV to 249 mV at commit ead69ba, where the steering pair passes 0.67 uA to 1.9 uA to the sink (R24). Not built yet: ``loop`` at no load and 100 uA, and ``follower_ua`` at 3.3 V and 10 mA at every corner (LDO top schematic and benches).
    * - R18
      - The ``settling`` row taken over the last 2 us before the 1 us and 10 us repeats. At no load ``vout`` falls only about 10 mV/us, so the row could only be met with an overshoot under about 24 mV, which no pull-up of the planned speed gives. A row that is never met does not gate, and ringing would go unseen.
      - major (the check of R14 lost)
@@ -111,9 +111,39 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - A follower sink copied from the sensed pass current at 1/500. It is a conductance of -gm_pass/500 at the gate, and while the follower is off only the second output's few nanosiemens stand against it. The net gate conductance is negative at every light load (-0.047 uS at no load, -3.8 uS at 100 uA, typical), so the loop's DC gain turns negative (L(0) = -118 at no load). Holding it positive would take a second-output bias of about a fifth of the load current.
      - critical (regulation, phase margin)
      - The sink copies the main output's class-AB pull-down, as M20 copies M18 in the reference thesis. It is nearly zero while the main output sits at its rail, and its signal adds transconductance at the gate instead of a negative conductance.
-     - The ``study`` lines of ``make sizing``, and the 60 points with the new sink. Not built yet: ``loop`` at no load and 100 uA (LDO top schematic and benches).
+     - The ``study`` lines of ``make sizing``, and the 60 points with the new sink, starved on the rail by the steering pair of R24. Not built yet: ``loop`` at no load and 100 uA (LDO top schematic and benches).
    * - R21
      - A cascoded bias mirror with its cascodes' bodies on the rail, at ff, -40 °C and 3.3 V with the output at the far end of its range. The cascode's impact-ionisation current leaves through the body, past the cascode, so the least output resistance is only 6.3 (NMOS) and 7.0 (PMOS) times that of a simple mirror of the same units. Longer (4 um) and wider (20 um) cascodes and a larger ``vcas`` offset (0.35 V) change it by less than 1.5 times (``tclsh sizing/mirror_study.tcl`` at commit 8a08ffb).
      - major (bias current follows the output)
      - Every cascode sits in a well of its own on the output branch's inner node (an isolated p-well for NMOS, an n-well for PMOS), so that current returns through the mirror device. The cascodes are 20 um by 4 um, with ``vcas`` 0.17 V (NMOS) and 0.20 V (PMOS) beyond the reference gate.
      - Rows ``mirror_n1_rout_ratio`` to ``mirror_p4_rout_ratio`` of ``signoff run signoff/primitives.toml`` at three corners, and the attempts in the primitives notes (section cascode_mirror).
+   * - R22
+     - A 0 to 10 mA step in 1 us at 1.4 V. At no load ``vout1`` sits on its rail, so while the gate falls to 0.26 V to 0.39 V the follower sources 0.57 mA to 1.0 mA into it, and an 80 uA pull-down on the gate alone holds it where the pass device carries only 3.3 mA to 5.4 mA. A three-node model gives 117 mV to 180 mV of undershoot, against 95 mV without the follower.
+     - critical (undershoot)
+     - The pull-down gets a second leg of about 30 uA on ``vout1``, so that the follower stays near its bias while the gate falls, and the step model carries the follower current over the whole edge.
+     - Not built yet: the sizing script's step model with the follower (the load-step sizing issue), the amplifier bench that pulls the gate with ``vout1`` on its rail, and ``loadstep`` at slow_hot and 1.4 V printing the follower current and ``vout1`` (``manlo:case:follower_during_step``).
+   * - R23
+     - The pull-down's detector as one weak-inversion device at a 5 nA rest into a 1:49 mirror. Its gate must rise 168 mV to 295 mV over the corners before the mirror gives 80 uA, so ``vout`` has fallen that far first, 59 ns to 78 ns into the ramp. The script assumed full current 20 ns after a 3.5 mV fall.
+     - critical (undershoot, small steps too)
+     - A detector stage with gain, biased at 1 uA to 2 uA, whose output current the script models against the fall of ``vout`` from sweeps of its own devices.
+     - Not built yet: the detector in the step model, the bench that forces ``vout`` along the 10 mA/us droop at slow_hot, and the small steps of ``loadstep`` (``manlo:case:detector_gain``).
+   * - R24
+     - No load, 1.4 V, with the sink copied from a pull-down fed by a plain mirror. The pull-down is not starved on the rail, so the sink pulls 76.5 nA against 10.2 nA from the second output, and the gate balances only with 57 mV to 107 mV of input error, ``vout`` 5.6 % to 10.7 % high. The sizing script with the steering pair moved aside gives 78.5 mV at typical.
+     - critical (output level, ``startup_final``, load regulation)
+     - A steering pair, its tail a copy of the pull-down, passes the tail to the sink only when ``vout1`` falls 0.35 V below the top of its range. The second output's devices are 4 um by 4 um with a cascoded pull-down, because its drain-voltage error alone needed over 10 mV at 3.3 V. Floating class-AB control was rejected, because its bias stack needs 1.40 V to 1.64 V at ss, -40 °C. The script solves the DC balance of the gate and ``vout1`` at every point and judges the input error against 1 mV.
+     - The ``offset_mv`` of every point and boundary of ``make sizing`` (worst 0.1885 mV at commit ead69ba) and of ``make crossings`` (two listed misses at ff, 125 °C, 3.3 V, 1.5758 mV), the hand-worked no-load point of ``tests/cases/sizing/hand_point.tcl`` with its ten-times sink copy, and the 1 mV cases of ``tests/suite/sizing.tcl``. Not built yet: the amplifier's operating points at 0, 100 uA and 1 mA at every corner, ``accuracy`` and ``startup_final`` (``manlo:case:gate_balance``).
+   * - R25
+     - Fixed loads miss the worst hand-over margin. At slow_hot, 3.3 V the margin was 47.2° at 3.21 mA against the reported 50.25° at 3 mA, and at the cross corners and 3.3 V 37.6° at sf, 125 °C, 6.9 mA, 41.2° at sf, -40 °C, 3.32 mA and 44.5° at ff, 125 °C, 3.86 mA.
+     - major (phase margin at the cross corners, ``phase_margin_handover``)
+     - The script bisects to every mode boundary at every corner and supply down to 1 uA, and ``make crossings`` runs eight cross corners. With the steering pair the hand-over in which the railed output's sink drove the gate is gone.
+     - The ``at=boundary`` lines of ``make sizing`` and ``make crossings`` (worst 65.44° locked, 64.73° at sf, -40 °C, 3.3 V, 7 mA), which the judge requires wherever neighbouring fixed loads differ in mode, and the bisection cases of ``tests/suite/sizing.tcl``. Not built yet: ``loop`` at sf 125 °C, 3.3 V, 6.5 mA to 7.0 mA and at slow_hot, 3.3 V, 3.1 mA to 3.3 mA (``manlo:case:mode_boundaries``).
+   * - R26
+     - ``vin`` ramped 0 to 3.3 V in 100 us at no load. Once ``vout`` reaches 1.2 V the gate must rise with ``vin`` at 33 mV/us, which takes about 110 nA into its 3.3 pF, while the second output at minimum bias gives about 20 nA, so ``vout`` climbs toward 2.9 V.
+     - major (``startup_overshoot``, the load's own rating)
+     - A gate pull-up that grows with the error, either a class-AB second output toward ``vin`` or a comparator on the tap at about 1 uA, and a start-up estimate in the script for both ramps.
+     - Not built yet: the script's start-up estimate (the load-step sizing issue) and ``startup`` at both ramps and every corner, printing the gate's distance from ``vin`` (``manlo:case:startup_tracking``).
+   * - R27
+     - The script measured one rppd unit with one end grounded, which reads only the half of its capacitance at the driven end (1.485 fF against 2.970 fF), so the ladder's lowest pole was modelled near 3.1 MHz instead of 1.5 MHz. The intrinsic gate-drain capacitance was also taken as a magnitude, where the model gives -7.6 fF for the pass array at slow_hot, 3.3 V.
+     - major (phase margin)
+     - The unit is measured with both ends driven together against its body, and every capacitance keeps its sign.
+     - ``tests/suite/sizing_devices.tcl``: the unit's 2.970 fF against a second ngspice run and the model card within 5 %, with the one-end patch failing. Not built yet: the AC run of the ladder from ``sense`` to the tap (R9, the ladder bench) (``manlo:case:divider_capacitance``).

@@ -171,6 +171,18 @@ foreach {order first last where} {first 7.5 7.4 typical last 7.4 7.5 fast_cold} 
         -says "worst budget total_ua=7\\.500 at corner=$where"
 }
 
+# The judge at the cross corners, on crossings_good.txt, the output of `make crossings` at
+# bc285ce: margin and offset are judged under manlo:crossing rows, budget and fault are not
+case sizing_crossings_listed -says {crossing: 160 points and 4 boundaries.*crossing: OPEN, all 2 misses are listed} -- \
+    tclsh $sizing -corners crossings -pending $cases/pending_crossings.txt -judge $cases/crossings_good.txt
+case sizing_crossings_unlisted -expect fail \
+    -says {MISS offset_mv=1\.5758 not within ±1 at corner=ff_hot vin=3\.3 iload=0\n.*crossing: FAIL, 2 misses} -- \
+    tclsh $sizing -corners crossings -pending $none_listed -judge $cases/crossings_good.txt
+case sizing_crossings_locked_corners -expect fail -says {is not a point of the design: corner=ss_cold} -- \
+    tclsh $sizing -pending $listed_fault -judge $cases/crossings_good.txt
+case sizing_corners_unknown -expect fail -says {-corners is locked or crossings, not 'nokit'} -- \
+    tclsh $sizing -corners nokit -judge $good
+
 # the pending list
 case sizing_judge_unused_row -expect fail \
     -says {UNUSED pending row manlo:sizing:typical:1\.4:0:.*sizing: FAIL, 0 misses not in the pending list, 1 pending rows} -- \

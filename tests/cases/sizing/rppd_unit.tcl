@@ -15,19 +15,16 @@ set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 set models [file join $kit models]
 set tolerance 0.05
 
-proc read_file {file what} {
-    if {![file readable $file]} {
-        fail "no $what $file"
-    }
-    set handle [open $file r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # sizing deck at typical
 if {[catch {source $devices_file} message]} {
     fail "$devices_file does not load: $message"
+}
+
+proc read_file {file what} {
+    if {[catch {devices::read_text $file $what} text]} {
+        fail $text
+    }
+    return $text
 }
 set corner {name typical process tt temp 27}
 if {[catch {
