@@ -184,7 +184,7 @@ proc balance::state {design corner vin load pass_current vgate} {
         set mode heavy
     }
     dict create mode $mode railed $railed x $x offset [offset $corner $tail $x] tail $tail d $d \
-        vout1 $v1 v_top $v_top v_steer $v_steer headroom $headroom \
+        vout1 $v1 v_top $v_top v_steer $v_steer headroom $headroom v_load $v_load v_mirror $v_mirror \
         follower [dict get $state follower] sink [dict get $state sink] pulldown [dict get $state pulldown] \
         steer [dict get $state f] g_steer $g_steer second_up [dict get $state up] second_down [dict get $state down] \
         second [expr {$m2 * $d}] e_up $e_up e_down $e_down e_sink $e_sink

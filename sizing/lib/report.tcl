@@ -190,8 +190,10 @@ proc report::run {design corners} {
     set worked [expr {"slow_hot" in [lmap corner $corners {dict get $corner name}] ? "slow_hot" : $first}]
     set point [loop::point $design $worked 3.3 0]
     set pair [devices::at_current $worked pair [expr {[dict get $point tail] / 2}]]
-    say [format "balance corner=%s vin=3.3 iload=0 mode=%s tail_na=%.5g up_full_na=%.5g down_full_na=%.5g follower_na=%.5g sink_na=%.5g pulldown_na=%.5g steer=%.5g pair_nvt_mv=%.5g x=%.5g offset_mv=%.5g" \
-        $worked [dict get $point mode] [expr {1e9 * [dict get $point tail]}] \
+    say [format "balance corner=%s vin=3.3 iload=0 mode=%s vgate_v=%.5f vout1_v=%.5f v_steer_v=%.5f v_load_v=%.5f v_mirror_v=%.5f second_na=%.5g e_up=%.6f e_down=%.6f e_sink=%.6f tail_na=%.5g up_full_na=%.5g down_full_na=%.5g follower_na=%.5g sink_na=%.5g pulldown_na=%.5g steer=%.5g pair_nvt_mv=%.5g x=%.5g offset_mv=%.5g" \
+        $worked [dict get $point mode] [dict get $point vgate] [dict get $point vout1] [dict get $point v_steer] \
+        [dict get $point v_load] [dict get $point v_mirror] [expr {1e9 * [dict get $point second]}] \
+        [dict get $point e_up] [dict get $point e_down] [dict get $point e_sink] [expr {1e9 * [dict get $point tail]}] \
         [expr {1e9 * [dict get $point second] * [dict get $point e_up]}] \
         [expr {1e9 * [dict get $point second] * [dict get $point e_down]}] \
         [expr {1e9 * [dict get $point follower_current]}] [expr {1e9 * [dict get $point sink]}] \

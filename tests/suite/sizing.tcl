@@ -226,6 +226,7 @@ set messages {
     garbled    {pair.dat line 101: ids is not a number: '1.2.3e-7'}
     missing    {no sweep data .*pass14.dat}
     short_row  {follower.dat line 51 has 18 fields, expected 20}
+    drain_row_lost {second_n_drain.dat holds 4274 rows, expected 25 gate steps of 171 drain steps}
     error_line {ngspice reported an error .*no such vector}
     no_print   {expected one 'r_unit = number' line}
 }

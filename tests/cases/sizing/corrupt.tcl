@@ -29,6 +29,16 @@ switch -- $spoil {
         puts -nonewline $handle [join $lines \n]
         close $handle
     }
+    drain_row_lost {
+        set file [file join $folder second_n_drain.dat]
+        set handle [open $file r]
+        set lines [split [read $handle] \n]
+        close $handle
+        set lines [lreplace $lines 200 200]
+        set handle [open $file w]
+        puts -nonewline $handle [join $lines \n]
+        close $handle
+    }
     error_line {
         set handle [open [file join $folder devices.out] a]
         puts $handle "Error: no such vector @n.xpair.nsg13_hv_nmos\[gm\]"
