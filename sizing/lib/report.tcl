@@ -76,13 +76,14 @@ proc report::point_text {corner vin load evaluated {extra ""}} {
     set point [dict get $evaluated point]
     set gain [dict get $evaluated gain]
     set measure [dict get $evaluated measure]
-    format "corner=%s vin=%s iload=%s%s mode=%s poles_hz=%s zeros_hz=%s ugf_hz=%.4g pm_deg=%.2f offset_mv=%.4f follower_ua=%.4g pulldown_ua=%.4g sink_ua=%.4g second_ua=%.4g second_net_ua=%.4g steer=%.4g vout1_v=%.4f vout1_top_v=%.4f dc_gain_db=%.1f gm_ota_us=%.4g" \
+    format "corner=%s vin=%s iload=%s%s mode=%s poles_hz=%s zeros_hz=%s ugf_hz=%.4g pm_deg=%.2f offset_mv=%.4f follower_ua=%.4g pulldown_ua=%.4g sink_ua=%.4g second_ua=%.4g second_net_ua=%.4g steer=%.4g vout1_v=%.4f vout1_top_v=%.4f vgate_v=%.4f e_up=%.4f e_down=%.4f dc_gain_db=%.1f gm_ota_us=%.4g" \
         $corner $vin $load $extra [dict get $point mode] [hz_list [dict get $gain poles]] [hz_list [dict get $gain zeros]] \
         [dict get $measure ugf_hz] [dict get $measure pm_deg] [expr {1000 * [dict get $point offset]}] \
         [expr {1e6 * [dict get $point follower_current]}] [expr {1e6 * [dict get $point pulldown]}] \
         [expr {1e6 * [dict get $point sink]}] [expr {1e6 * [dict get $point second]}] \
         [expr {1e6 * ([dict get $point second_up] - [dict get $point second_down])}] [dict get $point steer] \
-        [dict get $point vout1] [dict get $point v_top] [dict get $measure dc_gain_db] \
+        [dict get $point vout1] [dict get $point v_top] [dict get $point vgate] [dict get $point e_up] \
+        [dict get $point e_down] [dict get $measure dc_gain_db] \
         [expr {1e6 * [dict get $point bias gm_input]}]
 }
 
@@ -175,6 +176,20 @@ proc report::run {design corners} {
         say [format "passives corner=%s r_divider_mohm=%.4f c_divider_pf=%.3f c_out_pf=%.2f" \
             $name [expr {1e-6 * [dict get $passives r_divider]}] [expr {1e12 * [dict get $passives c_divider]}] \
             [expr {1e12 * [dict get $passives c_out]}]]
+    }
+
+    # the bias stack that floating class-AB control of the main output would need
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set stack {}
+        foreach load {0 10m} {
+            set main [dict get [loop::point $design $name 1.4 $load] bias main]
+            set n [devices::at_current $name out_n $main]
+            set p [devices::at_current $name out_p $main]
+            lappend stack $load [expr {1e9 * $main}] [expr {[dict get $n vg] + [dict get $p vg] + [dict get $n vdss]}]
+        }
+        say [format "classab corner=%s main_at_0_na=%.4g stack_at_0_v=%.3f main_at_10m_na=%.4g stack_at_10m_v=%.3f" \
+            $name {*}[lrange $stack 1 2] {*}[lrange $stack 4 5]]
     }
 
     # loop at every point
@@ -444,7 +459,7 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     set kinds [dict get $options kinds]
 
     # read every line
-    set known {# ## design: passives balance detail follower study pass step small_step branch budget fault thesis}
+    set known {# ## design: passives classab balance detail follower study pass step small_step branch budget fault thesis}
     set seen {}
     set boundaries {}
     set budgets {}
