@@ -130,7 +130,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
    * - R24
      - No load, 1.4 V, with the sink copied from a pull-down fed by a plain mirror. The pull-down is not starved on the rail, so the sink pulls 76.5 nA against 10.2 nA from the second output, and the gate balances only with 57 mV to 107 mV of input error, ``vout`` 5.6 % to 10.7 % high. The sizing script with the steering pair moved aside gives 78.5 mV at typical.
      - critical (output level, ``startup_final``, load regulation)
-     - A steering pair, its tail a copy of the pull-down, passes the tail to the sink only when ``vout1`` falls 0.35 V below the top of its range. The second output's devices are 4 um by 4 um with a cascoded pull-down, because its drain-voltage error alone needed over 10 mV at 3.3 V. Floating class-AB control was rejected, because its bias stack needs 1.40 V to 1.64 V at ss, -40 °C. The script solves the DC balance of the gate and ``vout1`` at every point and judges the input error against 1 mV.
+     - A steering pair, its tail a copy of the pull-down, passes the tail to the sink only when ``vout1`` falls 0.35 V below the top of its range. The second output's devices are 4 um by 4 um with a cascoded pull-down, because its drain-voltage error alone needed over 10 mV at 3.3 V. Floating class-AB control was rejected, because its bias stack needs up to 1.636 V at ss, -40 °C and 1.437 V at typical at 10 mA (``classab`` lines at commit c14b9bb). The script solves the DC balance of the gate and ``vout1`` at every point and judges the input error against 1 mV.
      - The ``offset_mv`` of every point and boundary of ``make sizing`` (worst 0.1885 mV at commit ead69ba) and of ``make crossings`` (two listed misses at ff, 125 °C, 3.3 V, 1.5758 mV), the hand-worked no-load point of ``tests/cases/sizing/hand_point.tcl`` with its ten-times sink copy, and the 1 mV cases of ``tests/suite/sizing.tcl``. Not built yet: the amplifier's operating points at 0, 100 uA and 1 mA at every corner, ``accuracy`` and ``startup_final`` (``manlo:case:gate_balance``).
    * - R25
      - Fixed loads miss the worst hand-over margin. At slow_hot, 3.3 V the margin was 47.2° at 3.21 mA against the reported 50.25° at 3 mA, and at the cross corners and 3.3 V 37.6° at sf, 125 °C, 6.9 mA, 41.2° at sf, -40 °C, 3.32 mA and 44.5° at ff, 125 °C, 3.86 mA.

@@ -22,7 +22,7 @@ The follower's sink copies the main output's pull-down, as M20 copies M18 in the
 
 Two ways to starve the sink were weighed.
 
-- Floating class-AB control of the main output. Its bias line stacks an NMOS and a PMOS gate-source voltage and a saturation voltage. With the 4 um by 1 um output devices at ss, -40 °C (from the `ss_cold` sweeps of `make crossings`) the stack is 1.27 V at 3 nA, 1.40 V at 30 nA and 1.64 V at 0.6 uA, the main output's current at 10 mA. It does not fit at 1.4 V over the load range. A weak-inversion class-AB loop also keeps the idle device at about half of its quiescent current, which would leave the sink far from starved.
+- Floating class-AB control of the main output. Its bias line stacks an NMOS and a PMOS gate-source voltage and a saturation voltage, which the report prints per corner as a `classab` line for the 4 um by 1 um output devices. At ss, -40 °C (`make crossings` at commit c14b9bb, corner `ss_cold`) the stack is 1.269 V at the main output's 3.06 nA at no load and 1.636 V at its 603 nA at 10 mA, and even at typical it reaches 1.437 V at 10 mA (`make sizing` at c14b9bb). It does not fit at 1.4 V over the load range. A weak-inversion class-AB loop also keeps the idle device at about half of its quiescent current, which would leave the sink far from starved.
 - A steering pair. We chose this one.
 
 The steering pair is two NMOS devices (4 um by 1 um) whose tail is a copy of the main output's pull-down. One gate is at `vout1` and its drain goes to `vin`. The other gate is at `v_steer`, 0.35 V below the top of `vout1`'s range, and its drain feeds the sink's mirror. The top of the range is `vin` less two saturation voltages of the cascoded pull-up. While `vout1` sits at its rail, the tail goes to `vin` and the sink starves. Once `vout1` falls toward `v_steer`, the tail moves into the sink. At 1.4 V in its gates sit between 0.73 V and 1.24 V over the locked corners. The script takes the pair from its gate sweep with the source on the body, and whether its tail and the sink's mirror keep their saturation at 1.4 V is for the amplifier's schematic to show. The pair's signal moves the sink in the loop's own sense (a falling `vout1` pulls the gate down), so the loop model carries it as a transconductance from `vout1` to the gate beside the follower's, printed as `g_steer_us` on the `detail` line.
@@ -188,7 +188,7 @@ We kept `cc` 2 pF and `cc2` 3 pF without a feed-forward capacitor, which leaves 
 | ss_hot_bcs | 72.66° (3.3 V, 0) | 0.1365 mV | 235 mV (1.89 uA) |
 | ff_cold_wcs | 65.81° (3.3 V, 0) | 0.1626 mV | 249 mV (0.67 uA) |
 
-Every cross-corner point reaches 45°. At ff, 125 °C and 3.3 V the pass device leaks nearly the whole divider current and needs only 0.107 V of source-gate voltage at no load. The second output's pull-up runs at that voltage and gives 3.3 % less than its diode, which takes 1.58 mV of input error (the point and the boundary beside it). Both stand as `manlo:crossing:` rows. sf, 125 °C, 3.3 V is just inside at 0.999 mV for the same reason. The review's 37.6° at sf, 125 °C, 6.9 mA came from a hand-over in which the railed main output's sink drove the gate, which the steering pair has removed.
+Every cross-corner point reaches 45°. At ff, 125 °C and 3.3 V the pass device leaks nearly the whole divider current and needs only 0.107 V of source-gate voltage at no load (`vgate_v=3.1933` in `make crossings` at commit c14b9bb). The second output's pull-up runs at that voltage and gives 3.3 % less than its diode (`e_up=0.9667`), which takes 1.58 mV of input error (the point and the boundary beside it). Both stand as `manlo:crossing:` rows. sf, 125 °C, 3.3 V is just inside at 0.999 mV for the same reason (`e_up=0.9885`). The review's 37.6° at sf, 125 °C, 6.9 mA came from a hand-over in which the railed main output's sink drove the gate, which the steering pair has removed.
 
 ## Pass device
 
