@@ -56,7 +56,7 @@ This is the worst point of the report. Its `balance` line gives the branch curre
 | tail of the input pair | 20.361 nA |
 | input pair's n Vt (id / gm at half the tail) | 49.813 mV |
 
-The gate balances when `u (1 + x) - d (1 - x) + F - S = 0` (the sink's own small change with `x` left out), so `x = (d + S - u - F) / (u + d + S)` = 0.038 / 20.467 = 0.001864. A pair in weak inversion splits as `exp(V / n Vt)`, so the input error is `2 n Vt atanh(x)` = 2 × 49.813 mV × 0.001864 = 0.1857 mV. The report gives 0.18854 mV (+1.5 %), and `tests/cases/sizing/hand_point.tcl` holds it within 5 %. A copy of the design whose sink is ten times larger must fail that test.
+The gate balances when `u (1 + x) - d (1 - x) + F - S = 0` (the sink's own small change with `x` left out), so `x = (d + S - u - F) / (u + d + S)` = 0.038 / 20.467 = 0.001864. A pair in weak inversion splits as `exp(V / n Vt)`, so the input error is `2 n Vt atanh(x)` = 2 × 49.813 mV × 0.001864 = 0.1857 mV. The report gives 0.18854 mV (+1.5 %), and `tests/cases/sizing/hand_point.tcl` holds it within 5 %. A copy of the design whose sink is ten times larger must fail that test. The two figures of the balance line that come from the script's own device models are held to a second ngspice simulation by `tests/cases/sizing/balance_sim.tcl`: the pull-up's drain factor (0.998263 against 0.998224 simulated) and the part of the steering pair's tail that reaches the sink (0.0011442 against 0.0011449), with the pair's two devices and an ideal tail at the node voltages the line prints. Planted copies with the steering part doubled, or the drain error doubled or turned to the other sense, must fail it.
 
 ## Verdict
 
@@ -226,6 +226,6 @@ Without the fault, 3 sigma is 0.43 %, 0.44 % and 0.42 % of 1.2 V. At fast_cold t
 
 `tests/suite/sizing.tcl` runs the whole report and the hand-worked point (its loop and its balance), and it checks the fault step against its second simulation. A copy of the design whose sink is ten times larger must fail the hand-worked balance, and a copy whose second output is a thousandth of the first stage, with the sink always on, must stop the run at a point that has no balance. The bisection is tested on made-up modes with one change, two changes and none in an interval, and the pick of the side with the least margin in both orders.
 
-The judge is tested on two saved whole reports of commit ead69ba, `make sizing` and `-set cc2=1.2e-12` (two margin misses, the no-load point at slow_hot, 3.3 V and the boundary beside it), each with planted edits made by `tests/cases/sizing/judge_case.tcl`. The edits put each verdict at its limit: a margin of 44.9° fails and one of 45.1° passes, at a fixed point and at the boundary, an input error of 1.01 mV or -1.01 mV fails and one of 0.99 mV or -0.99 mV passes, a budget of 20.1 uA fails and one of 19.9 uA passes, and a fault band reaching 1.99 % or -1.99 % is a miss while one reaching 2.01 % or -2.01 % is not. The worst point, the worst input error and the worst budget must be found whether they come first or last. An indented point line, a report without the slow_hot points, without its fault lines or two budget lines, with a point or a boundary given twice, a corner the design does not name, a garbled margin or input error, a missing boundary, a boundary outside its interval or where the modes do not change, or a garbled boundary must fail, and so must a missing report. An input-error miss listed by its own row passes as listed. Fault bands planted inside ±2 % at typical and slow_hot must fail while fast_cold stays listed. A pending row with no miss under it, a pattern or a garbled row, and a missing pending list also fail. The saved cross-corner report of commit bc285ce passes as OPEN with its two `manlo:crossing:` rows and fails without them. The whole run on a copy of the design with `cc` at 0.2 pF must fail, and a copy of the pending list that lists one of its misses turns that one into a listed miss while the run still fails on the others. Five kinds of spoilt device data must each stop the run with their own message.
+The judge is tested on two saved whole reports of commit ead69ba, `make sizing` and `-set cc2=1.2e-12` (two margin misses, the no-load point at slow_hot, 3.3 V and the boundary beside it), each with planted edits made by `tests/cases/sizing/judge_case.tcl`. The edits put each verdict at its limit: a margin of 44.9° fails and one of 45.1° passes, at a fixed point and at the boundary, an input error of 1.01 mV or -1.01 mV fails and one of 0.99 mV or -0.99 mV passes, a budget of 20.1 uA fails and one of 19.9 uA passes, and a fault band reaching 1.99 % or -1.99 % is a miss while one reaching 2.01 % or -2.01 % is not. The worst point, the worst input error and the worst budget must be found whether they come first or last. An indented point line, a report without the slow_hot points, without its fault lines or two budget lines, with a point or a boundary given twice, a corner the design does not name, a garbled margin or input error, a missing boundary, a boundary outside its interval or where the modes do not change, or a garbled boundary must fail, and so must a missing report. An input-error miss listed by its own row passes as listed. Fault bands planted inside ±2 % at typical and slow_hot must fail while fast_cold stays listed. A pending row with no miss under it, a pattern or a garbled row, and a missing pending list also fail. The saved cross-corner report of commit bc285ce passes as OPEN with its two `manlo:crossing:` rows and fails without them. The whole run on a copy of the design with `cc` at 0.2 pF must fail, and a copy of the pending list that lists one of its misses turns that one into a listed miss while the run still fails on the others. Six kinds of spoilt device data, a drain sweep with a lost row among them, must each stop the run with their own message.
 
 `tests/suite/sizing_devices.tcl` holds the rppd unit's capacitance from the device deck (2.970 fF at typical) to a second ngspice run, in which each end of the unit has its own AC source, and to the kit's model card by hand (area and perimeter capacitance of both ends), each within 5 %. A copy of the deck generator patched to ground one end (`tests/faults/sizing_rppd_one_end.patch`) reads 1.485 fF and must fail. `tests/suite/sizing_math.tcl` checks the root finder and the margin routine on hand-worked loops: a two-pole loop, a three-pole loop with a negative margin (-72.78°, never wrapped to a positive figure), a loop with positive feedback, two crossings, no crossing and a pole at the origin.
