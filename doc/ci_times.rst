@@ -9,6 +9,9 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
    * - run
      - commit
      - wall time
+   * - ``bash .ci/run`` (build with the sizing report and the pictures, 436 own tests with four sizing runs of planted designs and the balance's second simulation, both sign-off runs with ten drawn primitives, 120 pair samples and four primitive faults)
+     - 67c34d7
+     - 215 s
    * - ``bash .ci/run`` (build with the sizing report and the pictures, 430 own tests with four sizing runs of planted designs, both sign-off runs with ten drawn primitives, 120 pair samples and four primitive faults)
      - d7a3bfc
      - 229 s

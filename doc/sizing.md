@@ -56,7 +56,7 @@ This is the worst point of the report. Its `balance` line gives the branch curre
 | tail of the input pair | 20.361 nA |
 | input pair's n Vt (id / gm at half the tail) | 49.813 mV |
 
-The gate balances when `u (1 + x) - d (1 - x) + F - S = 0` (the sink's own small change with `x` left out), so `x = (d + S - u - F) / (u + d + S)` = 0.038 / 20.467 = 0.001864. A pair in weak inversion splits as `exp(V / n Vt)`, so the input error is `2 n Vt atanh(x)` = 2 × 49.813 mV × 0.001864 = 0.1857 mV. The report gives 0.18854 mV (+1.5 %), and `tests/cases/sizing/hand_point.tcl` holds it within 5 %. A copy of the design whose sink is ten times larger must fail that test. The two figures of the balance line that come from the script's own device models are held to a second ngspice simulation by `tests/cases/sizing/balance_sim.tcl`: the pull-up's drain factor (0.998263 against 0.998224 simulated) and the part of the steering pair's tail that reaches the sink (0.0011442 against 0.0011449), with the pair's two devices and an ideal tail at the node voltages the line prints. Planted copies with the steering part doubled, or the drain error doubled or turned to the other sense, must fail it.
+The gate balances when `u (1 + x) - d (1 - x) + F - S = 0` (the sink's own small change with `x` left out), so `x = (d + S - u - F) / (u + d + S)` = 0.038 / 20.467 = 0.001864. A pair in weak inversion splits as `exp(V / n Vt)`, so the input error is `2 n Vt atanh(x)` = 2 × 49.813 mV × 0.001864 = 0.1857 mV. The report gives 0.18854 mV (+1.5 %), and `tests/cases/sizing/hand_point.tcl` holds it within 5 %. A copy of the design whose sink is ten times larger must fail that test. The two figures of the balance line that come from the script's own device models are held to a second ngspice simulation by `tests/cases/sizing/balance_sim.tcl` (figures at commit 67c34d7): the pull-up's drain factor (0.998263 against 0.998224 simulated) and the part of the steering pair's tail that reaches the sink (0.0011442 against 0.0011449), with the pair's two devices and an ideal tail at the node voltages the line prints. Planted copies with the steering part doubled, or the drain error doubled or turned to the other sense, must fail it.
 
 ## Verdict
 
