@@ -49,6 +49,12 @@ proc balance::steer_fraction {corner device tail dv} {
     expr {$b / ($a + $b)}
 }
 
+# Drain factor of a cascoded output: the device's own factor, its excess divided by the
+# cascode's gain (CASCODE is gds / gm of the output device).
+proc balance::cascoded {corner sweep current vds reference cascode} {
+    expr {1 + ([devices::drain_factor $corner $sweep $current $vds $reference] - 1) * $cascode}
+}
+
 # Input error that splits a pair of tail TAIL as (1 + x) : (1 - x), from the pair's sweep.
 proc balance::offset {corner tail x} {
     if {$x == 0} {
@@ -106,8 +112,8 @@ proc balance::state {design corner vin load pass_current vgate} {
     # every current at vout1 = V1 and split X
     set up_full [expr {$m2 * $d * $e_up}]
     set down_full [expr {$m2 * $d * $e_down}]
-    set currents [list apply {{design corner d m1 s vin vgate v_load v_mirror v_steer e_sink cascode_n cascode_p up_full down_full x v1} {
-        set e_pd [expr {1 + ([devices::drain_factor $corner out_n_drain [expr {$m1 * $d}] $v1 $v_mirror] - 1) * $cascode_n}]
+    set currents [list apply {{corner d m1 s vgate v_mirror v_steer e_sink cascode_n up_full down_full x v1} {
+        set e_pd [balance::cascoded $corner out_n_drain [expr {$m1 * $d}] $v1 $v_mirror $cascode_n]
         set pulldown [expr {$m1 * $d * (1 - $x) * $e_pd}]
         set f [balance::steer_fraction $corner steer $pulldown [expr {$v1 - $v_steer}]]
         set follower [devices::id_at_gate $corner follower [expr {$v1 - $vgate}]]
@@ -116,12 +122,12 @@ proc balance::state {design corner vin load pass_current vgate} {
         set down [expr {$down_full * (1 - $x)}]
         dict create pulldown $pulldown f $f follower $follower sink $sink up $up down $down \
             net [expr {$up - $down + $follower - $sink}] e_pd $e_pd
-    }} $design $corner $d $m1 $s $vin $vgate $v_load $v_mirror $v_steer $e_sink $cascode_n $cascode_p $up_full $down_full]
+    }} $corner $d $m1 $s $vgate $v_mirror $v_steer $e_sink $cascode_n $up_full $down_full]
 
     # off the rail, x holds the main output's pull-up and pull-down equal at V1
     set heavy_x [list apply {{corner d m1 vin v_load v_mirror cascode_n cascode_p v1} {
-        set e_pd [expr {1 + ([devices::drain_factor $corner out_n_drain [expr {$m1 * $d}] $v1 $v_mirror] - 1) * $cascode_n}]
-        set e_pu [expr {1 + ([devices::drain_factor $corner out_p_drain [expr {$m1 * $d}] [expr {$vin - $v1}] $v_load] - 1) * $cascode_p}]
+        set e_pd [balance::cascoded $corner out_n_drain [expr {$m1 * $d}] $v1 $v_mirror $cascode_n]
+        set e_pu [balance::cascoded $corner out_p_drain [expr {$m1 * $d}] [expr {$vin - $v1}] $v_load $cascode_p]
         expr {($e_pd - $e_pu) / ($e_pd + $e_pu)}
     }} $corner $d $m1 $vin $v_load $v_mirror $cascode_n $cascode_p]
 

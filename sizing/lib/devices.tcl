@@ -27,6 +27,7 @@ proc devices::libs {corner} {
 # DEVICES is a list of {name type w l ng vds vin}; a name of pass uses the pass_array schematic.
 proc devices::deck {corner devices schematic_dir} {
     variable op_vars
+    variable drain_sweep
     set lines [list "* sizing device data at [dict get $corner name]"]
     lappend lines {*}[libs $corner]
     lappend lines ".temp [dict get $corner temp]" ".option seed=1"
@@ -81,8 +82,8 @@ proc devices::deck {corner devices schematic_dir} {
                 set sign [expr {$kind eq "pmos" ? "-" : ""}]
                 lappend lines "vd_$name d_$name 0 0" "vg_$name g_$name 0 0" \
                     "x$name d_$name g_$name 0 0 sg13_hv_$kind w=${w}u l=${l}u ng=$ng"
-                set sweep "dc vd_$name 0 ${sign}[lindex $devices::drain_sweep 0] ${sign}[lindex $devices::drain_sweep 1]\
-                    vg_$name ${sign}[lindex $devices::drain_sweep 2] ${sign}[lindex $devices::drain_sweep 3] ${sign}[lindex $devices::drain_sweep 4]"
+                lassign [lmap value $drain_sweep {string cat $sign $value}] top step first last gate_step
+                set sweep "dc vd_$name 0 $top $step vg_$name $first $last $gate_step"
                 set current [expr {$kind eq "pmos" ? "i(vd_$name)" : "-i(vd_$name)"}]
             }
             default { fail "unknown device type '$type' of $name" }

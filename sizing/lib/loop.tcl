@@ -51,7 +51,6 @@ proc loop::bias {design corner pass_current} {
     # cascoded main output, cascodes equal to the output devices
     set g_main [expr {[dict get $main_n gds] ** 2 / [dict get $main_n gm]
                       + [dict get $main_p gds] ** 2 / [dict get $main_p gm]}]
-    set headroom [expr {2 * [dict get $main_p vdss]}]
     set gm_input [expr {[dict get $pair gm] + [dict get $design boost_ratio] * [dict get $boost gm]}]
 
     dict create sense $sense tail $tail main $main second $second \
@@ -64,7 +63,6 @@ proc loop::bias {design corner pass_current} {
             + [dict get $steer cgg] + [dict get $steer cgsol] + [dict get $steer cgdol]}] \
         lambda_n [expr {[dict get $main_n gds] / [dict get $main_n id]}] \
         c_second [expr {[dict get $second_n cgdol] + [dict get $second_p cgdol]}] \
-        headroom $headroom \
         p_load [expr {[dict get $load gm] / ([dict get $load cgg] + [dict get $load cgsol] + [dict get $load cgdol]
             + ([dict get $design main_mirror] + [dict get $design second_mirror]) * ([dict get $load cgg] + [dict get $load cgsol]))}] \
         p_mirror [expr {[dict get $mirror gm] / (2 * ([dict get $mirror cgg] + [dict get $mirror cgsol]) + [dict get $mirror cgdol])}] \
