@@ -131,12 +131,12 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - No load, 1.4 V, with the sink copied from a pull-down fed by a plain mirror. The pull-down is not starved on the rail, so the sink pulls 76.5 nA against 10.2 nA from the second output, and the gate balances only with 57 mV to 107 mV of input error, ``vout`` 5.6 % to 10.7 % high. The sizing script with the steering pair moved aside gives 78.5 mV at typical.
      - critical (output level, ``startup_final``, load regulation)
      - A steering pair, its tail a copy of the pull-down, passes the tail to the sink only when ``vout1`` falls 0.35 V below the top of its range. The second output's devices are 4 um by 4 um with a cascoded pull-down, because its drain-voltage error alone needed over 10 mV at 3.3 V. Floating class-AB control was rejected, because its bias stack needs up to 1.636 V at ss, -40 °C and 1.437 V at typical at 10 mA (``classab`` lines at commit c14b9bb). The script solves the DC balance of the gate and ``vout1`` at every point and judges the input error against 1 mV.
-     - The ``offset_mv`` of every point and boundary of ``make sizing`` (worst 0.1885 mV at commit ead69ba) and of ``make crossings`` (two listed misses at ff, 125 °C, 3.3 V, 1.5758 mV), the hand-worked no-load point of ``tests/cases/sizing/hand_point.tcl`` with its ten-times sink copy, and the 1 mV cases of ``tests/suite/sizing.tcl``. Not built yet: the amplifier's operating points at 0, 100 uA and 1 mA at every corner, ``accuracy`` and ``startup_final`` (``manlo:case:gate_balance``).
+     - The ``offset_mv`` of every point and boundary of ``make sizing`` (worst 0.1885 mV at commit ead69ba) and of ``make crossings`` (two listed misses at ff, 125 °C, 3.3 V, 1.5758 mV at commit bc285ce), the hand-worked no-load point of ``tests/cases/sizing/hand_point.tcl`` with its ten-times sink copy, and the 1 mV cases of ``tests/suite/sizing.tcl``. Not built yet: the amplifier's operating points at 0, 100 uA and 1 mA at every corner, ``accuracy`` and ``startup_final`` (``manlo:case:gate_balance``).
    * - R25
      - Fixed loads miss the worst hand-over margin. At slow_hot, 3.3 V the margin was 47.2° at 3.21 mA against the reported 50.25° at 3 mA, and at the cross corners and 3.3 V 37.6° at sf, 125 °C, 6.9 mA, 41.2° at sf, -40 °C, 3.32 mA and 44.5° at ff, 125 °C, 3.86 mA.
      - major (phase margin at the cross corners, ``phase_margin_handover``)
      - The script bisects to every mode boundary at every corner and supply down to 1 uA, and ``make crossings`` runs eight cross corners. With the steering pair the hand-over in which the railed output's sink drove the gate is gone.
-     - The ``at=boundary`` lines of ``make sizing`` and ``make crossings`` (worst 65.44° locked, 64.73° at sf, -40 °C, 3.3 V, 7 mA), which the judge requires wherever neighbouring fixed loads differ in mode, and the bisection cases of ``tests/suite/sizing.tcl``. Not built yet: ``loop`` at sf 125 °C, 3.3 V, 6.5 mA to 7.0 mA and at slow_hot, 3.3 V, 3.1 mA to 3.3 mA (``manlo:case:mode_boundaries``).
+     - The ``at=boundary`` lines of ``make sizing`` and ``make crossings`` (worst 65.44° locked at commit ead69ba, 64.73° at sf, -40 °C, 3.3 V, 7 mA at commit bc285ce), which the judge requires wherever neighbouring fixed loads differ in mode, and the bisection cases of ``tests/suite/sizing.tcl``. Not built yet: ``loop`` at sf 125 °C, 3.3 V, 6.5 mA to 7.0 mA and at slow_hot, 3.3 V, 3.1 mA to 3.3 mA (``manlo:case:mode_boundaries``).
    * - R26
      - ``vin`` ramped 0 to 3.3 V in 100 us at no load. Once ``vout`` reaches 1.2 V the gate must rise with ``vin`` at 33 mV/us, which takes about 110 nA into its 3.3 pF, while the second output at minimum bias gives about 20 nA, so ``vout`` climbs toward 2.9 V.
      - major (``startup_overshoot``, the load's own rating)
@@ -146,4 +146,4 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - The script measured one rppd unit with one end grounded, which reads only the half of its capacitance at the driven end (1.485 fF against 2.970 fF), so the ladder's lowest pole was modelled near 3.1 MHz instead of 1.5 MHz. The intrinsic gate-drain capacitance was also taken as a magnitude, where the model gives -7.6 fF for the pass array at slow_hot, 3.3 V.
      - major (phase margin)
      - The unit is measured with both ends driven together against its body, and every capacitance keeps its sign.
-     - ``tests/suite/sizing_devices.tcl``: the unit's 2.970 fF against a second ngspice run and the model card within 5 %, with the one-end patch failing. Not built yet: the AC run of the ladder from ``sense`` to the tap (R9, the ladder bench) (``manlo:case:divider_capacitance``).
+     - ``tests/suite/sizing_devices.tcl``: the unit's 2.970 fF (at commit 67c34d7) against a second ngspice run and the model card within 5 %, with the one-end patch failing. Not built yet: the AC run of the ladder from ``sense`` to the tap (R9, the ladder bench) (``manlo:case:divider_capacitance``).

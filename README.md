@@ -65,4 +65,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 The pass array, both guard rings, the isolated-well follower, the common-centroid input pair (two instances) and the cascoded bias mirrors (1:1 and 1:4 of each polarity) are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.md`. The rings' LVS waits on the sign-off command, which refuses a cell with no device, and our structure check stands in for it by tracing each ring's taps to their port through the drawn metal. The capacitor array, the divider ladder and the LDO's rows and benches are not built yet, and each stands in `signoff/pending`.
 
-The sizing script shows 45° or more of phase margin and less than 1 mV of systematic input error at all 60 points (three corners, both supply ends, ten loads) and at every mode boundary, and a budget of 1.5 uA to 1.7 uA at no load, with the sizes and their reasons in doc/sizing.md. At the cross corners (`make crossings`) every margin reaches 45°, and two points at ff, 125 °C, 3.3 V miss the input-error limit (listed in `signoff/pending`). It does so with transient-path targets that the amplifier design must still meet.
+The sizing script shows 45° or more of phase margin and less than 1 mV of systematic input error at all 60 points (three corners, both supply ends, ten loads) and at every mode boundary, and a budget of 1.5 uA to 1.7 uA at no load (`make sizing` at commit ead69ba), with the sizes and their reasons in doc/sizing.md. At the cross corners (`make crossings`) every margin reaches 45°, and two points at ff, 125 °C, 3.3 V miss the input-error limit (`make crossings` at commit bc285ce, listed in `signoff/pending`). It does so with transient-path targets that the amplifier design must still meet.
