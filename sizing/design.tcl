@@ -44,9 +44,20 @@ set design {
     gate_wiring 50e-15
 
     ibias 250e-9
-    transient_rest 250e-9
     sense_mirrors 2
 
-    detector {w 10 l 1 ng 1 rest 5e-9}
-    transient {delay 20e-9 pulldown 80e-6 pullup 20e-6 couple 0.5e-12 hold 2e-9 rest_vt 0.1 clamp_vt 0.25}
+    det_n     {type nmos w 40 l 1 ng 1 vds 0.6}
+    det_hold  {type pmos w 2 l 2 ng 1 vds 0.6}
+    det_clamp {type nmos w 0.3 l 1 ng 1 vds 0.6}
+    leg       {type nmos w 2 l 0.45 ng 1 vds 0.6}
+    up_n      {type nmos w 20 l 1 ng 1 vds 0.6}
+    up_hold   {type nmos w 2 l 2 ng 1 vds 0.6}
+    up_clamp  {type pmos w 1 l 4 ng 1 vds 0.6}
+    up_unit   {type pmos w 2 l 0.5 ng 1 vds 0.6}
+    cmp       {type nmos w 10 l 2 ng 1 vds 0.6}
+    down {couple 0.5e-12 rest 4e-6 sink_ratio 1.3 hold 50e-9 gate_leg 6 vout1_leg 2}
+    up {couple 0.5e-12 rest 0.6e-6 load_ratio 2 hold 10e-9 switch 4 copy_ratio 512}
+    startup {tail 1e-6 ratio 1.35 gain 4 vout1_gain 1 down_gain 8}
+    out_wiring 10e-15
+    step_limit 40000
 }

@@ -1,7 +1,8 @@
 # LDO sizing: loop poles and margins at every corner, supply and load, pass width,
-# transient estimates, current budget and the input-pair fault prediction.
+# load steps and start-up from the step model, current budget and the input-pair fault
+# prediction.
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {poly margin devices balance loop transient budget report} {
+foreach library {poly margin devices balance loop step budget report} {
     source [file join $root sizing lib $library.tcl]
 }
 
@@ -71,17 +72,19 @@ foreach value $settings {
 }
 switch -- $which {
     locked {
-        set options {prefix manlo:sizing kinds {pm offset budget fault}}
+        set options {prefix manlo:sizing kinds {pm offset budget fault step startup}}
         set default_out [file join $root build sizing report.txt]
     }
     crossings {
-        # the cross corners are judged on margin and offset; budget and fault are printed
+        # the cross corners are judged on margin, offset and budget; the fault, the steps and
+        # the start-up are printed
         set corners $crossing_corners
-        set options {prefix manlo:crossing kinds {pm offset}}
+        set options {prefix manlo:crossing kinds {pm offset budget}}
         set default_out [file join $root build sizing crossings.txt]
     }
     default { usage "-corners is locked or crossings, not '$which'" }
 }
+dict set options supplies [dict get $design supplies]
 if {$out eq ""} {
     set out $default_out
 }

@@ -13,7 +13,13 @@ proc budget::branches {design corner vin} {
         [list "main and second outputs" [expr {2 * [dict get $bias main] + 2 * [dict get $bias second]}]] \
         [list "follower (sunk by the second output and the sink)" [dict get $point follower_current]] \
         [list "steering pair tail and the sink's mirror" [expr {[dict get $point pulldown] * (1 + [dict get $point steer])}]] \
-        [list "transient paths at rest" [dict get $design transient_rest]] \
+        [list "pull-down detector: the stage's bias, the input's replica and the load's bias" \
+            [expr {[dict get $design down rest] * (1 + [dict get $design down sink_ratio] / 4.0 + 0.25)}]] \
+        [list "pull-down detector: the hold and its replica" [expr {2 * [dict get $design down hold]}]] \
+        [list "pull-up detector: the stage's bias, the input's replica and the load's bias" \
+            [expr {[dict get $design up rest] * (1.25 + [dict get $design up load_ratio] / 4.0)}]] \
+        [list "pull-up detector: the hold and its replica" [expr {2 * [dict get $design up hold]}]] \
+        [list "start-up comparator on the tap: tail and its bias" [expr {1.25 * [dict get $design startup tail]}]] \
         [list "adaptive-bias sense and mirrors" [expr {[dict get $bias sense] * (1 + [dict get $design sense_mirrors])}]] \
         [list "divider" [dict get $point divider_current]] \
         [list "pass leakage at zero source-gate voltage" $leakage]

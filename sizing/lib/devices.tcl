@@ -6,6 +6,11 @@ namespace eval devices {
     array set quick {}
     # drain sweep: drain to 3.4 V in 20 mV steps, gate 0 V to 1.2 V in 50 mV steps
     variable drain_sweep {3.4 0.02 0.0 1.2 0.05}
+    # grid of the step model's devices: drain to 3.4 V in 50 mV steps, gate to 3.4 V in 20 mV
+    # steps, the current alone
+    variable grid_sweep {3.4 0.05 3.4 0.02}
+    variable grids
+    array set grids {}
 }
 
 proc devices::fail {message} {
@@ -28,6 +33,7 @@ proc devices::libs {corner} {
 proc devices::deck {corner devices schematic_dir} {
     variable op_vars
     variable drain_sweep
+    variable grid_sweep
     set lines [list "* sizing device data at [dict get $corner name]"]
     lappend lines {*}[libs $corner]
     lappend lines ".temp [dict get $corner temp]" ".option seed=1"
@@ -85,6 +91,24 @@ proc devices::deck {corner devices schematic_dir} {
                 lassign [lmap value $drain_sweep {string cat $sign $value}] top step first last gate_step
                 set sweep "dc vd_$name 0 $top $step vg_$name $first $last $gate_step"
                 set current [expr {$kind eq "pmos" ? "i(vd_$name)" : "-i(vd_$name)"}]
+            }
+            nmos_grid - pmos_grid - pass_grid {
+                # current over a grid of gate and drain voltages, drawn from ground like the
+                # pmos sweep for the p-type devices; the pass array's source and body are one
+                set kind [string range $type 0 3]
+                set sign [expr {$kind eq "nmos" ? "" : "-"}]
+                lappend lines "vd_$name d_$name 0 0" "vg_$name g_$name 0 0"
+                if {$kind eq "pass"} {
+                    lappend lines "x$name 0 g_$name d_$name pass_array"
+                } else {
+                    lappend lines "x$name d_$name g_$name 0 0 sg13_hv_$kind w=${w}u l=${l}u ng=$ng"
+                }
+                lassign $grid_sweep drain_top drain_step gate_top gate_step
+                set sweep "dc vd_$name 0 $sign$drain_top $sign$drain_step vg_$name 0 $sign$gate_top $sign$gate_step"
+                set current [expr {$kind eq "nmos" ? "-i(vd_$name)" : "i(vd_$name)"}]
+                lappend control "save i(vd_$name)" $sweep "let current = $current" \
+                    "wrdata $name.dat current" "destroy all"
+                continue
             }
             default { fail "unknown device type '$type' of $name" }
         }
@@ -238,10 +262,18 @@ proc devices::load {corner devices folder} {
     variable op_vars
     variable tables
     variable quick
+    variable grids
     array unset quick "[dict get $corner name],*"
+    array unset grids "[dict get $corner name],*"
     set columns [list id {*}$op_vars]
     foreach device $devices {
         set name [lindex $device 0]
+        if {[string match *_grid [lindex $device 1]]} {
+            set file [file join $folder $name.dat]
+            set grids([dict get $corner name],$name) [grid_rows $file [read_sweep $file id] \
+                1.0]
+            continue
+        }
         set rows [read_sweep [file join $folder $name.dat] $columns]
         if {[string match *_drain [lindex $device 1]]} {
             dict set tables [dict get $corner name] $name [drain_blocks [file join $folder $name.dat] $rows]
@@ -444,4 +476,83 @@ proc devices::id_at_gate {corner name vg} {
 proc devices::forget {} {
     variable quick
     array unset quick
+}
+
+# A grid sweep as one list of drain-voltage rows per gate step, currents as magnitudes times
+# SCALE; the gate and drain steps must be those of grid_sweep, in order.
+proc devices::grid_rows {file rows scale} {
+    variable grid_sweep
+    lassign $grid_sweep drain_top drain_step gate_top gate_step
+    set per_gate [expr {int(round($drain_top / $drain_step)) + 1}]
+    set gates [expr {int(round($gate_top / $gate_step)) + 1}]
+    if {[llength $rows] != $per_gate * $gates} {
+        fail "$file holds [llength $rows] rows, expected $gates gate steps of $per_gate drain steps"
+    }
+    set table {}
+    for {set k 0} {$k < $gates} {incr k} {
+        set currents {}
+        set j 0
+        foreach row [lrange $rows [expr {$k * $per_gate}] [expr {($k + 1) * $per_gate - 1}]] {
+            set vd [expr {abs([dict get $row sweep])}]
+            if {abs($vd - $j * $drain_step) > 1e-6} {
+                fail "$file: gate step $k, row $j is at a drain voltage of $vd V, not [expr {$j * $drain_step}] V"
+            }
+            lappend currents [expr {abs([dict get $row id]) * $scale}]
+            incr j
+        }
+        lappend table $currents
+    }
+    list $drain_step $gate_step $table
+}
+
+# Current of a grid device at gate voltage VG and drain voltage VD (magnitudes from its own
+# source): linear in the drain voltage, then logarithmic between the two gate steps. Below a
+# gate voltage of 0 the first two steps' exponential slope goes on; a drain voltage below 0
+# gives no current, and one up to 0.5 V above the grid the current at its top. Outside the
+# grid otherwise, it fails.
+proc devices::grid_current {corner name vg vd} {
+    variable grids
+    if {![info exists grids($corner,$name)]} {
+        fail "no grid data for $name at $corner"
+    }
+    lassign $grids($corner,$name) drain_step gate_step table
+    if {$vd <= 0} {
+        return 0.0
+    }
+    set dj [expr {$vd / $drain_step}]
+    set j [expr {int($dj)}]
+    set last [expr {[llength [lindex $table 0]] - 1}]
+    if {$j >= $last} {
+        # a node kicked a little above the top of the grid by its capacitances: the current at
+        # the top, where the device is saturated
+        if {$vd > ($last * $drain_step) + 0.5} {
+            fail [format "drain voltage %.3f V is outside the grid of %s at %s" $vd $name $corner]
+        }
+        set j [expr {$last - 1}]
+        set dj $last
+    }
+    set fd [expr {$dj - $j}]
+    set gi [expr {$vg / $gate_step}]
+    if {$gi < 0} {
+        set i 0
+    } else {
+        set i [expr {int($gi)}]
+    }
+    if {$i >= [llength $table] - 1} {
+        if {$i == [llength $table] - 1 && $gi - $i < 1e-9} {
+            incr i -1
+        } else {
+            fail [format "gate voltage %.3f V is outside the grid of %s at %s" $vg $name $corner]
+        }
+    }
+    set row0 [lindex $table $i]
+    set row1 [lindex $table [expr {$i + 1}]]
+    set a0 [lindex $row0 $j]
+    set a1 [lindex $row1 $j]
+    set i0 [expr {$a0 + $fd * ([lindex $row0 [expr {$j + 1}]] - $a0)}]
+    set i1 [expr {$a1 + $fd * ([lindex $row1 [expr {$j + 1}]] - $a1)}]
+    if {$i0 <= 0 || $i1 <= 0} {
+        return [expr {max(0.0, $i0 + ($gi - $i) * ($i1 - $i0))}]
+    }
+    expr {exp(log($i0) + ($gi - $i) * (log($i1) - log($i0)))}
 }

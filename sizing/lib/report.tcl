@@ -53,8 +53,19 @@ proc report::device_list {design} {
         lappend list [list ${name}_drain [dict get $device type]_drain [dict get $device w] [dict get $device l] \
             [dict get $device ng] 0 0]
     }
-    set device [dict get $design detector]
-    lappend list [list detector nmos [dict get $device w] [dict get $device l] [dict get $device ng] 0.6 0]
+    # the step model's devices: a gate sweep for their capacitances and a grid of gate and
+    # drain voltage for their currents, and the pass array's grid
+    foreach name {det_n det_hold det_clamp leg up_n up_hold up_clamp up_unit} {
+        set device [dict get $design $name]
+        lappend list [list $name [dict get $device type] [dict get $device w] [dict get $device l] \
+            [dict get $device ng] [dict get $device vds] 0]
+        lappend list [list ${name}_grid [dict get $device type]_grid [dict get $device w] [dict get $device l] \
+            [dict get $device ng] 0 0]
+    }
+    set device [dict get $design cmp]
+    lappend list [list cmp [dict get $device type] [dict get $device w] [dict get $device l] \
+        [dict get $device ng] [dict get $device vds] 0]
+    lappend list {pass_grid pass_grid 0 0 0 0 0}
     return $list
 }
 
@@ -289,46 +300,33 @@ proc report::pass_sizing {design corners} {
     }
 }
 
+# The step model's tables: every load step of step::cases and the start-up at both ramps,
+# at every corner and supply end.
 proc report::transients {design corners} {
-    say "## load steps"
-    set k 1e4
-    set path [dict get $design transient]
+    say "## load steps: the step model from the solved operating points"
     foreach corner $corners {
         set name [dict get $corner name]
-        set rest [devices::at_current $name detector [dict get $design detector rest]]
-        set n_vt [expr {[dict get $rest id] / [dict get $rest gm]}]
-        set v_parked [expr {[dict get $path clamp_vt] * $n_vt}]
-        set v_rest [expr {[dict get $path rest_vt] * $n_vt}]
-        set hold [expr {[dict get $path couple] * $n_vt / [dict get $path hold]}]
-        set delay [dict get $path delay]
-        set drive [dict get $path pulldown]
         foreach vin [dict get $design supplies] {
-            set point [loop::point $design $name $vin 0]
-            set start [dict get $point pass_current]
-            set c_out [dict get $point passives c_out]
-            set c_gate [dict get [loop::gain $design $point] c_gate_node]
-            set full [transient::droop $name $vin $c_out $c_gate $drive $k 10e-3 $start $delay]
-            set needed [transient::needed_drive $name $vin $c_out $c_gate $k 0.15 $start $delay]
-
-            # release: the pull-up lifts the gate while the load falls from 10 mA
-            set heavy [loop::point $design $name $vin 10m]
-            set release [transient::droop $name $vin $c_out $c_gate [dict get $path pullup] $k \
-                [expr {[dict get $heavy pass_current] - $start}] [dict get $heavy pass_current] $delay -1]
-            say [format "step corner=%s vin=%s tau_ns=%.1f c_out_pf=%.2f rest_mv=%.2f undershoot_mv=%.1f parked_mv=%.1f parked_undershoot_mv=%.1f gate_move_mv=%.0f c_gate_pf=%.2f slew_ua=%.1f needed_slew_ua=%.1f overshoot_mv=%.1f" \
-                $name $vin [expr {1e9 * [dict get $full tau]}] [expr {1e12 * $c_out}] [expr {1000 * $v_rest}] \
-                [expr {1000 * [transient::parked [dict get $full droop] $v_rest]}] \
-                [expr {1000 * $v_parked}] [expr {1000 * [transient::parked [dict get $full droop] $v_parked]}] \
-                [expr {1000 * [dict get $full gate_move]}] [expr {1e12 * $c_gate}] [expr {1e6 * $drive}] \
-                [expr {1e6 * $needed}] [expr {1000 * [dict get $release droop]}]]
-            foreach step {10e-6 20e-6 100e-6 1e-3 10e-3} {
-                foreach edge {1e-6 10e-6} {
-                    set result [transient::slow_step $name $vin $c_out $c_gate $drive $step $edge $start \
-                        $delay $v_rest $hold]
-                    say [format "small_step corner=%s vin=%s step_ua=%g edge_us=%g fired=%s undershoot_mv=%.1f" \
-                        $name $vin [expr {1e6 * $step}] [expr {1e6 * $edge}] \
-                        [expr {[dict get $result fired] ? "yes" : "no"}] [expr {1000 * [dict get $result droop]}]]
-                }
+            set c [step::context $design $name $vin]
+            foreach case [step::cases] {
+                set r [step::run_case $c $case]
+                say [format "step corner=%s vin=%s name=%s undershoot_mv=%.2f t_min_ns=%.1f overshoot_mv=%.2f follower_peak_ua=%.3f pulldown_peak_ua=%.2f vout1_low_v=%.4f gate_distance_mv=%.1f steps=%d" \
+                    $name $vin [dict get $r name] [expr {1000 * [dict get $r undershoot]}] \
+                    [expr {1e9 * [dict get $r low_after]}] [expr {1000 * [dict get $r overshoot]}] \
+                    [expr {1e6 * [dict get $r follower_peak]}] [expr {1e6 * [dict get $r pulldown_peak]}] \
+                    [dict get $r vout1_low] [expr {1000 * [dict get $r gate_distance]}] [dict get $r steps]]
             }
+        }
+    }
+    say "## start-up at no load: vin ramped from 0 in 100 us, the step model"
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach ramp [dict get $design supplies] {
+            set c [step::context $design $name $ramp]
+            set r [step::startup $c $ramp]
+            say [format "startup corner=%s ramp_v=%s overshoot_mv=%.2f at_us=%.2f final_pct=%.3f gate_below_vin_mv=%.1f steps=%d" \
+                $name $ramp [expr {1000 * [dict get $r overshoot]}] [expr {1e6 * [dict get $r at]}] \
+                [dict get $r final_pct] [expr {1000 * [dict get $r gate_below_vin]}] [dict get $r steps]]
         }
     }
 }
@@ -342,6 +340,10 @@ proc report::budgets {design corners} {
             say [format "branch corner=%s ua=%.4f %s" $name [expr {1e6 * [lindex $branch 1]}] [lindex $branch 0]]
         }
         say [format "budget corner=%s vin=1.4 total_ua=%.3f limit_ua=20" $name [expr {1e6 * [budget::total $branches]}]]
+        if {$name eq "typical"} {
+            say [format "budget_thesis corner=typical total_ua=%.3f thesis_table_4_2_at_10ua_load_ua=433.979 (for comparison only)" \
+                [expr {1e6 * [budget::total $branches]}]]
+        }
     }
 }
 
@@ -459,7 +461,14 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     set kinds [dict get $options kinds]
 
     # read every line
-    set known {# ## design: passives classab balance detail follower study pass step small_step branch budget fault thesis}
+    set known {# ## design: passives classab balance detail follower study pass branch budget_thesis fault thesis}
+    set supplies [expr {[dict exists $options supplies] ? [dict get $options supplies] : {1.4 3.3}}]
+    set undershoot_limit [expr {[dict exists $options undershoot_limit] ? [dict get $options undershoot_limit] : 150.0}]
+    set startup_limit [expr {[dict exists $options startup_limit] ? [dict get $options startup_limit] : 150.0}]
+    set final_limit [expr {[dict exists $options final_limit] ? [dict get $options final_limit] : 2.0}]
+    set step_names [lmap case [step::cases] {lindex $case 0}]
+    set steps {}
+    set startups {}
     set seen {}
     set boundaries {}
     set budgets {}
@@ -507,6 +516,31 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
                 }
                 dict set seen $where [list $pm $offset [dict get $fields mode]]
             }
+        } elseif {$kind eq "step"} {
+            set fields [fields $line]
+            set corner [text $fields corner $line]
+            set vin [text $fields vin $line]
+            set name [text $fields name $line]
+            if {$corner ni $corner_names || $vin ni $supplies || $name ni $step_names} {
+                error "report line $number is not a step of the design: $line"
+            }
+            set value [number $fields undershoot_mv $line]
+            if {[dict exists $steps "$corner:$vin:$name"]} {
+                error "report line $number gives the step $corner:$vin:$name a second time"
+            }
+            dict set steps "$corner:$vin:$name" $value
+        } elseif {$kind eq "startup"} {
+            set fields [fields $line]
+            set corner [text $fields corner $line]
+            set ramp [text $fields ramp_v $line]
+            if {$corner ni $corner_names || $ramp ni $supplies} {
+                error "report line $number is not a start-up of the design: $line"
+            }
+            set values [list [number $fields overshoot_mv $line] [number $fields final_pct $line]]
+            if {[dict exists $startups "$corner:$ramp"]} {
+                error "report line $number gives the start-up $corner:$ramp a second time"
+            }
+            dict set startups "$corner:$ramp" $values
         } elseif {$kind in {budget fault}} {
             set fields [fields $line]
             set corner [text $fields corner $line]
@@ -589,6 +623,17 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
                 error "the report has no $kind line for corner=$corner"
             }
         }
+        # the step and start-up tables are required where they are judged
+        foreach vin $supplies {
+            foreach name $step_names {
+                if {"step" in $kinds && ![dict exists $steps "$corner:$vin:$name"]} {
+                    error "the report has no step line for corner=$corner vin=$vin name=$name"
+                }
+            }
+            if {"startup" in $kinds && ![dict exists $startups "$corner:$vin"]} {
+                error "the report has no startup line for corner=$corner ramp_v=$vin"
+            }
+        }
     }
 
     # misses, each with the key of the pending row that would list it
@@ -642,6 +687,40 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
         }
     }
 
+    # every load step against the undershoot limit, and every start-up against its two limits;
+    # a value just at a limit meets it
+    set worst_step ""
+    set step_misses 0
+    dict for {where value} $steps {
+        if {$worst_step eq "" || $value > [lindex $worst_step 0]} {
+            set worst_step [list $value $where]
+        }
+        if {$value > $undershoot_limit && "step" in $kinds} {
+            lappend found $prefix:undershoot:$where [format "undershoot_mv=%.2f over %g at %s" $value $undershoot_limit $where]
+            incr step_misses
+        }
+    }
+    set worst_startup ""
+    set worst_final ""
+    set startup_misses 0
+    dict for {where values} $startups {
+        lassign $values overshoot final
+        if {$worst_startup eq "" || $overshoot > [lindex $worst_startup 0]} {
+            set worst_startup [list $overshoot $where]
+        }
+        if {$worst_final eq "" || abs($final) > abs([lindex $worst_final 0])} {
+            set worst_final [list $final $where]
+        }
+        if {$overshoot > $startup_limit && "startup" in $kinds} {
+            lappend found $prefix:startup_overshoot:$where [format "startup overshoot_mv=%.2f over %g at %s" $overshoot $startup_limit $where]
+            incr startup_misses
+        }
+        if {abs($final) > $final_limit && "startup" in $kinds} {
+            lappend found $prefix:startup_final:$where [format "startup final_pct=%.3f not within ±%g at %s" $final $final_limit $where]
+            incr startup_misses
+        }
+    }
+
     # listed or not
     set listed_misses 0
     set used {}
@@ -672,6 +751,15 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
         [lindex $worst_budget 0] [lindex $worst_budget 1] [expr {$budget_limit * 1e6}]]
     if {"fault" in $kinds} {
         puts [format "%s: %d of %d fault bands inside ±%.0f %%" $name $inside [llength $corner_names] $error_limit]
+    }
+    if {[dict size $steps] > 0} {
+        puts [format "%s: %d steps, worst undershoot_mv=%.2f at %s, %d over %g" $name [dict size $steps] \
+            [lindex $worst_step 0] [lindex $worst_step 1] $step_misses $undershoot_limit]
+    }
+    if {[dict size $startups] > 0} {
+        puts [format "%s: %d start-ups, worst overshoot_mv=%.2f at %s, worst final_pct=%.3f at %s, %d misses" $name \
+            [dict size $startups] [lindex $worst_startup 0] [lindex $worst_startup 1] [lindex $worst_final 0] \
+            [lindex $worst_final 1] $startup_misses]
     }
     if {$misses + $unused > 0} {
         puts [format "%s: FAIL, %d misses not in the pending list, %d pending rows with no miss" $name $misses $unused]

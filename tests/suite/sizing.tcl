@@ -227,6 +227,8 @@ set messages {
     missing    {no sweep data .*pass14.dat}
     short_row  {follower.dat line 51 has 18 fields, expected 20}
     drain_row_lost {second_n_drain.dat holds 4274 rows, expected 25 gate steps of 171 drain steps}
+    detector_garbled {det_n_grid.dat line 101: id is not a number: '1.2.3e-7'}
+    detector_row_lost {det_n_grid.dat holds 11867 rows, expected 171 gate steps of 69 drain steps}
     error_line {ngspice reported an error .*no such vector}
     no_print   {expected one 'r_unit = number' line}
 }

@@ -18,6 +18,27 @@ switch -- $spoil {
     missing {
         file delete [file join $folder pass14.dat]
     }
+    detector_garbled {
+        set file [file join $folder det_n_grid.dat]
+        set handle [open $file r]
+        set lines [split [read $handle] \n]
+        close $handle
+        set fields [regexp -all -inline {\S+} [lindex $lines 100]]
+        set lines [lreplace $lines 100 100 [join [lreplace $fields 1 1 1.2.3e-7] " "]]
+        set handle [open $file w]
+        puts -nonewline $handle [join $lines \n]
+        close $handle
+    }
+    detector_row_lost {
+        set file [file join $folder det_n_grid.dat]
+        set handle [open $file r]
+        set lines [split [read $handle] \n]
+        close $handle
+        set lines [lreplace $lines 300 300]
+        set handle [open $file w]
+        puts -nonewline $handle [join $lines \n]
+        close $handle
+    }
     short_row {
         set file [file join $folder follower.dat]
         set handle [open $file r]

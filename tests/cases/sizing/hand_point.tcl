@@ -91,12 +91,6 @@ set pass [line_of $lines "pass corner=typical "]
 near "equation 11 width (um)" [number $pass width_eq11_um] \
     [expr {2 * 10e-3 * 0.4e-6 / ([number $pass kp_ua_per_v2] * 1e-6 * 0.15 ** 2) * 1e6}]
 
-# undershoot k tau^2 / (2 C) with the rest distance in front: (sqrt(V_rest) + sqrt(droop))^2
-set step [line_of $lines "step corner=typical vin=1.4 "]
-set droop [expr {1e4 * ([number $step tau_ns] * 1e-9) ** 2 / (2 * [number $step c_out_pf] * 1e-12)}]
-near "undershoot (mV)" [number $step undershoot_mv] \
-    [expr {1000 * (sqrt([number $step rest_mv] / 1000) + sqrt($droop)) ** 2}]
-
 # budget: the branches add up to the total
 set sum 0.0
 foreach line $lines {
