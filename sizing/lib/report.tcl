@@ -303,6 +303,25 @@ proc report::pass_sizing {design corners} {
 # The step model's tables: every load step of step::cases and the start-up at both ramps,
 # at every corner and supply end.
 proc report::transients {design corners} {
+    # where each path fires: the detectors' and the comparator's thresholds from the n Vt of
+    # their input devices, and the slowest fall that keeps the pull-down firing
+    say "## transient paths"
+    set down [dict get $design down]
+    set up [dict get $design up]
+    set start [dict get $design startup]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set det [devices::at_current $name det_n [expr {[dict get $down sink_ratio] * [dict get $down rest]}]]
+        set upn [devices::at_current $name up_n [dict get $up rest]]
+        set cmp [devices::at_current $name cmp [expr {[dict get $start tail] / 2}]]
+        set cmp_mv [expr {1000 * [dict get $cmp id] / [dict get $cmp gm] * log([dict get $start ratio])}]
+        say [format "paths corner=%s down_fires_mv=%.2f up_fires_mv=%.2f comparator_mv=%.2f comparator_pct=%.3f down_rate_mv_per_us=%.2f up_rate_mv_per_us=%.2f" \
+            $name [expr {1000 * [dict get $det id] / [dict get $det gm] * log([dict get $down sink_ratio])}] \
+            [expr {1000 * [dict get $upn id] / [dict get $upn gm] * log([dict get $up load_ratio])}] \
+            $cmp_mv [expr {$cmp_mv / 10.0 / [dict get $design vref]}] \
+            [expr {1e-3 * [dict get $down hold] * (1 - 1.0 / [dict get $down sink_ratio]) / [dict get $down couple]}] \
+            [expr {1e-3 * [dict get $up hold] * (1 - 1.0 / [dict get $up load_ratio]) / [dict get $up couple]}]]
+    }
     say "## load steps: the step model from the solved operating points"
     foreach corner $corners {
         set name [dict get $corner name]
@@ -461,7 +480,7 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     set kinds [dict get $options kinds]
 
     # read every line
-    set known {# ## design: passives classab balance detail follower study pass branch budget_thesis fault thesis}
+    set known {# ## design: passives classab balance detail follower study pass paths branch budget_thesis fault thesis}
     set supplies [expr {[dict exists $options supplies] ? [dict get $options supplies] : {1.4 3.3}}]
     set undershoot_limit [expr {[dict exists $options undershoot_limit] ? [dict get $options undershoot_limit] : 150.0}]
     set startup_limit [expr {[dict exists $options startup_limit] ? [dict get $options startup_limit] : 150.0}]

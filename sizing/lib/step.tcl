@@ -425,7 +425,7 @@ proc step::currents {c y load vin} {
     set i_bu [expr {$load_u + $clamp_u - $input_u}]
     dict create node [list $i_vout $i_gate $i_v1 $i_sd $i_ad $i_su $i_bu] \
         pass $pass follower $follower pulldown $leg_gate vout1_leg $leg_vout1 pullup $pullup \
-        comparator $comparator sink $sink
+        comparator $comparator sink $sink second [expr {$second_up - $second_down}]
 }
 
 # Slopes of every node: the inverse capacitance matrix times the node currents and the

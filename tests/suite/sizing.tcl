@@ -171,6 +171,62 @@ foreach {order first last where} {first 7.5 7.4 typical last 7.4 7.5 fast_cold} 
         -says "worst budget total_ua=7\\.500 at corner=$where"
 }
 
+# the step and start-up lines: each limit just inside and just past, the worst in both orders,
+# a garbled figure, a missing or unknown line, and a miss listed by its own row
+set full {step corner=typical vin=1.4 name=full }
+set small {step corner=fast_cold vin=3.3 name=small_20u_1us }
+judged undershoot_149_9 $good [list set $full undershoot_mv 149.9] $listed_fault \
+    -says {worst undershoot_mv=149\.90 at typical:1\.4:full, 0 over 150.*sizing: OPEN, all 1 misses}
+judged undershoot_150_1 $good [list set $full undershoot_mv 150.1] $listed_fault -expect fail \
+    -says {MISS undershoot_mv=150\.10 over 150 at typical:1\.4:full\n.*1 over 150.*sizing: FAIL, 1 misses}
+foreach {order first last where} {
+    first 149.2 149.1 typical:1\.4:full
+    last 149.1 149.2 fast_cold:3\.3:small_20u_1us
+} {
+    judged worst_undershoot_$order $good [list set $full undershoot_mv $first set $small undershoot_mv $last] \
+        $listed_fault -says "worst undershoot_mv=149\\.20 at $where,"
+}
+judged undershoot_garbled $good [list set $full undershoot_mv 1.2.3] $listed_fault -expect fail \
+    -says {undershoot_mv is not a number}
+judged no_repeat_step $good {drop {step corner=slow_hot vin=3.3 name=repeat_1us }} $listed_fault -expect fail \
+    -says {no step line for corner=slow_hot vin=3\.3 name=repeat_1us}
+judged step_unknown $good [list set $full name nokit_step] $listed_fault -expect fail \
+    -says {is not a step of the design: step corner=typical vin=1\.4 name=nokit_step}
+judged step_twice $good [list copy $full] $listed_fault -expect fail \
+    -says {gives the step typical:1\.4:full a second time}
+case sizing_judge_undershoot_listed \
+    -says {listed miss undershoot_mv=150\.10 over 150 at typical:1\.4:full \(manlo:sizing:undershoot:typical:1\.4:full\).*sizing: OPEN, all 2 misses are listed} -- \
+    sh -c "tclsh $cases/judge_case.tcl $good $out/undershoot_listed.txt 'set' '$full' 'undershoot_mv' '150.1' &&\
+           cp $listed_fault $out/pending_undershoot.txt &&\
+           echo 'manlo:sizing:undershoot:typical:1.4:full  listed for this case' >> $out/pending_undershoot.txt &&\
+           tclsh $sizing -pending $out/pending_undershoot.txt -judge $out/undershoot_listed.txt"
+
+set start_t {startup corner=typical ramp_v=3.3 }
+set start_f {startup corner=fast_cold ramp_v=1.4 }
+judged startup_149_9 $good [list set $start_t overshoot_mv 149.9] $listed_fault \
+    -says {worst overshoot_mv=149\.90 at typical:3\.3,.*0 misses}
+judged startup_150_1 $good [list set $start_t overshoot_mv 150.1] $listed_fault -expect fail \
+    -says {MISS startup overshoot_mv=150\.10 over 150 at typical:3\.3}
+foreach {name value expect says} {
+    1_99 1.99 pass {worst final_pct=1\.990 at typical:3\.3, 0 misses}
+    2_01 2.01 fail {MISS startup final_pct=2\.010 not within ±2 at typical:3\.3}
+    minus_1_99 -1.99 pass {worst final_pct=-1\.990 at typical:3\.3, 0 misses}
+    minus_2_01 -2.01 fail {MISS startup final_pct=-2\.010 not within ±2 at typical:3\.3}
+} {
+    judged startup_final_$name $good [list set $start_t final_pct $value] $listed_fault -expect $expect -says $says
+}
+foreach {order first last where} {
+    first 1.95 -1.94 typical:3\.3
+    last 1.94 -1.95 fast_cold:1\.4
+} {
+    judged worst_final_$order $good [list set $start_t final_pct $first set $start_f final_pct $last] \
+        $listed_fault -says "worst final_pct=-?1\\.950 at $where,"
+}
+judged startup_garbled $good [list set $start_t final_pct 1,5] $listed_fault -expect fail \
+    -says {final_pct is not a number}
+judged no_startup $good [list drop $start_t] $listed_fault -expect fail \
+    -says {no startup line for corner=typical ramp_v=3\.3}
+
 # The judge at the cross corners, on crossings_good.txt, the output of `make crossings` at
 # bc285ce: margin and offset are judged under manlo:crossing rows, budget and fault are not
 case sizing_crossings_listed -says {crossing: 160 points and 4 boundaries.*crossing: OPEN, all 2 misses are listed} -- \

@@ -29,3 +29,15 @@ case step_sim_no_vout1_leg -timeout 400 -expect fail -says {step_sim: FAIL: the 
            tclsh $cases/step_sim.tcl $out/no_leg/sizing/lib/step.tcl $out/sim"
 case step_sim_missing -expect fail -says {step_sim: FAIL: no step library} -- \
     tclsh $cases/step_sim.tcl $cases/nokit_step.tcl $out/missing
+
+# the start-up model against the gate's charge balance by hand, and a planted copy that drives
+# the capacitances to vin in the wrong sense
+case startup_hand -timeout 400 -says {startup_hand: mean gate current .* they agree within 10 %} -- \
+    tclsh $cases/startup_hand.tcl sizing/lib/step.tcl $out/sim
+case startup_hand_vin_sense -timeout 400 -expect fail \
+    -says {startup_hand: FAIL: the gate's charge differs from the hand figure by more than 10 %} -- \
+    sh -c "rm -rf $out/vin_sense && mkdir -p $out/vin_sense && cp -r sizing $out/vin_sense/sizing &&\
+           patch -p1 -d $out/vin_sense < tests/faults/sizing_step_vin_sense.patch &&\
+           tclsh $cases/startup_hand.tcl $out/vin_sense/sizing/lib/step.tcl $out/sim"
+case startup_hand_missing -expect fail -says {startup_hand: FAIL: no step library} -- \
+    tclsh $cases/startup_hand.tcl $cases/nokit_step.tcl $out/missing
