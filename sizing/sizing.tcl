@@ -76,10 +76,10 @@ switch -- $which {
         set default_out [file join $root build sizing report.txt]
     }
     crossings {
-        # the cross corners are judged on margin, offset and budget; the fault, the steps and
-        # the start-up are printed
+        # the cross corners are judged on margin, offset, budget, steps and start-up; the fault
+        # is printed
         set corners $crossing_corners
-        set options {prefix manlo:crossing kinds {pm offset budget}}
+        set options {prefix manlo:crossing kinds {pm offset budget step startup}}
         set default_out [file join $root build sizing crossings.txt]
     }
     default { usage "-corners is locked or crossings, not '$which'" }

@@ -337,6 +337,15 @@ proc report::transients {design corners} {
             }
         }
     }
+    # the plan's bias of the pull-down stage, 2 uA, against the chosen one, on the full step
+    say "## study: the pull-down detector stage at a 2 uA bias, the full step at 1.4 V"
+    set study $design
+    dict set study down rest 2e-6
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set r [step::run_case [step::context $study $name 1.4] [lindex [step::cases] 0]]
+        say [format "study corner=%s vin=1.4 name=full down_rest_ua=2 undershoot_mv=%.2f" $name [expr {1000 * [dict get $r undershoot]}]]
+    }
     say "## start-up at no load: vin ramped from 0 in 100 us, the step model"
     foreach corner $corners {
         set name [dict get $corner name]
@@ -772,13 +781,14 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
         puts [format "%s: %d of %d fault bands inside ±%.0f %%" $name $inside [llength $corner_names] $error_limit]
     }
     if {[dict size $steps] > 0} {
-        puts [format "%s: %d steps, worst undershoot_mv=%.2f at %s, %d over %g" $name [dict size $steps] \
-            [lindex $worst_step 0] [lindex $worst_step 1] $step_misses $undershoot_limit]
+        puts [format "%s: %d steps, worst undershoot_mv=%.2f at %s, %s" $name [dict size $steps] \
+            [lindex $worst_step 0] [lindex $worst_step 1] \
+            [expr {"step" in $kinds ? "$step_misses over $undershoot_limit" : "not judged here"}]]
     }
     if {[dict size $startups] > 0} {
-        puts [format "%s: %d start-ups, worst overshoot_mv=%.2f at %s, worst final_pct=%.3f at %s, %d misses" $name \
+        puts [format "%s: %d start-ups, worst overshoot_mv=%.2f at %s, worst final_pct=%.3f at %s, %s" $name \
             [dict size $startups] [lindex $worst_startup 0] [lindex $worst_startup 1] [lindex $worst_final 0] \
-            [lindex $worst_final 1] $startup_misses]
+            [lindex $worst_final 1] [expr {"startup" in $kinds ? "$startup_misses misses" : "not judged here"}]]
     }
     if {$misses + $unused > 0} {
         puts [format "%s: FAIL, %d misses not in the pending list, %d pending rows with no miss" $name $misses $unused]
