@@ -89,7 +89,7 @@ The 1 ms after the ramp is long enough for the 1.2 Mohm divider alone to dischar
 Sizing rules
 ------------
 
-The pull-down's detection node is held only by a nanoampere bias, so its time constant is microseconds and a fall of 0.1 V/us turns the pull-down on. Its swing away from conduction is clamped to about one n Vt. Without the clamp, the overshoot of a release parks the node far below conduction and the bias needs microseconds to bring it back, so a full step 1 us after the release finds the pull-down blind. The sizing script estimates the undershoot of every step that ``loadstep`` runs from no load as k tau^2 / (2 C_out), with k the slope of the load edge and tau the delay of the pull-down path. For a node that still sits V_r from conduction it adds the delay term, so the droop grows as (sqrt(V_r) + sqrt(0.15 V))^2. The coupling time constant is sized for the small steps as well as for the full one.
+The pull-down's detection node is held only by a nanoampere bias, so its time constant is microseconds and a fall of 0.1 V/us turns the pull-down on. Its swing away from conduction is clamped by its hold, a source follower that conducts exponentially as the node rises. Without the clamp, the overshoot of a release parks the node far below conduction and the bias needs microseconds to bring it back, so a full step 1 us after the release finds the pull-down blind. The sizing script's step model integrates every step that ``loadstep`` runs from no load or after a release, with the detectors, the legs, the follower and the pull-up taken from sweeps of their own devices (doc/sizing.md, "Transient paths and start-up"). Its hold is sized so that a fall faster than about 23 mV/us fires the pull-down, which the small steps with 10 us edges reach within 3 us.
 
 The follower's sink copies the main output's pull-down through a steering pair, which passes the copy to the sink only once ``vout1`` has fallen 0.35 V below the top of its range, so the sink starves while the main output sits at its rail (R24). A sink copied from the sensed pass current would grow as the gate falls, a conductance of -(I_sink / I_pass) * gm_pass at the gate, and at 1/500 that already turns the loop's DC gain negative at every light load (doc/sizing.md, R20). The sizing script solves the DC balance of the gate and ``vout1`` at every point from the device data, and it checks the follower headroom at 3.3 V and 10 mA with the sink at its full-load current (0.67 uA to 1.9 uA over the locked corners, ``make sizing`` at commit ead69ba). ``follower_ua`` of ``loop`` at 3.3 V and 10 mA must show the same at every corner.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script, and R21 by the benches of the cascoded mirror. R22 to R27 came from a review of the sized plan, which used the script's own device sweeps, six cross-corner sweeps, a three-node step model and a second simulation of three loop points. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
+The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script, and R21 by the benches of the cascoded mirror. R22 to R27 came from a review of the sized plan, which used the script's own device sweeps, six cross-corner sweeps, a three-node step model and a second simulation of three loop points. R28 to R30 were found by the sizing script's step model while the transient paths were chosen. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
    * - R1
      - A 0 to 10 mA step in 1 us from no load. The 100 pF holds 15 pC within 150 mV, which a 10 mA/us ramp uses up in about 55 ns. The pass gate must fall about 0.3 V by then, which needs 15 uA to 20 uA on 2 pF to 3.5 pF, but the follower only sources current and the amplifier's pull-down is about 2 uA.
      - critical (undershoot)
-     - A capacitively coupled NMOS pull-down on the pass gate, tens of microamperes within about 50 ns and nanoamperes at rest. The sizing script estimates the undershoot as k tau^2 / (2 C_out).
-     - The sizing script's estimate, 75.6 mV to 111.3 mV with the targets of doc/sizing.md (``step`` lines of ``make sizing``, held to a hand figure by ``tests/cases/sizing/hand_point.tcl``). Not built yet: the ``loadstep`` bench (LDO top schematic and benches).
+     - A capacitively coupled pull-down on the pass gate, a detector stage with gain at 4 uA driving six legs on the gate and two on ``vout1`` (doc/sizing.md, "Transient paths and start-up"), nanoamperes in the legs at rest.
+     - The sizing script's step model, every undershoot of the 66 ``step`` lines within 150 mV, worst 147.49 mV at slow_hot, 1.4 V, the full step (``make sizing`` at commit cbd205c). ``tests/cases/sizing/step_hand.tcl`` holds its integrator to k tau^2 / (2 C_out) by hand, and ``tests/cases/sizing/step_sim.tcl`` holds the model to an ngspice transient at slow_hot, 1.4 V (``tests/suite/sizing_step.tcl``). Not built yet: the ``loadstep`` bench (LDO top schematic and benches).
    * - R2
      - 3.3 V in and 10 mA. The pass gate sits near 2.29 V, and a follower with its body at ``vss`` reaches only 2.14 V from a ``vout1`` of 3.05 V, so it is off at heavy load above about 1.9 V in.
      - critical (phase margin, line regulation)
@@ -88,10 +88,10 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - ``startup`` runs for 1 ms after the ramp and takes ``startup_overshoot_mv`` above 1.2 V. The error of the last 50 us must lie within ±2 % at both loads and both ramps, in the project's own row ``startup_final``.
      - Not built yet: the ``startup`` bench (LDO top schematic and benches).
    * - R16
-     - A full step 1 us after a 10 mA release. The overshoot of the release parks the pull-down's detection node below conduction, and the nanoampere bias brings it back at only 18 mV/us to 36 mV/us, so the pull-down stays blind until ``vout`` has fallen 90 mV to 110 mV. The droop then grows as (sqrt(V_r) + sqrt(0.15 V))^2 to 320 mV to 380 mV.
+     - A full step 1 us after a 10 mA release. The overshoot of the release parks the pull-down's detection node below conduction, and a nanoampere bias brings it back at only 18 mV/us to 36 mV/us, so the pull-down stays blind until ``vout`` has fallen 90 mV to 110 mV. The droop then grows as (sqrt(V_r) + sqrt(0.15 V))^2 to 320 mV to 380 mV.
      - critical (undershoot)
-     - The detection node's swing away from conduction is clamped to about one n Vt, and the sizing script's undershoot estimate carries the delay term.
-     - The sizing script's estimate with the delay term, 92.8 mV to 140.1 mV with the clamp at 0.25 n Vt. With one n Vt it gives about 235 mV at slow_hot, so the clamp target is 0.25 n Vt (doc/sizing.md). Not built yet: the 1 us repeat of ``loadstep`` after the release at every corner (LDO top schematic and benches).
+     - The detection node is held by a p-type source follower at 50 nA, which conducts exponentially when the node rises and so clamps its swing away from firing to a few n Vt.
+     - The step model's repeats 1 us and 10 us after a release at every corner and supply: 59.04 mV to 93.70 mV, and in the 1 us repeat the lowest ``vout`` comes 60 ns to 83 ns after the second edge starts (``make sizing`` at commit cbd205c). Not built yet: the 1 us repeat of ``loadstep`` after the release at every corner (``manlo:case:pulldown_parked``).
    * - R17
      - A follower sink of 1/100 of the pass current. The sink grows as the gate falls, so at no load it acts as about -0.28 uS at the gate against 0.03 uS of the second output, which leaves 36° at tt and 34° at ff -40 °C. At 100 uA it needs 0.5 uA to 1 uA that the second output cannot give, and the gate latches low. At 10 mA a 100 uA sink leaves the follower only 55 mV to 66 mV of headroom at 3.3 V.
      - critical (phase margin, regulation)
@@ -118,15 +118,15 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - Every cascode sits in a well of its own on the output branch's inner node (an isolated p-well for NMOS, an n-well for PMOS), so that current returns through the mirror device. The cascodes are 20 um by 4 um, with ``vcas`` 0.17 V (NMOS) and 0.20 V (PMOS) beyond the reference gate.
      - Rows ``mirror_n1_rout_ratio`` to ``mirror_p4_rout_ratio`` of ``signoff run signoff/primitives.toml`` at three corners, and the attempts in the primitives notes (section cascode_mirror).
    * - R22
-     - A 0 to 10 mA step in 1 us at 1.4 V. At no load ``vout1`` sits on its rail, so while the gate falls to 0.26 V to 0.39 V the follower sources 0.57 mA to 1.0 mA into it, and an 80 uA pull-down on the gate alone holds it where the pass device carries only 3.3 mA to 5.4 mA. A three-node model gives 117 mV to 180 mV of undershoot, against 95 mV without the follower.
+     - A 0 to 10 mA step in 1 us at 1.4 V. At no load ``vout1`` sits on its rail (1.13 V to 1.24 V), so while the gate falls to 0.26 V to 0.39 V the follower sources 0.57 mA to 1.0 mA into it, and an 80 uA pull-down on the gate alone holds it where the pass device carries only 3.3 mA to 5.4 mA. A three-node model gives 117 mV to 180 mV of undershoot, against 95 mV without the follower.
      - critical (undershoot)
-     - The pull-down gets a second leg of about 30 uA on ``vout1``, so that the follower stays near its bias while the gate falls, and the step model carries the follower current over the whole edge.
-     - Not built yet: the sizing script's step model with the follower (the load-step sizing issue), the amplifier bench that pulls the gate with ``vout1`` on its rail, and ``loadstep`` at slow_hot and 1.4 V printing the follower current and ``vout1`` (``manlo:case:follower_during_step``).
+     - The pull-down gets two legs on ``vout1`` beside its six on the gate, so that the follower stays near its bias while the gate falls, and the step model carries the follower current over the whole run.
+     - The step model: in the full step at 1.4 V the follower peaks at 3.0 uA to 7.3 uA and ``vout1`` falls to 0.61 V to 0.80 V (``make sizing`` at commit cbd205c). ``tests/cases/sizing/step_sim.tcl`` holds the undershoot, the time of the lowest ``vout`` and the fall of ``vout1`` at slow_hot, 1.4 V to an ngspice transient with the real pass array and follower within 10 %, and a planted copy of the model without the ``vout1`` leg (``tests/faults/sizing_step_no_vout1_leg.patch``) must miss. Not built yet: the amplifier bench that pulls the gate with ``vout1`` on its rail, and ``loadstep`` at slow_hot and 1.4 V printing the follower current and ``vout1`` (``manlo:case:follower_during_step``).
    * - R23
      - The pull-down's detector as one weak-inversion device at a 5 nA rest into a 1:49 mirror. Its gate must rise 168 mV to 295 mV over the corners before the mirror gives 80 uA, so ``vout`` has fallen that far first, 59 ns to 78 ns into the ramp. The script assumed full current 20 ns after a 3.5 mV fall.
      - critical (undershoot, small steps too)
-     - A detector stage with gain, biased at 1 uA to 2 uA, whose output current the script models against the fall of ``vout`` from sweeps of its own devices.
-     - Not built yet: the detector in the step model, the bench that forces ``vout`` along the 10 mA/us droop at slow_hot, and the small steps of ``loadstep`` (``manlo:case:detector_gain``).
+     - A common-source detector stage at 4 uA whose input's replica sets it to 1.3 times its load. It fires once ``vout`` has fallen n Vt ln 1.3 (10.3 mV to 16.0 mV, ``paths`` lines), and then its whole bias charges the legs' gates. The step model takes its currents from grids of the stage's own devices.
+     - The step model's full steps and the small steps (10 uA to 1 mA, 1 us and 10 us edges) at every corner and supply, worst small step 100.64 mV at slow_hot, 1.4 V, 10 uA in 10 us (``make sizing`` at commit cbd205c), and the second simulation above, whose detector devices are the kit's. Not built yet: the bench that forces ``vout`` along the 10 mA/us droop at slow_hot, and the small steps of ``loadstep`` (``manlo:case:detector_gain``).
    * - R24
      - No load, 1.4 V, with the sink copied from a pull-down fed by a plain mirror. The pull-down is not starved on the rail, so the sink pulls 76.5 nA against 10.2 nA from the second output, and the gate balances only with 57 mV to 107 mV of input error, ``vout`` 5.6 % to 10.7 % high. The sizing script with the steering pair moved aside gives 78.5 mV at typical.
      - critical (output level, ``startup_final``, load regulation)
@@ -140,10 +140,26 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
    * - R26
      - ``vin`` ramped 0 to 3.3 V in 100 us at no load. Once ``vout`` reaches 1.2 V the gate must rise with ``vin`` at 33 mV/us, which takes about 110 nA into its 3.3 pF, while the second output at minimum bias gives about 20 nA, so ``vout`` climbs toward 2.9 V.
      - major (``startup_overshoot``, the load's own rating)
-     - A gate pull-up that grows with the error, either a class-AB second output toward ``vin`` or a comparator on the tap at about 1 uA, and a start-up estimate in the script for both ramps.
-     - Not built yet: the script's start-up estimate (the load-step sizing issue) and ``startup`` at both ramps and every corner, printing the gate's distance from ``vin`` (``manlo:case:startup_tracking``).
+     - A comparator on the tap at 1 uA, tripping 1.14 % to 1.80 % high (``paths`` lines). It lifts the gate (four times its output), ``vout1`` (once) and holds the pull-down off (eight times). A class-AB second output was not taken, because its floating stack is the one R24 rejected.
+     - The step model's start-up at both ramps and every corner: overshoot 24.22 mV to 58.42 mV, final error +0.623 % to +1.818 % (``make sizing`` at commit cbd205c). ``tests/cases/sizing/startup_hand.tcl`` holds the gate's mean current during the 3.3 V ramp at slow_hot to its charge balance by hand (110.6 nA against 108.3 nA), and a planted copy that drives the capacitances to ``vin`` in the wrong sense must miss. Not built yet: ``startup`` at both ramps and every corner, printing the gate's distance from ``vin`` (``manlo:case:startup_tracking``).
    * - R27
      - The script measured one rppd unit with one end grounded, which reads only the half of its capacitance at the driven end (1.485 fF against 2.970 fF), so the ladder's lowest pole was modelled near 3.1 MHz instead of 1.5 MHz. The intrinsic gate-drain capacitance was also taken as a magnitude, where the model gives -7.6 fF for the pass array at slow_hot, 3.3 V.
      - major (phase margin)
      - The unit is measured with both ends driven together against its body, and every capacitance keeps its sign.
      - ``tests/suite/sizing_devices.tcl``: the unit's 2.970 fF (at commit 67c34d7) against a second ngspice run and the model card within 5 %, with the one-end patch failing. Not built yet: the AC run of the ladder from ``sense`` to the tap (R9, the ladder bench) (``manlo:case:divider_capacitance``).
+
+   * - R28
+     - A start-up ramp, or the ``line`` bench's 1.9 V/us step, with the pull-down's detector a p-type stage referred to ``vin``. A rising ``vin`` looks to it like a falling ``vout``, so it fires and pulls the gate down while ``vout`` should stay still.
+     - major (``startup_overshoot``, line step)
+     - The detector's input is n-type with its source at ground, and only its load refers to ``vin``.
+     - The step model's start-up lines, in which the pull-down stays off during the ramps (``make sizing`` at commit cbd205c). Not built yet: the ``line`` step with the drawn detector (``manlo:case:vin_rise_detector``).
+   * - R29
+     - No load after any overshoot, with the detection node held at 10 nA. The hold follower turns off only gradually, so the pull-down fires on any fall faster than 10 nA (1 - 1/1.3) / 0.5 pF = 4.6 mV/us, below the 9 mV/us at which the divider alone discharges ``vout``. In the start-up model the pull-down then fired again and again, each time lifting ``vout``, and at 3.3 V ``vout`` climbed in steps by several hundred millivolts (exploratory runs of the model, not kept).
+     - critical (``startup_overshoot``, overshoot)
+     - A 50 nA hold (23 mV/us), and a third output of the start-up comparator that holds the pull-down off while ``vout`` is more than about 1.5 % high.
+     - The step model's start-up lines and its load steps (``make sizing`` at commit cbd205c). Not built yet: ``startup`` and ``loadstep`` at no load with the drawn detector (``manlo:case:hold_rate``).
+   * - R30
+     - Releases and full steps at 3.3 V. The pull-down's legs see up to 3.3 V of gate drive and overdrive the gate, and after a release the 1:512 copy of the pass array lifts the gate only slowly, so ``vout`` overshoots 290 mV to 330 mV after the full step and 450 mV to 580 mV in the repeats after a release (157 mV to 203 mV at 1.4 V).
+     - major (``overshoot``, the load's own rating)
+     - None yet. Three tries in exploratory runs of the model failed (doc/sizing.md, "Load steps"): a stronger copy with the comparator routed through it fought the pull-down and took slow_hot, 1.4 V past 150 mV of undershoot, a copy of 1:64 did not settle at 3.3 V, and the comparator through the copy raised the start-up overshoot several times. The amplifier's schematic must limit the legs' drive at 3.3 V and speed the pull-up.
+     - The ``overshoot_mv`` of every ``step`` line (``make sizing`` at commit cbd205c). Not built yet: the ``overshoot`` row of ``loadstep`` (``manlo:case:release_overshoot``).

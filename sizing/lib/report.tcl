@@ -783,7 +783,7 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     if {[dict size $steps] > 0} {
         puts [format "%s: %d steps, worst undershoot_mv=%.2f at %s, %s" $name [dict size $steps] \
             [lindex $worst_step 0] [lindex $worst_step 1] \
-            [expr {"step" in $kinds ? "$step_misses over $undershoot_limit" : "not judged here"}]]
+            [expr {"step" in $kinds ? [format "%d over %g" $step_misses $undershoot_limit] : "not judged here"}]]
     }
     if {[dict size $startups] > 0} {
         puts [format "%s: %d start-ups, worst overshoot_mv=%.2f at %s, worst final_pct=%.3f at %s, %s" $name \

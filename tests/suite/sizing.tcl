@@ -39,11 +39,13 @@ case sizing_bisect_none -says {pairs \n} -- tclsh $cases/boundary_case.tcl none
 case sizing_least_first -says {least 47\.2 3211u} -- tclsh $cases/boundary_case.tcl least_first
 case sizing_least_second -says {least 47\.2 3212u} -- tclsh $cases/boundary_case.tcl least_second
 
-# The judge on whole reports. report_good.txt is the output of `make sizing` at ead69ba and
-# report_cc2_1p2pf.txt of `tclsh sizing/sizing.tcl -set cc2=1.2e-12` there, with two margin
-# misses (the no-load point at slow_hot, 3.3 V, and the boundary beside it).
+# The judge on whole reports. report_good.txt is the output of `make sizing` at cbd205c and
+# report_cc_0p2.txt that of `tclsh sizing/sizing.tcl -design COPY` there, COPY being
+# sizing/design.tcl with cc at 0.2 pF (design_copy.tcl), with 22 margin misses at 2 mA and above.
+# The saved report of -set cc2=1.2e-12 could not be made again: with cc2 at 1.2 pF the step model
+# rings without end (sizing_design_cc2_1p2_rings below).
 set good $cases/report_good.txt
-set cc2_low $cases/report_cc2_1p2pf.txt
+set cc_low $cases/report_cc_0p2.txt
 set listed_fault $cases/pending_fault_fast_cold.txt
 set none_listed $cases/pending_none.txt
 set out build/tests/sizing
@@ -59,16 +61,16 @@ proc judged {name source edits pending args} {
 
 case sizing_judge_good -says {0 under 45.*0 at ±1 or more.*sizing: OPEN, all 1 misses are listed} -- \
     tclsh $sizing -pending $listed_fault -judge $good
-case sizing_judge_cc2_low -expect fail \
-    -says {MISS pm_deg=43\.31 under 45 at corner=slow_hot vin=3\.3 iload=0\n.*MISS pm_deg=43\.31 under 45 at corner=slow_hot vin=3\.3 between=light/handover iload=0u.*2 under 45.*sizing: FAIL, 2 misses} -- \
-    tclsh $sizing -pending $listed_fault -judge $cc2_low
+case sizing_judge_cc_low -expect fail \
+    -says {MISS pm_deg=41\.30 under 45 at corner=typical vin=1\.4 iload=3m\n.*MISS pm_deg=1\.13 under 45 at corner=fast_cold vin=1\.4 iload=10m\n.*worst pm_deg=1\.13 at corner=fast_cold vin=1\.4 iload=10m, 22 under 45.*sizing: FAIL, 22 misses} -- \
+    tclsh $sizing -pending $listed_fault -judge $cc_low
 case sizing_judge_missing -expect fail -says {no report} -- \
     tclsh $sizing -pending $listed_fault -judge $cases/nokit_absent.txt
 
 # incomplete or unreadable reports
-judged indented_miss $cc2_low {indent {corner=slow_hot vin=3.3 iload=0 }} $listed_fault -expect fail \
-    -says {report line [0-9]+ cannot be read: '  corner=slow_hot vin=3\.3 iload=0 }
-judged no_slow_hot $cc2_low {drop corner=slow_hot} $listed_fault -expect fail \
+judged indented_miss $cc_low {indent {corner=fast_cold vin=1.4 iload=10m }} $listed_fault -expect fail \
+    -says {report line [0-9]+ cannot be read: '  corner=fast_cold vin=1\.4 iload=10m }
+judged no_slow_hot $cc_low {drop corner=slow_hot} $listed_fault -expect fail \
     -says {lacks 20 of 60 points, the first corner=slow_hot vin=1\.4 iload=0(\n|$)}
 judged no_faults_two_budgets $good {drop fault drop {budget corner=typical} drop {budget corner=slow_hot}} \
     $listed_fault -expect fail -says {no budget line for corner=typical}
@@ -165,10 +167,10 @@ foreach {order first last where} {
         set {corner=fast_cold vin=3.3 iload=10m } pm_deg $last] $listed_fault \
         -says "worst pm_deg=45\\.50 at corner=$where,"
 }
-foreach {order first last where} {first 7.5 7.4 typical last 7.4 7.5 fast_cold} {
+foreach {order first last where} {first 10.5 10.4 typical last 10.4 10.5 fast_cold} {
     judged worst_budget_$order $good [list set {budget corner=typical} total_ua $first \
         set {budget corner=fast_cold} total_ua $last] $listed_fault \
-        -says "worst budget total_ua=7\\.500 at corner=$where"
+        -says "worst budget total_ua=10\\.500 at corner=$where"
 }
 
 # the step and start-up lines: each limit just inside and just past, the worst in both orders,
@@ -228,11 +230,12 @@ judged no_startup $good [list drop $start_t] $listed_fault -expect fail \
     -says {no startup line for corner=typical ramp_v=3\.3}
 
 # The judge at the cross corners, on crossings_good.txt, the output of `make crossings` at
-# bc285ce: margin and offset are judged under manlo:crossing rows, budget and fault are not
-case sizing_crossings_listed -says {crossing: 160 points and 4 boundaries.*crossing: OPEN, all 2 misses are listed} -- \
+# cbd205c: margin, offset, budget, steps and start-ups are judged under manlo:crossing rows, the
+# fault is not
+case sizing_crossings_listed -says {crossing: 160 points and 4 boundaries.*crossing: 176 steps, worst undershoot_mv=154\.67 at ss_hot_bcs:1\.4:full, 1 over 150.*crossing: OPEN, all 3 misses are listed} -- \
     tclsh $sizing -corners crossings -pending $cases/pending_crossings.txt -judge $cases/crossings_good.txt
 case sizing_crossings_unlisted -expect fail \
-    -says {MISS offset_mv=1\.5758 not within ±1 at corner=ff_hot vin=3\.3 iload=0\n.*crossing: FAIL, 2 misses} -- \
+    -says {MISS offset_mv=1\.5758 not within ±1 at corner=ff_hot vin=3\.3 iload=0\n.*MISS undershoot_mv=154\.67 over 150 at ss_hot_bcs:1\.4:full\n.*crossing: FAIL, 3 misses} -- \
     tclsh $sizing -corners crossings -pending $none_listed -judge $cases/crossings_good.txt
 case sizing_crossings_locked_corners -expect fail -says {is not a point of the design: corner=ss_cold} -- \
     tclsh $sizing -pending $listed_fault -judge $cases/crossings_good.txt
@@ -251,7 +254,7 @@ case sizing_judge_fault_unlisted -expect fail \
 case sizing_judge_pending_garbled -expect fail -says {line 2 is not a pending row} -- \
     tclsh $sizing -pending $cases/pending_garbled.txt -judge $good
 case sizing_judge_pending_pattern -expect fail -says {line 1: a row of manlo:sizing lists one miss, never a pattern} -- \
-    tclsh $sizing -pending $cases/pending_pattern.txt -judge $cc2_low
+    tclsh $sizing -pending $cases/pending_pattern.txt -judge $cc_low
 case sizing_judge_pending_twice -expect fail -says {lists manlo:sizing:fault:fast_cold twice} -- \
     sh -c "cat $listed_fault $listed_fault > $out/pending_twice.txt &&\
            tclsh $sizing -pending $out/pending_twice.txt -judge $good"
@@ -260,11 +263,11 @@ case sizing_judge_pending_missing -expect fail -says {no pending list} -- \
 
 # the whole run on a copy of the design with cc at 0.2 pF, unlisted and with one miss listed
 set cc_design $out/design_cc_0p2.tcl
-case sizing_design_cc_0p2 -timeout 300 -expect fail \
+case sizing_design_cc_0p2 -timeout 900 -expect fail \
     -says {MISS pm_deg=[0-9.]+ under 45 at corner=fast_cold vin=3\.3 iload=10m.*sizing: FAIL, [1-9][0-9]* misses not in the pending list} -- \
     sh -c "tclsh $cases/design_copy.tcl sizing/design.tcl $cc_design cc 0.2e-12 &&\
            tclsh $sizing -design $cc_design -out $out/cc_0p2.txt"
-case sizing_design_cc_0p2_one_listed -timeout 300 -expect fail \
+case sizing_design_cc_0p2_one_listed -timeout 900 -expect fail \
     -says {MISS pm_deg=[0-9.]+ under 45 at corner=slow_hot.*listed miss pm_deg=[0-9.]+ under 45 at corner=fast_cold vin=3\.3 iload=10m \(manlo:sizing:fast_cold:3\.3:10m\).*sizing: FAIL, [1-9][0-9]* misses not in the pending list} -- \
     sh -c "tclsh $cases/design_copy.tcl sizing/design.tcl $cc_design cc 0.2e-12 &&\
            cp signoff/pending $out/pending_cc_0p2.txt &&\
@@ -277,6 +280,16 @@ case sizing_unknown_option -expect fail -says {unknown option -corner} -- \
 case sizing_unknown_setting -expect fail -says {-set needs name=value} -- \
     tclsh $sizing -set cc3=1e-12
 
+# a step that does not settle within its step count stops the whole run with a message: the
+# design with cc2 at 1.2 pF, whose step model rings without end at fast_cold, 3.3 V, and the
+# design as it is with a limit of 100 steps
+case sizing_design_cc2_1p2_rings -timeout 900 -expect fail \
+    -says {sizing: FAIL: step: the run at fast_cold, 3\.3 V does not settle within 40000 steps} -- \
+    tclsh $sizing -set cc2=1.2e-12 -out $out/cc2_1p2.txt
+case sizing_step_limit -timeout 600 -expect fail \
+    -says {sizing: FAIL: step: the run at typical, 1\.4 V does not settle within 100 steps} -- \
+    tclsh $sizing -set step_limit=100 -out $out/step_limit.txt
+
 # device data spoilt after a good run
 set messages {
     garbled    {pair.dat line 101: ids is not a number: '1.2.3e-7'}
@@ -284,7 +297,7 @@ set messages {
     short_row  {follower.dat line 51 has 18 fields, expected 20}
     drain_row_lost {second_n_drain.dat holds 4274 rows, expected 25 gate steps of 171 drain steps}
     detector_garbled {det_n_grid.dat line 101: id is not a number: '1.2.3e-7'}
-    detector_row_lost {det_n_grid.dat holds 11867 rows, expected 171 gate steps of 69 drain steps}
+    detector_row_lost {det_n_grid.dat holds 11798 rows, expected 171 gate steps of 69 drain steps}
     error_line {ngspice reported an error .*no such vector}
     no_print   {expected one 'r_unit = number' line}
 }
