@@ -73,12 +73,10 @@ proc step::context {design corner vin} {
     foreach key {tail_min tail_per_sense sense_ratio boost_ratio main_mirror second_mirror sink_per_pulldown} {
         dict set c $key [dict get $design $key]
     }
-    foreach key {e_up e_down e_sink headroom} {
+    foreach key {e_up e_down e_sink} {
         dict set c $key [dict get $rest_point $key]
     }
     dict set c steer_below [expr {$vin - [dict get $rest_point v_steer]}]
-    set main_n [devices::at_current $corner out_n [dict get $rest_point bias main]]
-    dict set c headroom_n [expr {2 * [dict get $main_n vdss]}]
 
     # the steering pair's split against vout1 - v_steer, at the pull-down's rest current
     set pulldown [expr {max([dict get $rest_point pulldown], 1e-12)}]

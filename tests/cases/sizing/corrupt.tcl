@@ -3,63 +3,41 @@ lassign $argv source target spoil
 file delete -force $target
 file copy $source $target
 set folder [file join $target typical]
+
+# Rewrites NAME of the typical corner with its lines passed through the command prefix EDIT.
+proc edit_lines {name edit} {
+    global folder
+    set file [file join $folder $name]
+    set handle [open $file r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set lines [{*}$edit $lines]
+    set handle [open $file w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+}
+# LINES with field FIELD of line INDEX replaced by VALUE
+proc set_field {index field value lines} {
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    lreplace $lines $index $index [join [lreplace $fields $field $field $value] " "]
+}
+# LINES with the last two fields of line INDEX cut off
+proc cut_fields {index lines} {
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    lreplace $lines $index $index [join [lrange $fields 0 end-2] " "]
+}
+# LINES without line INDEX
+proc drop_line {index lines} {
+    lreplace $lines $index $index
+}
+
 switch -- $spoil {
-    garbled {
-        set file [file join $folder pair.dat]
-        set handle [open $file r]
-        set lines [split [read $handle] \n]
-        close $handle
-        set fields [regexp -all -inline {\S+} [lindex $lines 100]]
-        set lines [lreplace $lines 100 100 [join [lreplace $fields 3 3 1.2.3e-7] " "]]
-        set handle [open $file w]
-        puts -nonewline $handle [join $lines \n]
-        close $handle
-    }
-    missing {
-        file delete [file join $folder pass14.dat]
-    }
-    detector_garbled {
-        set file [file join $folder det_n_grid.dat]
-        set handle [open $file r]
-        set lines [split [read $handle] \n]
-        close $handle
-        set fields [regexp -all -inline {\S+} [lindex $lines 100]]
-        set lines [lreplace $lines 100 100 [join [lreplace $fields 1 1 1.2.3e-7] " "]]
-        set handle [open $file w]
-        puts -nonewline $handle [join $lines \n]
-        close $handle
-    }
-    detector_row_lost {
-        set file [file join $folder det_n_grid.dat]
-        set handle [open $file r]
-        set lines [split [read $handle] \n]
-        close $handle
-        set lines [lreplace $lines 300 300]
-        set handle [open $file w]
-        puts -nonewline $handle [join $lines \n]
-        close $handle
-    }
-    short_row {
-        set file [file join $folder follower.dat]
-        set handle [open $file r]
-        set lines [split [read $handle] \n]
-        close $handle
-        set fields [regexp -all -inline {\S+} [lindex $lines 50]]
-        set lines [lreplace $lines 50 50 [join [lrange $fields 0 end-2] " "]]
-        set handle [open $file w]
-        puts -nonewline $handle [join $lines \n]
-        close $handle
-    }
-    drain_row_lost {
-        set file [file join $folder second_n_drain.dat]
-        set handle [open $file r]
-        set lines [split [read $handle] \n]
-        close $handle
-        set lines [lreplace $lines 200 200]
-        set handle [open $file w]
-        puts -nonewline $handle [join $lines \n]
-        close $handle
-    }
+    garbled { edit_lines pair.dat {set_field 100 3 1.2.3e-7} }
+    missing { file delete [file join $folder pass14.dat] }
+    detector_garbled { edit_lines det_n_grid.dat {set_field 100 1 1.2.3e-7} }
+    detector_row_lost { edit_lines det_n_grid.dat {drop_line 300} }
+    short_row { edit_lines follower.dat {cut_fields 50} }
+    drain_row_lost { edit_lines second_n_drain.dat {drop_line 200} }
     error_line {
         set handle [open [file join $folder devices.out] a]
         puts $handle "Error: no such vector @n.xpair.nsg13_hv_nmos\[gm\]"

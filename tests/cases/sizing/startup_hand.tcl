@@ -4,26 +4,9 @@
 # C_gate,ground) dvin/dt. Their mean from 60 us to 95 us of the ramp at slow_hot must agree with
 # that within 10 %, and the gate must rise at vin's rate within 10 % as well.
 # usage: tclsh startup_hand.tcl STEP_LIBRARY OUT_FOLDER
-proc fail {message} {
-    puts "startup_hand: FAIL: $message"
-    exit 1
-}
-if {[llength $argv] != 2} {
-    fail "usage: tclsh tests/cases/sizing/startup_hand.tcl STEP_LIBRARY OUT_FOLDER"
-}
-lassign $argv library folder
-set root [file normalize [file join [file dirname [info script]] .. .. ..]]
-if {![file readable $library]} {
-    fail "no step library $library"
-}
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-foreach name {poly margin devices balance loop budget report} {
-    source [file join $root sizing lib $name.tcl]
-}
-source $library
-source [file join $root sizing design.tcl]
+set script startup_hand
+set corner {name slow_hot process ss temp 125 res wcs cap wcs}
+source [file join [file dirname [info script]] step_setup.tcl]
 
 set ramp 3.3
 set length 100e-6
@@ -52,12 +35,7 @@ proc watch {t y branches} {
     set previous [list $t]
 }
 
-set corner {name slow_hot process ss temp 125 res wcs cap wcs}
-set devices [report::device_list $design]
 if {[catch {
-    set data [file join $folder devices]
-    devices::run $data [devices::deck $corner $devices [file join $root schematic]] [lmap d $devices {lindex $d 0}]
-    devices::load $corner $devices $data
     set c [step::context $design slow_hot $ramp]
     set step::watch watch
     set result [step::startup $c $ramp]

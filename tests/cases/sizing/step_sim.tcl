@@ -3,34 +3,12 @@
 # rest (the amplifier's outputs and sink, the comparator, the bias sources and the passive
 # capacitances) as the model's own currents and capacitances. The undershoot, the time of the
 # lowest vout and the fall of vout1 (to its lowest over the model's run) must agree within 10 %.
-proc fail {message} {
-    puts "step_sim: FAIL: $message"
-    exit 1
-}
-if {[llength $argv] != 2} {
-    fail "usage: tclsh tests/cases/sizing/step_sim.tcl STEP_LIBRARY OUT_FOLDER"
-}
-lassign $argv library folder
-set root [file normalize [file join [file dirname [info script]] .. .. ..]]
-if {![file readable $library]} {
-    fail "no step library $library"
-}
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-foreach name {poly margin devices balance loop budget report} {
-    source [file join $root sizing lib $name.tcl]
-}
-source $library
-source [file join $root sizing design.tcl]
-
+set script step_sim
 set corner {name slow_hot process ss temp 125 res wcs cap wcs}
 set vin 1.4
-set devices [report::device_list $design]
+source [file join [file dirname [info script]] step_setup.tcl]
+
 if {[catch {
-    set data [file join $folder devices]
-    devices::run $data [devices::deck $corner $devices [file join $root schematic]] [lmap d $devices {lindex $d 0}]
-    devices::load $corner $devices $data
     set c [step::context $design slow_hot $vin]
     set case [lindex [step::cases] 0]
     if {[lindex $case 0] ne "full"} {

@@ -241,7 +241,7 @@ For an ideal pull-down that gives the pass device the full 10 mA after tau, and 
 
 ### Second simulation
 
-`tests/cases/sizing/step_sim.tcl` holds the model to account at slow_hot, 1.4 V, for the full step from rest. The second simulation is an ngspice transient of the same nodes. It uses the real `pass_array` and `follower_iso` subcircuits and every detector, leg, switch and copy device of the kit. The amplifier's outputs, the sink, the comparator, the bias sources and the capacitances that belong to no drawn device are the model's own currents (as behavioural sources with the same formulas and tables) and capacitances. Both start from the model's rest state. At commit cbd205c the model gives 147.5 mV at 57.9 ns after the edge starts, with `vout1` 516.6 mV down, and ngspice gives 160.5 mV at 60.9 ns and 502.9 mV. The undershoot, the time of the lowest `vout` and the fall of `vout1` must each agree within 10 %. A planted copy of the model without the `vout1` leg (`tests/faults/sizing_step_no_vout1_leg.patch`) gives 144.4 mV at 57.9 ns with `vout1` only 334.6 mV down and must miss. Its undershoot misses by only 10.03 %, because at this point the follower turns on after the lowest `vout`, and the leg's effect before then reaches `vout` through `cc`. The fall of `vout1` is therefore compared as well.
+`tests/cases/sizing/step_sim.tcl` holds the model to account at slow_hot, 1.4 V, for the full step from rest. The second simulation is an ngspice transient of the same nodes. It uses the real `pass_array` and `follower_iso` subcircuits and every detector, leg, switch and copy device of the kit. The amplifier's outputs, the sink, the comparator, the bias sources and the capacitances that belong to no drawn device are the model's own currents (as behavioural sources with the same formulas and tables) and capacitances. Both start from the model's rest state. At commit cbd205c the model gives 147.5 mV at 57.8 ns after the edge starts, with `vout1` 516.6 mV down, and ngspice gives 160.5 mV at 60.9 ns and 502.9 mV. The undershoot, the time of the lowest `vout` and the fall of `vout1` must each agree within 10 %. A planted copy of the model without the `vout1` leg (`tests/faults/sizing_step_no_vout1_leg.patch`) gives 144.4 mV at 57.8 ns with `vout1` only 334.6 mV down and must miss. Its undershoot misses by only 10.03 %, because at this point the follower turns on after the lowest `vout`, and the leg's effect before then reaches `vout` through `cc`. The fall of `vout1` is therefore compared as well.
 
 ### Start-up
 
