@@ -9,6 +9,9 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
    * - run
      - commit
      - wall time
+   * - ``bash .ci/run`` (build with the sizing report and its step model, and the pictures, 470 own tests with five whole sizing runs of planted designs, the step model's second simulation and hand checks, both sign-off runs with ten drawn primitives, 120 pair samples and four primitive faults)
+     - a3ac407
+     - 1135 s
    * - ``bash .ci/run`` (build with the sizing report and the pictures, 436 own tests with four sizing runs of planted designs and the balance's second simulation, both sign-off runs with ten drawn primitives, 120 pair samples and four primitive faults)
      - 67c34d7
      - 215 s
