@@ -323,10 +323,12 @@ proc report::transients {design corners} {
             [expr {1e-3 * [dict get $up hold] * (1 - 1.0 / [dict get $up load_ratio]) / [dict get $up couple]}]]
     }
     say "## load steps: the step model from the solved operating points"
+    set contexts {}
     foreach corner $corners {
         set name [dict get $corner name]
         foreach vin [dict get $design supplies] {
             set c [step::context $design $name $vin]
+            dict set contexts $name $vin $c
             foreach case [step::cases] {
                 set r [step::run_case $c $case]
                 say [format "step corner=%s vin=%s name=%s undershoot_mv=%.2f t_min_ns=%.1f overshoot_mv=%.2f follower_peak_ua=%.3f pulldown_peak_ua=%.2f vout1_low_v=%.4f gate_distance_mv=%.1f steps=%d" \
@@ -350,8 +352,8 @@ proc report::transients {design corners} {
     foreach corner $corners {
         set name [dict get $corner name]
         foreach ramp [dict get $design supplies] {
-            set c [step::context $design $name $ramp]
-            set r [step::startup $c $ramp]
+            # the ramp ends at a supply end, so its context is that of the load steps
+            set r [step::startup [dict get $contexts $name $ramp] $ramp]
             say [format "startup corner=%s ramp_v=%s overshoot_mv=%.2f at_us=%.2f final_pct=%.3f gate_below_vin_mv=%.1f steps=%d" \
                 $name $ramp [expr {1000 * [dict get $r overshoot]}] [expr {1e6 * [dict get $r at]}] \
                 [dict get $r final_pct] [expr {1000 * [dict get $r gate_below_vin]}] [dict get $r steps]]

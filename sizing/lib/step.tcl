@@ -334,33 +334,31 @@ proc step::start_state {design c point load} {
     list $vout $gate [dict get $point vout1] [dict get $c rest_sense_down] [dict get $c rest_out_down] [dict get $c rest_sense_up] [expr {[dict get $c vin] - [dict get $c rest_out_up_drop]}]
 }
 
-# Drain factor of a mirror output of kind KIND (rail_p or rail_n) at drain voltage VDS.
-proc step::rail {c kind vds} {
-    if {$vds <= 0} {
-        return 0.0
+# Value of a table of VALUES, the first at FIRST and the rest STEP apart, at X: linear between
+# its points and held at its ends.
+proc step::lookup {values first step x} {
+    set k [expr {($x - $first) / $step}]
+    set last [expr {[llength $values] - 1}]
+    if {$k <= 0} {
+        return [lindex $values 0]
     }
-    set k [expr {$vds / 0.05}]
-    if {$k >= 68} {
-        return [lindex [dict get $c $kind] 68]
+    if {$k >= $last} {
+        return [lindex $values $last]
     }
     set i [expr {int($k)}]
-    set f0 [lindex [dict get $c $kind] $i]
-    expr {$f0 + ($k - $i) * ([lindex [dict get $c $kind] [expr {$i + 1}]] - $f0)}
+    set f0 [lindex $values $i]
+    expr {$f0 + ($k - $i) * ([lindex $values [expr {$i + 1}]] - $f0)}
+}
+
+# Drain factor of a mirror output of kind KIND (rail_p or rail_n) at drain voltage VDS; the
+# table starts at no current at 0 V.
+proc step::rail {c kind vds} {
+    lookup [dict get $c $kind] 0.0 0.05 $vds
 }
 
 # Part of the sink's mirror current that the steering pair passes with vout1 at V1.
 proc step::steer {c v1 vin} {
-    set k [expr {($v1 - $vin + [dict get $c steer_below]) / 0.005 + 160}]
-    if {$k <= 0} {
-        return [lindex [dict get $c steer_table] 0]
-    }
-    if {$k >= 320} {
-        return [lindex [dict get $c steer_table] end]
-    }
-    set i [expr {int($k)}]
-    set f0 [lindex [dict get $c steer_table] $i]
-    set f1 [lindex [dict get $c steer_table] [expr {$i + 1}]]
-    expr {$f0 + ($k - $i) * ($f1 - $f0)}
+    lookup [dict get $c steer_table] -0.8 0.005 [expr {$v1 - $vin + [dict get $c steer_below]}]
 }
 
 # Currents into every node at state Y with the load LOAD and supply VIN, as a dict of the
@@ -504,14 +502,19 @@ proc step::integrate {c y0 load_wave vin_wave end marks {watch {}} {window Inf} 
     set columns {}
     set age $jacobian_every
     set refused 0
+    # every step tried counts, accepted or refused
+    set count [list apply {{} {
+        upvar steps steps max_steps max_steps c c t t y y low low h h
+        if {[incr steps] > $max_steps} {
+            step::fail [format "the run at %s, %s V does not settle within %d steps (t = %.3f us, vout %.4f V, lowest %.4f V, step %.3g s)" \
+                [dict get $c corner] [dict get $c vin] $max_steps [expr {1e6 * $t}] [lindex $y 0] [lindex $low 0] $h]
+        }
+    }}]
     while {1} {
         if {$t >= $end && [lindex $y 0] >= [lindex $low 0] + 1e-3} {
             break
         }
-        if {[incr steps] > $max_steps} {
-            fail [format "the run at %s, %s V does not settle within %d steps (t = %.3f us, vout %.4f V, lowest %.4f V)" \
-                [dict get $c corner] [dict get $c vin] $max_steps [expr {1e6 * $t}] [lindex $y 0] [lindex $low 0]]
-        }
+        {*}$count
         # land on the next corner of the waves or the next mark
         set h [expr {min($h, $longest)}]
         foreach b $breaks {
@@ -568,10 +571,7 @@ proc step::integrate {c y0 load_wave vin_wave end marks {watch {}} {window Inf} 
                     return -code error $f1
                 }
                 set h [expr {$h / 4}]
-                if {[incr steps] > $max_steps} {
-                    fail [format "the run at %s, %s V does not settle within %d steps (t = %.3f us, step %.3g s)" \
-                        [dict get $c corner] [dict get $c vin] $max_steps [expr {1e6 * $t}] $h]
-                }
+                {*}$count
                 continue
             }
             set rhs {}
@@ -591,10 +591,7 @@ proc step::integrate {c y0 load_wave vin_wave end marks {watch {}} {window Inf} 
             }
             set h [expr {$h * max(0.2, 0.9 / sqrt($ratio))}]
             set refused 1
-            if {[incr steps] > $max_steps} {
-                fail [format "the run at %s, %s V does not settle within %d steps (t = %.3f us, step %.3g s)" \
-                    [dict get $c corner] [dict get $c vin] $max_steps [expr {1e6 * $t}] $h]
-            }
+            {*}$count
         }
         set t [expr {$t + $h}]
         set y $next
