@@ -270,8 +270,7 @@ proc devices::load {corner devices folder} {
         set name [lindex $device 0]
         if {[string match *_grid [lindex $device 1]]} {
             set file [file join $folder $name.dat]
-            set grids([dict get $corner name],$name) [grid_rows $file [read_sweep $file id] \
-                1.0]
+            set grids([dict get $corner name],$name) [grid_rows $file [read_sweep $file id]]
             continue
         }
         set rows [read_sweep [file join $folder $name.dat] $columns]
@@ -478,9 +477,10 @@ proc devices::forget {} {
     array unset quick
 }
 
-# A grid sweep as one list of drain-voltage rows per gate step, currents as magnitudes times
-# SCALE; the gate and drain steps must be those of grid_sweep, in order.
-proc devices::grid_rows {file rows scale} {
+# A grid sweep as one list of drain-voltage rows per gate step, currents as magnitudes; the
+# gate and drain steps must be those of grid_sweep, in order. The pass array's grid is the
+# whole array.
+proc devices::grid_rows {file rows} {
     variable grid_sweep
     lassign $grid_sweep drain_top drain_step gate_top gate_step
     set per_gate [expr {int(round($drain_top / $drain_step)) + 1}]
@@ -497,7 +497,7 @@ proc devices::grid_rows {file rows scale} {
             if {abs($vd - $j * $drain_step) > 1e-6} {
                 fail "$file: gate step $k, row $j is at a drain voltage of $vd V, not [expr {$j * $drain_step}] V"
             }
-            lappend currents [expr {abs([dict get $row id]) * $scale}]
+            lappend currents [expr {abs([dict get $row id])}]
             incr j
         }
         lappend table $currents
