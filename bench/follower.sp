@@ -6,6 +6,7 @@ vsource s 0 2.3
 xdut d g s 0 follower_iso
 
 .control
+set num_threads=1
 dc vgate 2.3 3.8 1m
 meas dc gate_v find v(g) when i(vsource)=2u
 let vgs_mv = (gate_v - 2.3) * 1000

@@ -16,6 +16,7 @@ vsense_simple out simple 0
 xsimple_out1 simple gate 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
 .control
+set num_threads=1
 let ratio = 1
 let low = 0.4
 let step = 0.05

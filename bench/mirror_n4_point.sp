@@ -9,6 +9,7 @@ vout iout 0 {output_v}
 xdut iin iout vcas vdd 0 cascode_mirror_n4
 
 .control
+set num_threads=1
 op
 let current_ratio = -i(vout) / i(vsense_in)
 print current_ratio

@@ -16,6 +16,7 @@ vsense_simple simple out 0
 xsimple_out1 simple gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 
 .control
+set num_threads=1
 let ratio = 1
 let low = 0.2
 let step = 0.05

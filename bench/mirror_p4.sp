@@ -19,6 +19,7 @@ xsimple_out3 simple gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 xsimple_out4 simple gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 
 .control
+set num_threads=1
 let ratio = 4
 let low = 0.2
 let step = 0.05

@@ -1,6 +1,6 @@
 # Output resistance of the 1:1 cascode mirrors against the cascodes' body, size and vcas offset.
-# Usage: tclsh sizing/mirror_study.tcl ?-benches DIR? ?VARIANT ...?; runs signoff sim on schematics
-# written into build/mirror_study.
+# Usage: tclsh sizing/mirror_study.tcl ?-benches DIR? ?-out DIR? ?-write? ?VARIANT ...?; runs signoff
+# sim on schematics written into build/mirror_study, or with -write only writes them.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set env(PDK) ihp-sg13g2
@@ -19,17 +19,27 @@ set corners {typical slow_hot fast_cold}
 
 # arguments
 set benches bench
+set out [file join build mirror_study]
+set write_only 0
 set chosen {}
 while {[llength $argv] > 0} {
     set argv [lassign $argv word]
     if {$word eq "-benches"} {
         set argv [lassign $argv benches]
+    } elseif {$word eq "-out"} {
+        set argv [lassign $argv out]
+    } elseif {$word eq "-write"} {
+        set write_only 1
     } elseif {[dict exists $variants $word]} {
         lappend chosen $word
     } else {
         puts "mirror_study: unknown variant or option $word (variants: [dict keys $variants])"
         exit 1
     }
+}
+if {$out eq ""} {
+    puts "mirror_study: -out needs a folder"
+    exit 1
 }
 if {[llength $chosen] > 0} {
     set variants [dict filter $variants script {name -} {expr {$name in $chosen}}]
@@ -74,11 +84,11 @@ proc read_text {path} {
 set rows {}
 dict for {name variant} $variants {
     lassign $variant body w l offsets
-    set folder [file join build mirror_study $name]
+    set folder [file join $out $name]
     set config [file join $folder study.toml]
     set lines [list "include = \"signoff/primitives.limits.toml\"" "name = \"mirror_study_$name\"" \
                    "\[library\]" "cells = \[\"cascode_mirror_n1\", \"cascode_mirror_p1\"\]" "layout = \"\"" \
-                   "schematic = \"$folder/{cell}.spice\""]
+                   "schematic = \"$folder/{cell}.spice\"" "\[spice\]" "init = \[\"set num_threads=1\"\]"]
     foreach polarity {n p} {
         set offset $offsets
         if {[llength $offsets] > 1} {
@@ -99,6 +109,10 @@ dict for {name variant} $variants {
             "cell = \"cascode_mirror_${polarity}1\""
     }
     write $config [join $lines \n]
+    if {$write_only} {
+        puts "mirror_study: wrote $config and its benches"
+        continue
+    }
 
     set row [list $name]
     foreach polarity {n p} {
@@ -117,6 +131,9 @@ dict for {name variant} $variants {
     lappend rows $row
 }
 
+if {$write_only} {
+    exit 0
+}
 puts [format "%-12s %-30s %-30s" variant "n: typical slow_hot fast_cold" "p: typical slow_hot fast_cold"]
 foreach row $rows {
     puts [format "%-12s %9s %9s %9s    %9s %9s %9s" {*}$row]

@@ -88,7 +88,6 @@ proc write_deck {out title corner bench params include} {
 }
 
 proc run_ngspice {folder deck log} {
-    set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) ihp-sg13g2
     if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
         fail "ngspice failed on $deck: see [file join $folder $log]"

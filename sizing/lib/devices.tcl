@@ -132,7 +132,7 @@ proc devices::deck {corner devices schematic_dir} {
         "ac lin 1 1e6 1e6" "let c_res = imag(i(vrb)) / (2 * pi * 1e6)" \
         "let c_cap = -imag(i(vc)) / (2 * pi * 1e6)" "print c_res c_cap"
 
-    lappend lines ".control" {*}$control ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" {*}$control ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -147,26 +147,65 @@ proc devices::instance_path {name type} {
 
 # Runs the deck in FOLDER unless the same deck already ran there and left its data.
 proc devices::run {folder deck names} {
-    file mkdir $folder
-    set deck_file [file join $folder devices.sp]
-    set cached 0
-    if {[file readable $deck_file]} {
-        set file [open $deck_file r]
-        set old [read $file]
-        close $file
-        set cached [expr {$old eq $deck}]
-        foreach name $names {
-            if {![file readable [file join $folder $name.dat]]} {
-                set cached 0
+    run_all [list [list $folder $deck $names]] 1
+}
+
+# Runs the decks of RUNS, each {folder deck names}, JOBS at a time, each where it has not
+# run already with the same text and left its data.
+proc devices::run_all {runs {jobs 2}} {
+    set waiting {}
+    foreach run $runs {
+        lassign $run folder deck names
+        if {![cached $folder $deck $names]} {
+            write_deck $folder $deck
+            lappend waiting $folder
+        }
+    }
+    set ::env(PDK) ihp-sg13g2
+    while {[llength $waiting] > 0} {
+        set batch [lrange $waiting 0 [expr {$jobs - 1}]]
+        set waiting [lrange $waiting $jobs end]
+        set pipes {}
+        foreach folder $batch {
+            lappend pipes $folder [open |[list sh -c "cd '$folder' && ngspice -b devices.sp > devices.out 2>&1" << ""] r]
+        }
+        set failed {}
+        foreach {folder pipe} $pipes {
+            if {[catch {close $pipe}]} {
+                lappend failed $folder
             }
         }
-        if {![file readable [file join $folder devices.out]]} {
-            set cached 0
+        foreach folder $failed {
+            fail "ngspice failed on [file join $folder devices.sp], see [file join $folder devices.out]"
+        }
+        foreach folder $batch {
+            check_output [file join $folder devices.out]
         }
     }
-    if {$cached} {
-        return
+}
+
+proc devices::cached {folder deck names} {
+    set deck_file [file join $folder devices.sp]
+    if {![file readable $deck_file] || ![file readable [file join $folder devices.out]]} {
+        return 0
     }
+    set file [open $deck_file r]
+    set old [read $file]
+    close $file
+    if {$old ne $deck} {
+        return 0
+    }
+    foreach name $names {
+        if {![file readable [file join $folder $name.dat]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a fresh run folder: the kit's start-up file and the deck, no data of an earlier run
+proc devices::write_deck {folder deck} {
+    file mkdir $folder
     foreach old [glob -nocomplain -directory $folder *.dat devices.out] {
         file delete $old
     }
@@ -175,15 +214,9 @@ proc devices::run {folder deck names} {
         fail "no kit .spiceinit at $spiceinit"
     }
     file copy -force $spiceinit [file join $folder .spiceinit]
-    set file [open $deck_file w]
+    set file [open [file join $folder devices.sp] w]
     puts -nonewline $file $deck
     close $file
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b devices.sp > devices.out 2>&1"}]} {
-        fail "ngspice failed on [file join $folder devices.sp], see [file join $folder devices.out]"
-    }
-    check_output [file join $folder devices.out]
 }
 
 proc devices::read_text {file what} {

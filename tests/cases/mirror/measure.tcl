@@ -3,8 +3,16 @@ set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 set check_name mirror_measure
 source [file join $root checks lib ngspice.tcl]
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh tests/cases/mirror/measure.tcl BENCH NETLIST"
+# -write leaves the deck in FOLDER and does not run it
+set folder [file join build tests mirror_measure]
+set write_only 0
+if {[lindex $argv 0] eq "-write"} {
+    set write_only 1
+    set folder [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] != 2 || $folder eq ""} {
+    fail "usage: tclsh tests/cases/mirror/measure.tcl ?-write FOLDER? BENCH NETLIST"
 }
 lassign $argv bench netlist
 cd $root
@@ -14,10 +22,13 @@ foreach file [list $bench $netlist] {
     }
 }
 
-set folder [file join build tests mirror_measure]
 run_folder $folder {run.log}
 write_deck [file join $folder run.sp] "[file rootname [file tail $bench]] on a stand-in cell" \
     {process tt temp 27 vdd 1.8} $bench {} [file normalize $netlist]
+if {$write_only} {
+    puts "mirror_measure: wrote [file join $folder run.sp]"
+    exit 0
+}
 run_ngspice $folder run.sp run.log
 set log [file join $folder run.log]
 set error [read_signed_figure $log ratio_error_pct]

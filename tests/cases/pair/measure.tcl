@@ -3,9 +3,17 @@ set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 set check_name pair_measure
 source [file join $root checks lib ngspice.tcl]
 
+# -write leaves the deck in FOLDER and does not run it
+set folder [file join build tests pair_measure]
+set write_only 0
+if {[lindex $argv 0] eq "-write"} {
+    set write_only 1
+    set folder [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 lassign $argv shift netlist
-if {[llength $argv] < 1 || [llength $argv] > 2 || ![string is double -strict $shift]} {
-    fail "usage: tclsh tests/cases/pair/measure.tcl SHIFT_V ?NETLIST?"
+if {[llength $argv] < 1 || [llength $argv] > 2 || ![string is double -strict $shift] || $folder eq ""} {
+    fail "usage: tclsh tests/cases/pair/measure.tcl ?-write FOLDER? SHIFT_V ?NETLIST?"
 }
 if {$netlist eq ""} {
     set netlist tests/cases/pair/fake_pair.spice
@@ -15,10 +23,13 @@ if {![file readable $netlist]} {
     fail "no pair netlist $netlist"
 }
 
-set folder [file join build tests pair_measure]
 run_folder $folder {run.log}
 write_deck [file join $folder run.sp] "pair bench on a stand-in pair" {process tt temp 27 vdd 1.8} bench/pair.sp \
     [list pair_shift $shift] [file normalize $netlist]
+if {$write_only} {
+    puts "pair_measure: wrote [file join $folder run.sp]"
+    exit 0
+}
 run_ngspice $folder run.sp run.log
 set offset [read_signed_figure [file join $folder run.log] offset_mv]
 puts [format "pair_measure: offset_mv = %.3f for a shift of %+.1f mV" $offset [expr {1000 * $shift}]]

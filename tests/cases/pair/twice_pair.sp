@@ -9,6 +9,7 @@ itail s 0 40n
 xdut g1 g2 d1 d2 s 0 diff_pair_cc
 
 .control
+set num_threads=1
 dc vdiff -50m 50m 0.05m
 let imbalance = i(vdrain1) - i(vdrain2)
 meas dc crossing find v(diff) when imbalance=0

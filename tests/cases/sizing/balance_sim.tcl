@@ -3,8 +3,14 @@ proc fail {message} {
     puts "balance_sim: FAIL: $message"
     exit 1
 }
+# -write leaves both decks in OUT_FOLDER and runs neither
+set write_only 0
+if {[lindex $argv 0] eq "-write"} {
+    set write_only 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 2} {
-    fail "usage: tclsh tests/cases/sizing/balance_sim.tcl REPORT OUT_FOLDER"
+    fail "usage: tclsh tests/cases/sizing/balance_sim.tcl ?-write? REPORT OUT_FOLDER"
 }
 lassign $argv report folder
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
@@ -74,16 +80,18 @@ set corner ".lib [file join $models cornerMOShv.lib] mos_ss
 .lib [file join $models cornerRES.lib] res_wcs
 .lib [file join $models cornerCAP.lib] cap_wcs
 .temp 125"
-set ::env(OMP_NUM_THREADS) 1
 set ::env(PDK) ihp-sg13g2
 
 # Earlier results are deleted first, so a run that writes nothing cannot pass on stale data.
 proc simulate {name deck} {
-    global folder
+    global folder write_only
     file delete [file join $folder $name.out] [file join $folder $name.dat]
     set handle [open [file join $folder $name.sp] w]
     puts $handle $deck
     close $handle
+    if {$write_only} {
+        return ""
+    }
     set log [file join $folder $name.out]
     if {[catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.out 2>&1"}]} {
         fail "ngspice failed on $folder/$name.sp, see $log"
@@ -121,38 +129,43 @@ vsg s g 0
 vd d 0 $v_ref
 x1 d g s s sg13_hv_pmos [size second_p]
 .control
+set num_threads=1
 dc vsg 0 1.6 0.5m
 wrdata sweep.dat i(vd)
 .endc
 .end"
 
-set target [expr {$second_na * 1e-9}]
-set data [file join $folder sweep.dat]
-if {![file readable $data]} {
-    fail "ngspice wrote no $data"
-}
-set handle [open $data r]
-set rows [split [string trim [read $handle]] \n]
-close $handle
-set gate ""
-set previous ""
-foreach row $rows {
-    lassign [regexp -all -inline {\S+} $row] vsg current
-    if {![string is double -strict $vsg] || ![string is double -strict $current]} {
-        fail "$data has an unreadable row: '$row'"
+proc sweep_gate {data target} {
+    if {![file readable $data]} {
+        fail "ngspice wrote no $data"
     }
-    if {$previous ne ""} {
-        lassign $previous vsg0 current0
-        if {$current0 > 0 && $current0 < $target && $current >= $target} {
-            set fraction [expr {log($target / $current0) / log($current / $current0)}]
-            set gate [expr {$vsg0 + $fraction * ($vsg - $vsg0)}]
-            break
+    set handle [open $data r]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    set previous ""
+    foreach row $rows {
+        lassign [regexp -all -inline {\S+} $row] vsg current
+        if {![string is double -strict $vsg] || ![string is double -strict $current]} {
+            fail "$data has an unreadable row: '$row'"
         }
+        if {$previous ne ""} {
+            lassign $previous vsg0 current0
+            if {$current0 > 0 && $current0 < $target && $current >= $target} {
+                set fraction [expr {log($target / $current0) / log($current / $current0)}]
+                return [expr {$vsg0 + $fraction * ($vsg - $vsg0)}]
+            }
+        }
+        set previous [list $vsg $current]
     }
-    set previous [list $vsg $current]
+    fail [format "the pull-up never carries %.4g nA in $data" [expr {$target * 1e9}]]
 }
-if {$gate eq ""} {
-    fail [format "the pull-up never carries %.4g nA in $data" $second_na]
+
+# Without a sweep the point deck is written with the gate at the source.
+set target [expr {$second_na * 1e-9}]
+if {$write_only} {
+    set gate 0
+} else {
+    set gate [sweep_gate [file join $folder sweep.dat] $target]
 }
 
 # pull-up at both drain voltages, and the steering pair
@@ -174,6 +187,7 @@ xsteer dsteer gsteer tail tail sg13_hv_nmos [size steer]
 xvout1 dvout1 gvout1 tail tail sg13_hv_nmos [size steer]
 itail tail 0 ${pulldown_na}n
 .control
+set num_threads=1
 op
 let i_ref = i(vdref)
 let i_out = i(vdout)
@@ -182,6 +196,10 @@ let i_vout1 = -i(vdvout1)
 print i_ref i_out i_steer i_vout1
 .endc
 .end"]
+if {$write_only} {
+    puts "balance_sim: wrote [file join $folder sweep.sp] and [file join $folder point.sp]"
+    exit 0
+}
 foreach name {i_ref i_out i_steer i_vout1} {
     set $name [printed $text $name $log]
     if {[set $name] <= 0} {

@@ -4,8 +4,14 @@ proc fail {message} {
     puts "fault_sim: FAIL: $message"
     exit 1
 }
+# -write leaves the deck in FOLDER and does not run it
+set write_only 0
+if {[lindex $argv 0] eq "-write"} {
+    set write_only 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 2} {
-    fail "usage: tclsh tests/cases/sizing/fault_sim.tcl REPORT FOLDER"
+    fail "usage: tclsh tests/cases/sizing/fault_sim.tcl ?-write? REPORT FOLDER"
 }
 lassign $argv report folder
 if {![file readable $report]} {
@@ -32,6 +38,7 @@ vhalf gh 0 0
 xfull df gf 0 0 sg13_hv_nmos w=40u l=2u ng=4
 xhalf dh gh 0 0 sg13_hv_nmos w=20u l=2u ng=4
 .control
+set num_threads=1
 dc vfull 0 1.2 0.5m vhalf 0 0 1
 meas dc full_v find v(gf) when i(vdf)=[expr {-$pair_na * 1e-9}]
 destroy all
@@ -40,7 +47,10 @@ meas dc half_v find v(gh) when i(vdh)=[expr {-$pair_na * 1e-9}]
 .endc
 .end"
 close $deck
-set ::env(OMP_NUM_THREADS) 1
+if {$write_only} {
+    puts "fault_sim: wrote [file join $folder fault.sp]"
+    exit 0
+}
 set ::env(PDK) ihp-sg13g2
 if {[catch {exec sh -c "cd '$folder' && ngspice -b fault.sp > fault.out 2>&1"}]} {
     fail "ngspice failed, see $folder/fault.out"

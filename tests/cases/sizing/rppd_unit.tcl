@@ -3,8 +3,14 @@ proc fail {message} {
     puts "rppd_unit: FAIL: $message"
     exit 1
 }
+# -write leaves both decks in OUT_FOLDER and runs neither
+set write_only 0
+if {[lindex $argv 0] eq "-write"} {
+    set write_only 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 2} {
-    fail "usage: tclsh tests/cases/sizing/rppd_unit.tcl DEVICES_TCL OUT_FOLDER"
+    fail "usage: tclsh tests/cases/sizing/rppd_unit.tcl ?-write? DEVICES_TCL OUT_FOLDER"
 }
 lassign $argv devices_file folder
 if {![file readable $devices_file]} {
@@ -27,8 +33,15 @@ proc read_file {file what} {
     return $text
 }
 set corner {name typical process tt temp 27}
-if {[catch {
-    set deck [devices::deck $corner {} [file join $root schematic]]
+if {[catch {devices::deck $corner {} [file join $root schematic]} deck]} {
+    fail $deck
+}
+if {$write_only} {
+    file mkdir [file join $folder sizing]
+    set handle [open [file join $folder sizing devices.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+} elseif {[catch {
     devices::run [file join $folder sizing] $deck {}
     devices::read_printed [file join $folder sizing devices.out] c_res
 } c_sizing]} {
@@ -50,13 +63,17 @@ va end1 0 dc 0 ac 1
 vb end2 0 dc 0 ac 1
 xunit end1 end2 0 rppd w=1u l=20u
 .control
+set num_threads=1
 ac lin 1 $frequency $frequency
 let c_second = -imag(i(va) + i(vb)) / (2 * pi * $frequency)
 print c_second
 .endc
 .end"
 close $handle
-set ::env(OMP_NUM_THREADS) 1
+if {$write_only} {
+    puts "rppd_unit: wrote [file join $folder sizing devices.sp] and [file join $second rppd.sp]"
+    exit 0
+}
 set ::env(PDK) ihp-sg13g2
 if {[catch {exec sh -c "cd '$second' && ngspice -b rppd.sp > rppd.out 2>&1"}]} {
     fail "ngspice failed on $second/rppd.sp, see $second/rppd.out"

@@ -1,0 +1,9 @@
+* two threads asked for
+v1 a 0 1
+r1 a 0 1k
+.control
+set num_threads=2
+op
+print v(a)
+.endc
+.end
