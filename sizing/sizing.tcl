@@ -31,7 +31,7 @@ set error_limit 2.0
 
 proc usage {message} {
     puts stderr "sizing: $message"
-    puts stderr "usage: tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-design FILE? ?-pending FILE? ?-devices FOLDER? ?-out FILE? ?-set NAME=VALUE ...?\n       tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-design FILE? ?-pending FILE? -judge FILE"
+    puts stderr "usage: tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-corner NAME? ?-parts PART,...? ?-design FILE? ?-pending FILE? ?-devices FOLDER? ?-jobs N? ?-out FILE? ?-set NAME=VALUE ...?\n       tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-corner NAME? ?-parts PART,...? ?-design FILE? ?-pending FILE? -judge FILE\n       PART is one of loop steps startup budget fault"
     exit 2
 }
 
@@ -41,6 +41,9 @@ set devices_folder ""
 set out ""
 set judge ""
 set which locked
+set only_corner ""
+set jobs 2
+set parts {loop steps startup budget fault}
 set settings {}
 if {[llength $argv] % 2} {
     usage "options come in pairs: $argv"
@@ -54,6 +57,9 @@ foreach {option value} $argv {
         -judge   { set judge $value }
         -set     { lappend settings $value }
         -corners { set which $value }
+        -corner  { set only_corner $value }
+        -parts   { set parts [split $value ,] }
+        -jobs    { set jobs $value }
         default  { usage "unknown option $option" }
     }
 }
@@ -88,12 +94,35 @@ dict set options supplies [dict get $design supplies]
 if {$out eq ""} {
     set out $default_out
 }
+
+# a run of one corner or of some parts, for the tests of planted designs
+if {$only_corner ne ""} {
+    set chosen [lsearch -inline -exact -index 1 $corners $only_corner]
+    if {$chosen eq ""} {
+        usage "-corner $only_corner is not a corner of -corners $which"
+    }
+    set corners [list $chosen]
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    usage "-jobs needs a whole number of 1 or more, not '$jobs'"
+}
+if {[llength $parts] == 0 || [llength [lsort -unique $parts]] != [llength $parts]} {
+    usage "-parts needs a list of distinct parts, not '[join $parts ,]'"
+}
+foreach part $parts {
+    if {$part ni {loop steps startup budget fault}} {
+        usage "-parts takes loop, steps, startup, budget and fault, not '$part'"
+    }
+}
+dict set options parts $parts
+dict set options partial [expr {$only_corner ne "" || [llength $parts] < 5}]
 set corner_names [lmap corner $corners {dict get $corner name}]
+set points [expr {"loop" in $parts ? [report::expected_points $design $corners] : {}}]
 
 if {[catch {
     if {$judge ne ""} {
         set lines [report::read_file $judge]
-        report::judge $lines [report::expected_points $design $corners] $corner_names \
+        report::judge $lines $points $corner_names \
             [report::read_pending $pending_file [dict get $options prefix]] $pm_limit $budget_limit $error_limit \
             $offset_limit $options
         exit [expr {[report::misses] > 0 ? 1 : 0}]
@@ -105,23 +134,25 @@ if {[catch {
     }
     set devices [report::device_list $design]
 
-    # device data, one ngspice run per corner
+    # device data, one ngspice run per corner, two at a time
+    set runs {}
+    foreach corner $corners {
+        if {$devices_folder eq ""} {
+            lappend runs [list [file join $root build sizing [dict get $corner name]] \
+                [devices::deck $corner $devices [file join $root schematic]] [lmap device $devices {lindex $device 0}]]
+        }
+    }
+    devices::run_all $runs $jobs
     foreach corner $corners {
         set name [dict get $corner name]
-        if {$devices_folder eq ""} {
-            set folder [file join $root build sizing $name]
-            devices::run $folder [devices::deck $corner $devices [file join $root schematic]] \
-                [lmap device $devices {lindex $device 0}]
-        } else {
-            set folder [file join $devices_folder $name]
-        }
+        set folder [file join [expr {$devices_folder eq "" ? [file join $root build sizing] : $devices_folder}] $name]
         devices::load $corner $devices $folder
     }
 
     report::open_out $out
-    report::run $design $corners
+    report::run $design $corners $parts
     report::close_out
-    report::judge [report::lines] [report::expected_points $design $corners] $corner_names \
+    report::judge [report::lines] $points $corner_names \
         $listed $pm_limit $budget_limit $error_limit $offset_limit $options
 } message]} {
     puts stderr "sizing: FAIL: $message"

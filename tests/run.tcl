@@ -19,6 +19,7 @@ set failed 0
 set failures {}
 set misses {}
 set names {}
+set times {}
 
 proc usage {message} {
     return -code error "case: $message"
@@ -95,7 +96,9 @@ proc case {name args} {
     }
     lappend names $name
 
+    set start [clock milliseconds]
     lassign [run_command $command $timeout [file join $out_dir $name.out]] code output
+    lappend ::times [format "%.1f %s" [expr {([clock milliseconds] - $start) / 1000.0}] $name]
 
     # verdict
     set problem ""
@@ -148,6 +151,11 @@ foreach file $files {
         puts "FAIL  $file: $message"
     }
 }
+
+# wall time of every case, slowest first, for the CI time table
+set file [open [file join $out_dir times.txt] w]
+puts $file [join [lsort -real -decreasing -index 0 $times] \n]
+close $file
 
 # summary
 set summary [open [file join $out_dir summary.txt] w]

@@ -241,3 +241,41 @@ proc loop::gain {design point} {
     dict create dc $dc zeros $zeros poles $poles beta [expr {[lindex $beta_num 0] / [lindex $beta_den 0]}] \
         c_gate $c_gate c_gate_node $c_gate_node g_gate $g_gate gm_gate [lindex $inject 1] g_steer $g_steer
 }
+
+# The reference thesis's loop forms (chapter 3.4) with our values: equation 2.9 while the
+# main output sits on its rail, equation 2.10 once the follower conducts. Both are two real
+# poles over a DC gain, the poles in the order of the thesis's factors. The gain is taken
+# with the divider's DC ratio, which the thesis leaves out, so that the margin compares with
+# the full model's.
+proc loop::thesis_form {design point gain} {
+    set pass [dict get $point pass]
+    set bias [dict get $point bias]
+    set passives [dict get $point passives]
+    set follower [dict get $point follower]
+
+    set gm_pass [dict get $pass gm]
+    set r_load [expr {1.0 / ([dict get $pass gds] + 1.0 / [dict get $passives r_divider])}]
+    set c_load [expr {[dict get $passives c_out] + [dict get $passives c_divider] / 2}]
+    set c_gate_mp [expr {[dict get $pass cgg] + [dict get $pass cgsol] + [dict get $pass cgdol]}]
+    set c_gate_buffer [expr {[dict get $follower cgg] + [dict get $follower cgsol] + [dict get $follower cgdol]}]
+    set r_out1 [expr {1.0 / [dict get $bias g_main]}]
+    set r_out2 [expr {1.0 / [dict get $gain g_gate]}]
+    set cc [dict get $design cc]
+
+    if {[dict get $point railed]} {
+        set form 2.9
+        set gm_ota [dict get $bias gm_second]
+        set dc [expr {$gm_ota * $gm_pass * $r_load * $r_out2}]
+        set p1 [expr {1.0 / ($c_load * $r_load)}]
+        set p2 [expr {1.0 / ($c_gate_mp * $r_out2)}]
+    } else {
+        set form 2.10
+        set gm_ota [dict get $bias gm_main]
+        set dc [expr {$gm_ota * $gm_pass * $r_load * $r_out1}]
+        set p1 [expr {$gm_pass * $cc / ($c_gate_buffer * $c_load)}]
+        set p2 [expr {1.0 / ($gm_pass * $cc * $r_out1 * $r_load)}]
+    }
+    dict create form $form gm_ota $gm_ota gm_pass $gm_pass r_load $r_load r_out1 $r_out1 r_out2 $r_out2 \
+        c_load $c_load c_gate_mp $c_gate_mp c_gate_buffer $c_gate_buffer cc $cc beta [dict get $gain beta] \
+        dc [expr {$dc * [dict get $gain beta]}] poles [list [list [expr {-$p1}] 0.0] [list [expr {-$p2}] 0.0]]
+}

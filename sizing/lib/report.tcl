@@ -98,6 +98,28 @@ proc report::point_text {corner vin load evaluated {extra ""}} {
         [expr {1e6 * [dict get $point bias gm_input]}]
 }
 
+# The thesis's form at one point beside the full model's margin; a form without a single
+# unity-gain crossing prints none for its crossover and margin
+proc report::thesis_text {design corner vin load evaluated} {
+    set form [loop::thesis_form $design [dict get $evaluated point] [dict get $evaluated gain]]
+    if {[catch {margin::measure_roots [dict get $form dc] {} [dict get $form poles]} measure]} {
+        set ugf none
+        set pm none
+    } else {
+        set ugf [format %.4g [dict get $measure ugf_hz]]
+        set pm [format %.2f [dict get $measure pm_deg]]
+    }
+    set pi [expr {acos(-1)}]
+    format "thesis_tf corner=%s vin=%s iload=%s form=%s gm_ota_us=%.5g gm_pass_us=%.5g r_l_kohm=%.5g r_out1_mohm=%.5g r_out2_mohm=%.5g c_l_pf=%.5g c_g_mp_pf=%.5g c_gg_buf_pf=%.5g c_c_pf=%.5g beta=%.5f p1_hz=%.5g p2_hz=%.5g dc_gain_db=%.2f ugf_hz=%s pm_deg=%s model_pm_deg=%.2f" \
+        $corner $vin $load [dict get $form form] [expr {1e6 * [dict get $form gm_ota]}] \
+        [expr {1e6 * [dict get $form gm_pass]}] [expr {1e-3 * [dict get $form r_load]}] \
+        [expr {1e-6 * [dict get $form r_out1]}] [expr {1e-6 * [dict get $form r_out2]}] \
+        [expr {1e12 * [dict get $form c_load]}] [expr {1e12 * [dict get $form c_gate_mp]}] \
+        [expr {1e12 * [dict get $form c_gate_buffer]}] [expr {1e12 * [dict get $form cc]}] [dict get $form beta] \
+        [expr {-[lindex [dict get $form poles] 0 0] / (2 * $pi)}] [expr {-[lindex [dict get $form poles] 1 0] / (2 * $pi)}] \
+        [expr {20 * log10([dict get $form dc])}] $ugf $pm [dict get $evaluated measure pm_deg]
+}
+
 proc report::point_line {design corner vin load} {
     point_text $corner $vin $load [evaluate $design $corner $vin $load]
 }
@@ -146,6 +168,7 @@ proc report::loop_lines {design corner vin} {
         lassign $entry microamperes load
         set evaluated [evaluate $design $corner $vin $load]
         say [point_text $corner $vin $load $evaluated]
+        say [thesis_text $design $corner $vin $load $evaluated]
         set mode [dict get $evaluated point mode]
         if {$previous ne "" && [lindex $previous 2] ne $mode} {
             lassign $previous from from_load from_mode
@@ -160,15 +183,17 @@ proc report::loop_lines {design corner vin} {
                 lassign [least {*}$sides] pm side_load at
                 set other [expr {$side_load eq [lindex $sides 0 1] ? [lindex $sides 1] : [lindex $sides 0]}]
                 say [point_text $corner $vin $side_load $at \
-                    [format " at=boundary between=%s/%s after=%s other_iload=%s other_pm_deg=%.2f" \
-                        $low_mode $high_mode $from_load [lindex $other 1] [lindex $other 0]]]
+                    [format " at=boundary between=%s/%s after=%s other_iload=%s other_pm_deg=%.2f other_offset_mv=%.4f" \
+                        $low_mode $high_mode $from_load [lindex $other 1] [lindex $other 0] \
+                        [expr {1000 * [dict get [lindex $other 2] point offset]}]]]
             }
         }
         set previous [list $microamperes $load $mode]
     }
 }
 
-proc report::run {design corners} {
+# The whole report, or the PARTS of it that a test needs (of loop steps startup budget fault).
+proc report::run {design corners {parts {loop steps startup budget fault}}} {
     set loads [dict get $design loads]
     set supplies [dict get $design supplies]
     say "# manlo LDO sizing report"
@@ -179,6 +204,22 @@ proc report::run {design corners} {
         [dict get $design divider_unit w] [dict get $design divider_unit l] \
         [expr {1e9 * [dict get $design tail_min]}] [dict get $design tail_per_sense] [dict get $design sense_ratio] \
         [dict get $design steer_drop] [dict get $design sink_per_pulldown]]
+    if {"loop" in $parts} {
+        loop_part $design $corners
+    }
+    transients $design $corners $parts
+    if {"budget" in $parts} {
+        budgets $design $corners
+    }
+    if {"fault" in $parts} {
+        faults $design $corners
+    }
+    thesis
+}
+
+proc report::loop_part {design corners} {
+    set loads [dict get $design loads]
+    set supplies [dict get $design supplies]
 
     # passives per corner
     foreach corner $corners {
@@ -272,10 +313,6 @@ proc report::run {design corners} {
     }
 
     pass_sizing $design $corners
-    transients $design $corners
-    budgets $design $corners
-    faults $design $corners
-    thesis
 }
 
 # square-law width of the reference paper's equation 11 against the kit's model
@@ -301,8 +338,34 @@ proc report::pass_sizing {design corners} {
 }
 
 # The step model's tables: every load step of step::cases and the start-up at both ramps,
-# at every corner and supply end.
-proc report::transients {design corners} {
+# at every corner and supply end, as PARTS asks.
+proc report::transients {design corners parts} {
+    set contexts {}
+    if {"steps" in $parts} {
+        set contexts [steps $design $corners]
+    }
+    if {"startup" ni $parts} {
+        return
+    }
+    say "## start-up at no load: vin ramped from 0 in 100 us, the step model"
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach ramp [dict get $design supplies] {
+            # the ramp ends at a supply end, so its context is that of the load steps
+            if {![dict exists $contexts $name $ramp]} {
+                dict set contexts $name $ramp [step::context $design $name $ramp]
+            }
+            set r [step::startup [dict get $contexts $name $ramp] $ramp]
+            say [format "startup corner=%s ramp_v=%s overshoot_mv=%.2f at_us=%.2f final_pct=%.3f gate_below_vin_mv=%.1f steps=%d" \
+                $name $ramp [expr {1000 * [dict get $r overshoot]}] [expr {1e6 * [dict get $r at]}] \
+                [dict get $r final_pct] [expr {1000 * [dict get $r gate_below_vin]}] [dict get $r steps]]
+        }
+    }
+}
+
+# the transient paths' thresholds, every load step and the study of the detector's bias;
+# returns the step contexts for the start-up
+proc report::steps {design corners} {
     # where each path fires: the detectors' and the comparator's thresholds from the n Vt of
     # their input devices, and the slowest fall that keeps the pull-down firing
     say "## transient paths"
@@ -348,17 +411,7 @@ proc report::transients {design corners} {
         set r [step::run_case [step::context $study $name 1.4] [lindex [step::cases] 0]]
         say [format "study corner=%s vin=1.4 name=full down_rest_ua=2 undershoot_mv=%.2f" $name [expr {1000 * [dict get $r undershoot]}]]
     }
-    say "## start-up at no load: vin ramped from 0 in 100 us, the step model"
-    foreach corner $corners {
-        set name [dict get $corner name]
-        foreach ramp [dict get $design supplies] {
-            # the ramp ends at a supply end, so its context is that of the load steps
-            set r [step::startup [dict get $contexts $name $ramp] $ramp]
-            say [format "startup corner=%s ramp_v=%s overshoot_mv=%.2f at_us=%.2f final_pct=%.3f gate_below_vin_mv=%.1f steps=%d" \
-                $name $ramp [expr {1000 * [dict get $r overshoot]}] [expr {1e6 * [dict get $r at]}] \
-                [dict get $r final_pct] [expr {1000 * [dict get $r gate_below_vin]}] [dict get $r steps]]
-        }
-    }
+    return $contexts
 }
 
 proc report::budgets {design corners} {
@@ -419,7 +472,8 @@ proc report::fields {line} {
     return $fields
 }
 
-proc report::number {fields key line} {
+# A field as a finite number, optionally held to LOW and HIGH (either may be empty).
+proc report::number {fields key line {low ""} {high ""}} {
     if {![dict exists $fields $key]} {
         error "no $key in: $line"
     }
@@ -427,12 +481,39 @@ proc report::number {fields key line} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$key is not a number in: $line"
     }
+    # 1e999 reads as a double and is Inf
+    if {abs(double($value)) > 1.7976931348623157e308} {
+        error "$key=$value is not a finite number in: $line"
+    }
+    if {$low ne "" && $value < $low} {
+        error [expr {$low == 0 ? "$key=$value is negative in: $line" : "$key=$value lies outside $low to $high in: $line"}]
+    }
+    if {$high ne "" && $value > $high} {
+        error "$key=$value lies outside $low to $high in: $line"
+    }
     return $value
 }
 
+# Every field of a line that reads as a number must be finite.
+proc report::finite_fields {fields line} {
+    dict for {key value} $fields {
+        if {[string is double -strict $value] || [regexp -nocase {^[-+]?(nan|inf)} $value]} {
+            number $fields $key $line
+        }
+    }
+}
+
+# the figures of one line that can never be negative
+proc report::not_negative {fields line keys} {
+    foreach key $keys {
+        number $fields $key $line 0
+    }
+}
+
 # Keys of the pending rows that list a miss of this kind of run (PREFIX manlo:sizing or
-# manlo:crossing); every row must at least carry a key.
-proc report::read_pending {file {prefix manlo:sizing}} {
+# manlo:crossing), less the rows in OTHERS that another check judges; every row must at
+# least carry a key.
+proc report::read_pending {file {prefix manlo:sizing} {others {manlo:sizing:second_sim_undershoot}}} {
     set keys {}
     set number 0
     foreach line [read_file $file "pending list"] {
@@ -442,6 +523,10 @@ proc report::read_pending {file {prefix manlo:sizing}} {
         }
         if {![regexp {^([A-Za-z0-9_*.-]+(:[^\s:]+)+)(\s|$)} $line -> key]} {
             error "$file line $number is not a pending row: $line"
+        }
+        # rows judged elsewhere, such as the second simulation's undershoot
+        if {$key in $others} {
+            continue
         }
         if {[string match $prefix:* $key]} {
             if {[string first * $key] >= 0} {
@@ -454,6 +539,21 @@ proc report::read_pending {file {prefix manlo:sizing}} {
         }
     }
     return $keys
+}
+
+# Whether a pending KEY of PREFIX lists a miss of one of PARTS at one of CORNERS.
+proc report::in_scope {key prefix parts corners} {
+    set fields [split [string range $key [string length $prefix:] end] :]
+    set parts_of {offset loop budget budget fault fault undershoot steps startup_overshoot startup startup_final startup}
+    if {[dict exists $parts_of [lindex $fields 0]]} {
+        set part [dict get $parts_of [lindex $fields 0]]
+        set corner [lindex $fields 1]
+    } else {
+        # a margin miss: corner, supply, load
+        set part loop
+        set corner [lindex $fields 0]
+    }
+    expr {$part in $parts && $corner in $corners}
 }
 
 # the point lines a whole report must hold, as "corner=... vin=... iload=..."
@@ -482,16 +582,28 @@ proc report::text {fields key line} {
 # judged, of pm offset budget fault). A miss whose key stands in LISTED is a listed miss; any
 # other, and a listed key with no miss, fail. Besides every fixed point of POINTS, the report
 # must hold a boundary line wherever two neighbouring fixed loads of a corner and supply are
-# in different modes, chained from the first mode to the second.
+# in different modes, chained from the first mode to the second, and both sides of every
+# boundary are judged. Every point carries one thesis form. A figure that is not finite, a
+# margin outside ±180°, a negative current, undershoot or overshoot and a fault band upside
+# down stop the verdict.
 proc report::judge {lines points corner_names listed pm_limit budget_limit error_limit {offset_limit 1.0}
                     {options {prefix manlo:sizing kinds {pm offset budget fault}}}} {
     variable misses
     set misses 0
     set prefix [dict get $options prefix]
-    set kinds [dict get $options kinds]
+    set all_parts {loop steps startup budget fault}
+    set parts [expr {[dict exists $options parts] ? [dict get $options parts] : $all_parts}]
+    set partial [expr {[dict exists $options partial] ? [dict get $options partial] : [llength $parts] < [llength $all_parts]}]
+    # a kind is judged only where its part was run
+    set kinds {}
+    foreach kind [dict get $options kinds] {
+        if {[dict get {pm loop offset loop budget budget fault fault step steps startup startup} $kind] in $parts} {
+            lappend kinds $kind
+        }
+    }
 
     # read every line
-    set known {# ## design: passives classab balance detail follower study pass paths branch budget_thesis fault thesis}
+    set known {# ## design: passives classab balance detail follower study pass paths budget_thesis thesis}
     set supplies [expr {[dict exists $options supplies] ? [dict get $options supplies] : {1.4 3.3}}]
     set undershoot_limit [expr {[dict exists $options undershoot_limit] ? [dict get $options undershoot_limit] : 150.0}]
     set startup_limit [expr {[dict exists $options startup_limit] ? [dict get $options startup_limit] : 150.0}]
@@ -503,14 +615,17 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     set boundaries {}
     set budgets {}
     set faults {}
+    set forms {}
     set number 0
     foreach line $lines {
         incr number
         set kind [lindex [split $line] 0]
+        finite_fields [fields $line] $line
         if {[string match corner=* $kind]} {
             set fields [fields $line]
-            set pm [number $fields pm_deg $line]
+            set pm [number $fields pm_deg $line -180 180]
             set offset [number $fields offset_mv $line]
+            not_negative $fields $line {follower_ua pulldown_ua sink_ua second_ua}
             foreach key {corner vin iload mode} {
                 text $fields $key $line
             }
@@ -535,7 +650,13 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
                 if {[dict exists $boundaries $where]} {
                     error "report line $number gives $where a second time"
                 }
-                dict set boundaries $where [list $pm $offset $after $load $from $to]
+                # the far side of the boundary, a microampere away
+                set other_load [text $fields other_iload $line]
+                if {[catch {loop::current $other_load}]} {
+                    error "report line $number has a far-side load that cannot be read: $line"
+                }
+                set far [list [number $fields other_pm_deg $line -180 180] [number $fields other_offset_mv $line] $other_load]
+                dict set boundaries $where [list $pm $offset $after $load $from $to $far]
             } else {
                 set where "$base iload=$load"
                 if {$where ni $points} {
@@ -554,7 +675,8 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
             if {$corner ni $corner_names || $vin ni $supplies || $name ni $step_names} {
                 error "report line $number is not a step of the design: $line"
             }
-            set value [number $fields undershoot_mv $line]
+            set value [number $fields undershoot_mv $line 0]
+            not_negative $fields $line {overshoot_mv follower_peak_ua pulldown_peak_ua}
             if {[dict exists $steps "$corner:$vin:$name"]} {
                 error "report line $number gives the step $corner:$vin:$name a second time"
             }
@@ -566,25 +688,57 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
             if {$corner ni $corner_names || $ramp ni $supplies} {
                 error "report line $number is not a start-up of the design: $line"
             }
-            set values [list [number $fields overshoot_mv $line] [number $fields final_pct $line]]
+            set values [list [number $fields overshoot_mv $line 0] [number $fields final_pct $line]]
             if {[dict exists $startups "$corner:$ramp"]} {
                 error "report line $number gives the start-up $corner:$ramp a second time"
             }
             dict set startups "$corner:$ramp" $values
-        } elseif {$kind in {budget fault}} {
+        } elseif {$kind eq "thesis_tf"} {
+            set fields [fields $line]
+            set where "corner=[text $fields corner $line] vin=[text $fields vin $line] iload=[text $fields iload $line]"
+            if {$where ni $points} {
+                error "report line $number is a thesis form at no point of the design: $line"
+            }
+            if {[dict exists $forms $where]} {
+                error "report line $number gives the thesis form at $where a second time"
+            }
+            set form [text $fields form $line]
+            if {$form ni {2.9 2.10}} {
+                error "report line $number has a form that is neither equation 2.9 nor 2.10: $line"
+            }
+            foreach key {gm_ota_us gm_pass_us r_l_kohm r_out1_mohm r_out2_mohm c_l_pf c_g_mp_pf c_gg_buf_pf c_c_pf beta p1_hz p2_hz} {
+                if {[number $fields $key $line 0] == 0} {
+                    error "report line $number has $key=0: $line"
+                }
+            }
+            number $fields dc_gain_db $line
+            number $fields model_pm_deg $line -180 180
+            # a form without one unity-gain crossing has no margin
+            foreach {key low high} {ugf_hz 0 {} pm_deg -180 180} {
+                if {[text $fields $key $line] ne "none"} {
+                    number $fields $key $line $low $high
+                }
+            }
+            dict set forms $where [list $form $number]
+        } elseif {$kind in {budget fault branch}} {
             set fields [fields $line]
             set corner [text $fields corner $line]
             if {$corner ni $corner_names} {
                 error "report line $number names a corner the design does not list: $line"
             }
-            if {$kind eq "budget"} {
-                set value [number $fields total_ua $line]
+            if {$kind eq "branch"} {
+                number $fields ua $line 0
+            } elseif {$kind eq "budget"} {
+                set value [number $fields total_ua $line 0]
                 if {[dict exists $budgets $corner]} {
                     error "report line $number gives the budget of corner=$corner a second time"
                 }
                 dict set budgets $corner $value
             } else {
                 set band [list [number $fields low_pct $line] [number $fields high_pct $line]]
+                if {[lindex $band 0] > [lindex $band 1]} {
+                    error "report line $number has a fault band whose low end lies above its high end: $line"
+                }
                 if {[dict exists $faults $corner]} {
                     error "report line $number gives the fault of corner=$corner a second time"
                 }
@@ -604,6 +758,21 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     }
     if {[llength $absent] > 0} {
         error "the report lacks [llength $absent] of [llength $points] points, the first [lindex $absent 0]"
+    }
+
+    # one thesis form at every point, equation 2.9 exactly where the main output sits on its
+    # rail
+    set form_count {2.9 0 2.10 0}
+    foreach point $points {
+        if {![dict exists $forms $point]} {
+            error "the report has no thesis form at $point"
+        }
+        lassign [dict get $forms $point] form line_number
+        set mode [lindex [dict get $seen $point] 2]
+        if {($form eq "2.9") != ($mode eq "light")} {
+            error "report line $line_number gives equation $form at $point, whose mode is $mode"
+        }
+        dict incr form_count $form
     }
     set groups {}
     foreach point $points {
@@ -649,18 +818,17 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     }
     foreach corner $corner_names {
         foreach {kind table} [list budget $budgets fault $faults] {
-            if {![dict exists $table $corner]} {
+            if {$kind in $parts && ![dict exists $table $corner]} {
                 error "the report has no $kind line for corner=$corner"
             }
         }
-        # the step and start-up tables are required where they are judged
         foreach vin $supplies {
             foreach name $step_names {
-                if {"step" in $kinds && ![dict exists $steps "$corner:$vin:$name"]} {
+                if {"steps" in $parts && ![dict exists $steps "$corner:$vin:$name"]} {
                     error "the report has no step line for corner=$corner vin=$vin name=$name"
                 }
             }
-            if {"startup" in $kinds && ![dict exists $startups "$corner:$vin"]} {
+            if {"startup" in $parts && ![dict exists $startups "$corner:$vin"]} {
                 error "the report has no startup line for corner=$corner ramp_v=$vin"
             }
         }
@@ -680,6 +848,8 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     dict for {where boundary} $boundaries {
         regexp {^corner=(\S+) vin=(\S+) between=(\S+)$} $where -> corner vin between
         lappend judged "$where iload=[lindex $boundary 3]" "$corner:$vin:$between" [lrange $boundary 0 1]
+        lassign [lindex $boundary 6] far_pm far_offset far_load
+        lappend judged "$where iload=$far_load (far side)" "$corner:$vin:$between:far" [list $far_pm $far_offset]
     }
     foreach {point tail values} $judged {
         lassign $values pm offset
@@ -701,13 +871,18 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     set worst_budget ""
     set inside 0
     foreach corner $corner_names {
-        set total [dict get $budgets $corner]
-        if {$worst_budget eq "" || $total > [lindex $worst_budget 0]} {
-            set worst_budget [list $total corner=$corner]
+        if {"budget" in $parts} {
+            set total [dict get $budgets $corner]
+            if {$worst_budget eq "" || $total > [lindex $worst_budget 0]} {
+                set worst_budget [list $total corner=$corner]
+            }
+            if {$total > $budget_limit * 1e6 && "budget" in $kinds} {
+                lappend found $prefix:budget:$corner [format "budget total_ua=%.3f over %.0f at corner=%s" \
+                    $total [expr {$budget_limit * 1e6}] $corner]
+            }
         }
-        if {$total > $budget_limit * 1e6 && "budget" in $kinds} {
-            lappend found $prefix:budget:$corner [format "budget total_ua=%.3f over %.0f at corner=%s" \
-                $total [expr {$budget_limit * 1e6}] $corner]
+        if {"fault" ni $parts} {
+            continue
         }
         lassign [dict get $faults $corner] low high
         if {$low >= -$error_limit && $high <= $error_limit && "fault" in $kinds} {
@@ -766,6 +941,10 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     }
     set unused 0
     foreach key $listed {
+        # a partial run cannot see the misses of the parts and corners it left out
+        if {$partial && ![in_scope $key $prefix $parts $corner_names]} {
+            continue
+        }
         if {$key ni $used} {
             puts "UNUSED pending row $key: no miss of this report stands under it"
             incr unused
@@ -773,12 +952,18 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     }
 
     set name [lindex [split $prefix :] end]
-    puts [format "%s: %d points and %d boundaries, worst pm_deg=%.2f at %s, %d under %.0f" $name \
-        [llength $points] [dict size $boundaries] [lindex $worst_pm 0] [lindex $worst_pm 1] $pm_misses $pm_limit]
-    puts [format "%s: worst offset_mv=%.4f at %s, %d at ±%g or more" $name \
-        [lindex $worst_offset 0] [lindex $worst_offset 1] $offset_misses $offset_limit]
-    puts [format "%s: worst budget total_ua=%.3f at %s (limit %.0f)" $name \
-        [lindex $worst_budget 0] [lindex $worst_budget 1] [expr {$budget_limit * 1e6}]]
+    if {"loop" in $parts} {
+        puts [format "%s: %d points and %d boundaries, worst pm_deg=%.2f at %s, %d under %.0f" $name \
+            [llength $points] [dict size $boundaries] [lindex $worst_pm 0] [lindex $worst_pm 1] $pm_misses $pm_limit]
+        puts [format "%s: %d thesis forms, %d of equation 2.9 and %d of equation 2.10" $name \
+            [dict size $forms] [dict get $form_count 2.9] [dict get $form_count 2.10]]
+        puts [format "%s: worst offset_mv=%.4f at %s, %d at ±%g or more" $name \
+            [lindex $worst_offset 0] [lindex $worst_offset 1] $offset_misses $offset_limit]
+    }
+    if {"budget" in $parts} {
+        puts [format "%s: worst budget total_ua=%.3f at %s (limit %.0f)" $name \
+            [lindex $worst_budget 0] [lindex $worst_budget 1] [expr {$budget_limit * 1e6}]]
+    }
     if {"fault" in $kinds} {
         puts [format "%s: %d of %d fault bands inside ±%.0f %%" $name $inside [llength $corner_names] $error_limit]
     }
@@ -794,6 +979,8 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     }
     if {$misses + $unused > 0} {
         puts [format "%s: FAIL, %d misses not in the pending list, %d pending rows with no miss" $name $misses $unused]
+    } elseif {$partial} {
+        puts "$name: PARTIAL, $listed_misses listed misses in [join $parts {, }] at [join $corner_names {, }]"
     } elseif {$listed_misses > 0} {
         puts "$name: OPEN, all $listed_misses misses are listed"
     } else {

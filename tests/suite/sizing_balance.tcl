@@ -1,6 +1,6 @@
 # Balance figures of the sizing report against a second simulation
 set cases tests/cases/sizing
-set report build/tests/sizing/report.txt
+set report build/sizing/report.txt
 set out build/tests/sizing
 set balance {balance corner=slow_hot vin=3.3 iload=0 }
 
@@ -8,8 +8,8 @@ case balance_sim_report -timeout 120 -says {balance_sim: the balance agrees with
     tclsh $cases/balance_sim.tcl $report $out/balance_sim
 
 # The planted values are worked out from the report when this suite is read. The report is
-# written by sizing_report, which runs first, and a missing one leaves the values unread so
-# the cases below fail on their message.
+# written by the build, and a missing one leaves the values unread so the cases below fail on
+# their message.
 set e_up unread
 set steer unread
 if {![catch {open $report r} handle]} {
