@@ -3,8 +3,8 @@
 # into it must charge its capacitance to ground and to vout at 33 mV/us, (C_gate,vout +
 # C_gate,ground) dvin/dt. Their mean from 60 us to 95 us of the ramp at slow_hot must agree with
 # that within 10 %, and the gate must rise at vin's rate within 10 % as well.
-# usage: tclsh startup_hand.tcl STEP_LIBRARY OUT_FOLDER
 set script startup_hand
+set usage STEP_LIBRARY
 set corner {name slow_hot process ss temp 125 res wcs cap wcs}
 source [file join [file dirname [info script]] step_setup.tcl]
 

@@ -1,12 +1,15 @@
-# Second simulation of the step model at slow_hot, 1.4 V, the full step from rest: an ngspice
-# transient of the same nodes with the real pass array, follower and detector devices, and the
-# rest (the amplifier's outputs and sink, the comparator, the bias sources and the passive
-# capacitances) as the model's own currents and capacitances. The undershoot, the time of the
-# lowest vout and the fall of vout1 (to its lowest over the model's run) must agree within 10 %.
+# The step model against an ngspice transient of the same nodes at slow_hot, 1.4 V, the full
+# step from rest, and the transient's own undershoot against the undershoot row
 set script step_sim
+set usage "STEP_LIBRARY OUT_FOLDER ?PENDING?"
 set corner {name slow_hot process ss temp 125 res wcs cap wcs}
 set vin 1.4
 source [file join [file dirname [info script]] step_setup.tcl]
+source [file join [file dirname [info script]] second_sim_verdict.tcl]
+lassign $argv library folder pending
+if {$pending eq ""} {
+    set pending [file join $root signoff pending]
+}
 
 if {[catch {
     set c [step::context $design slow_hot $vin]
@@ -15,11 +18,16 @@ if {[catch {
         error "the first case of step::cases is [lindex $case 0], not full"
     }
     set model [step::run_case $c $case]
+    set c_divider [dict get [loop::passives $design slow_hot] c_divider]
 } message]} {
     fail "the model did not run: $message"
 }
-set load_wave [lindex $case 2]
-set edge_start [lindex $load_wave 0]
+
+# The load step of the undershoot row, 0 to 10 mA with a 1 us edge, set here and not taken
+# from the model's case, so that a model with another step cannot agree with itself.
+set edge_start 0.2e-6
+set load_wave [list $edge_start 0 [expr {$edge_start + 1e-6}] 10e-3]
+set stop [expr {$edge_start + 3e-6}]
 
 # a table as an ngspice pwl over X, held inside its range
 proc table {x values step first} {
@@ -57,7 +65,14 @@ set lines [list "* step model check at slow_hot, 1.4 V, the full step from rest 
 lappend lines {*}[devices::libs $corner] ".temp 125" ".option seed=1"
 lappend lines ".include [file join $root schematic pass_array.spice]" ".include [file join $root schematic follower_iso.spice]"
 lappend lines "vin vin 0 $vin" "vsense vin vinp 0" "xpass vinp gate vout pass_array" "xfollower vin vout1 gate 0 follower_iso"
-lappend lines "rdiv vout 0 [get r_div]" "cout vout 0 [dict get $caps vout:ground]" \
+# output capacitance: the cmim array of the design, one instance per unit, and half the
+# divider's capacitance
+set unit [dict get $design output_unit]
+for {set k 0} {$k < [dict get $design output_units]} {incr k} {
+    lappend lines [format "xcout%d vout 0 cap_cmim w=%gu l=%gu" $k [dict get $unit w] [dict get $unit l]]
+}
+lappend lines "cdivider vout 0 [expr {$c_divider / 2}]"
+lappend lines "rdiv vout 0 [get r_div]" \
     "ccc2 vout gate [dict get $design cc2]" "ccc vout vout1 [dict get $design cc]" \
     "cdown vout sd [dict get $caps vout:sense_down]" "cup vout su [dict get $caps vout:sense_up]" \
     "cgate gate 0 [dict get $c wiring_caps gate:ground]" "cmain vout1 0 [dict get $c wiring_caps vout1:ground]" \
@@ -102,7 +117,6 @@ lappend lines "bsecup vin gate i=[get second_mirror]*$d*(1+$x)*[get e_up]*$rail_
 lassign $rest r_vout r_gate r_v1 r_sd r_ad r_su r_bu
 lappend lines [format ".ic v(vout)=%.6f v(gate)=%.6f v(vout1)=%.6f v(sd)=%.6f v(ad)=%.6f v(su)=%.6f v(bu)=%.6f" \
     $r_vout $r_gate $r_v1 $r_sd $r_ad $r_su $r_bu]
-set stop [lindex $case 3]
 lappend lines ".control" "set num_threads=1" "tran 0.05n [format %.6g $stop]" \
     "meas tran v_start find v(vout) at=[format %.6g [expr {$edge_start * 0.9}]]" \
     "meas tran v_low min v(vout) from=[format %.6g $edge_start] to=[format %.6g $stop]" \
@@ -117,7 +131,6 @@ set handle [open $deck w]
 puts $handle [join $lines \n]
 close $handle
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-set env(OMP_NUM_THREADS) 1
 set env(PDK) ihp-sg13g2
 if {[catch {exec sh -c "cd '$folder' && ngspice -b step_sim.sp > step_sim.out 2>&1"}]} {
     fail "ngspice failed on $deck, see [file join $folder step_sim.out]"
@@ -161,3 +174,9 @@ if {abs($model_fall - $sim_fall) > 0.1 * $sim_fall} {
     fail "the fall of vout1 differs by more than 10 %: $text"
 }
 puts "step_sim: $text; they agree within 10 %"
+
+lassign [second_sim::verdict $sim_undershoot $pending] result line
+if {$result ne "pass"} {
+    fail $line
+}
+puts "step_sim: $line"
