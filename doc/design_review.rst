@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script, and R21 by the benches of the cascoded mirror. R22 to R27 came from a review of the sized plan, which used the script's own device sweeps, six cross-corner sweeps, a three-node step model and a second simulation of three loop points. R28 to R30 were found by the sizing script's step model while the transient paths were chosen. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
+The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script, and R21 by the benches of the cascoded mirror. R22 to R27 came from a review of the sized plan, which used the script's own device sweeps, six cross-corner sweeps, a three-node step model and a second simulation of three loop points. R28 to R30 were found by the sizing script's step model while the transient paths were chosen, and R38 to R41 by a probe of the landed sizing work, run on clones of commit 184819f. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,23 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - major (``overshoot``, the load's own rating)
      - None yet. Three tries in exploratory runs of the model failed (doc/sizing.md, "Load steps"): a stronger copy with the comparator routed through it fought the pull-down and took slow_hot, 1.4 V past 150 mV of undershoot, a copy of 1:64 did not settle at 3.3 V, and the comparator through the copy raised the start-up overshoot several times. The amplifier's schematic must limit the legs' drive at 3.3 V and speed the pull-up.
      - The ``overshoot_mv`` of every ``step`` line (``make sizing`` at commit cbd205c). Not built yet: the ``overshoot`` row of ``loadstep`` (``manlo:case:release_overshoot``).
+   * - R38
+     - The step model's start-up at no load and 3.3 V, run long. ``vout`` holds 1.22181 V (+1.818 %) from 700 us to 5 ms at slow_hot, on the start-up comparator's threshold (1.798 %), not at the level of the DC balance, so ``startup_final`` passes with 0.18 % to spare before the comparator's own mismatch. The model scales every amplifier output by the DC balance's drain factor and again by the rail table of an uncascoded unit device, which gives the second output's pull-down 2.24 times its current at the gate's 3.07 V, and the amplifier then balances only about 4 % high.
+     - major (``startup_final``, a model error)
+     - None in the model yet. The cause is written in doc/sizing.md ("Start-up"), and the row stays until the ``startup`` bench shows ``vout`` settling at its regulated level.
+     - ``tests/suite/sizing_startup.tcl``: the long start-up at slow_hot, 3.3 V, a listed miss, and the same with the rail tables left out, which settles. Not built yet: the ``startup`` bench (``manlo:case:startup_holds_high``).
+   * - R39
+     - The full step at slow_hot, 1.4 V. The second simulation gives 160.5 mV of undershoot where the model gives 147.5 mV, and the case passed because the two agree within 10 %, although the ngspice figure carries the kit devices' own capacitances and lies past 150 mV. It also took the step, its edge and the output capacitance from the model, so a model with a 2 us edge (120.4 mV against 128.8 mV) or twice the output capacitance (121.3 mV against 130.9 mV) still agreed.
+     - critical (undershoot)
+     - The second simulation sets the step of the ``undershoot`` row and the 42 ``cap_cmim`` units of ``sizing/design.tcl`` itself, and judges its own figure against 150 mV. The design is not changed until the drawn transient paths are sized against ``loadstep``.
+     - ``tests/suite/sizing_step.tcl``: ``step_sim`` with its verdict at 149.9 mV, 150 mV and 150.1 mV, listed and unlisted, and the planted 2 us edge and doubled capacitance, which must miss. Open: ``manlo:sizing:second_sim_undershoot``.
+   * - R40
+     - The sizing judge read ``1e999`` as a number (Tcl makes it Inf), so a margin or a fault band of ``1e999`` ended OPEN. It had no range check, so an undershoot of -147.49 mV or a margin of 412.5° passed. It did not read the far side of a mode boundary, so ``other_pm_deg=44.9`` passed with no miss, and the far side's input error was not printed.
+     - major (a miss may pass)
+     - Every figure must be finite, margins within ±180°, currents, undershoots, overshoots and budgets not negative, fault bands the right way up, and both sides of every boundary are judged on margin and input error.
+     - ``tests/suite/sizing.tcl``: the ``sizing_judge_*_infinite``, ``pm_412_5``, ``pm_180_1``, ``*_negative``, ``fault_band_upside_down`` and ``far_*`` cases.
+   * - R41
+     - ngspice 45 runs two OpenMP threads for every run unless the deck sets ``num_threads``, and it does not read ``OMP_NUM_THREADS``. Two runs side by side on two cores then fight for them: a sizing device deck that takes about a minute alone took over 15 minutes beside another run on the same two cores. Build and own tests took 1135 s of CI at a3ac407, past their 15-minute share, mostly in whole sizing runs of planted designs.
+     - major (60-minute CI)
+     - ``set num_threads=1`` in every deck and generated deck, and in ``[spice] init`` of both sign-off configurations. A planted design runs only the corner and the part of the sizing script that its test needs, and the tests share the build's device data and report.
+     - ``tests/suite/threads.tcl`` (every committed and generated deck, a planted copy without the line), and the CI times in doc/ci_times.rst.

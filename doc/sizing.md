@@ -4,7 +4,7 @@ The sizing script is our proof on paper that the LDO can be stable with 100 pF a
 
 ## How the figures are made
 
-No device figure is typed in. For each corner the script writes one ngspice deck, with the kit's hv MOS, rppd and cmim libraries at that corner. The deck sweeps the gate of every device the design uses and saves gm, gds, the intrinsic and overlap capacitances and the drain current at each step. The output devices of both amplifier outputs also get a drain sweep at a ladder of gate voltages, so that a mirror output can be taken at its own drain voltage rather than at that of its diode. The deck also measures one rppd unit, with both ends driven together against its body, and one cmim unit. The pass array and the follower are taken from their own schematics, `schematic/pass_array.spice` and `schematic/follower_iso.spice`. Each deck runs in `build/sizing/<corner>/` on one thread and is not run again while its text and outputs are unchanged. A figure at a given current is interpolated in the log of the current between two sweep steps. Conductances are taken as magnitudes, while every capacitance keeps the sign the model gives it, so that the small negative intrinsic gate-drain capacitance of a saturated device (-7.6 fF for the pass array at slow_hot and 3.3 V) enters the sums as it is. A garbled or missing sweep, a short row, an ngspice `Error:` line anywhere in the log, or a missing printed value stops the script with a message that names the file.
+No device figure is typed in. For each corner the script writes one ngspice deck, with the kit's hv MOS, rppd and cmim libraries at that corner. The deck sweeps the gate of every device the design uses and saves gm, gds, the intrinsic and overlap capacitances and the drain current at each step. The output devices of both amplifier outputs also get a drain sweep at a ladder of gate voltages, so that a mirror output can be taken at its own drain voltage rather than at that of its diode. The deck also measures one rppd unit, with both ends driven together against its body, and one cmim unit. The pass array and the follower are taken from their own schematics, `schematic/pass_array.spice` and `schematic/follower_iso.spice`. Each deck runs in `build/sizing/<corner>/` on one thread (`set num_threads=1`, because ngspice otherwise starts two threads for every run), two corners at a time (`-jobs N` sets another count), and is not run again while its text and outputs are unchanged. The tests reuse these folders, so a test of a planted design with the same device sizes runs no deck of its own. A figure at a given current is interpolated in the log of the current between two sweep steps. Conductances are taken as magnitudes, while every capacitance keeps the sign the model gives it, so that the small negative intrinsic gate-drain capacitance of a saturated device (-7.6 fF for the pass array at slow_hot and 3.3 V) enters the sums as it is. A garbled or missing sweep, a short row, an ngspice `Error:` line anywhere in the log, or a missing printed value stops the script with a message that names the file.
 
 At each point the script first solves the DC state of the amplifier (see "DC balance" below) and then takes the small-signal model at that state. The loop is cut at the amplifier's inverting input. The forward path is solved by nodal analysis of `vout`, the pass gate and, when it is off its rail, the main output `vout1`. Each entry is a polynomial in s, and the transfer follows from Cramer's rule. That path is then multiplied by two factors. The first is the amplifier's own poles, at the gm-boost diodes and at the first-stage loads, with the pole-zero pair of the mirror that turns half the signal round. The second is the divider, modelled as six RC sections (one per group of the ladder) with the feed-forward capacitor across the group above the tap. The roots of each factor are found apart, and the phase margin is read from the unwrapped phase, as a sum over the roots. A loop whose DC gain is negative is an error and is never given a margin.
 
@@ -71,7 +71,11 @@ After the report, the script judges it. A point under 45°, a point whose input 
 
 A listed miss prints as `listed miss`, and any other as `MISS`. The run exits with 1 when a miss has no row, or when a `manlo:sizing:` row has no miss under it, so `make`, `make test` and `make check` stop there. The last line is `sizing: PASS`, `sizing: OPEN` (every miss listed) or `sizing: FAIL`. `make sizing` at commit ead69ba ends in `sizing: OPEN`, with one listed miss, the fault band at fast_cold.
 
-The judge reads the whole report. Every fixed point of the design (each corner, supply end and load of `sizing/design.tcl`) must be there exactly once, with one budget line and one fault line per corner. Wherever two neighbouring fixed loads of a corner and supply are in different modes, the report must hold a boundary line between them, and a boundary where the fixed loads show no change is an error. A line of a kind the judge does not know stops it, an indented line too. `tclsh sizing/sizing.tcl -judge FILE` judges a saved report the same way, and `-pending FILE` reads another pending list, which the tests use.
+The judge reads the whole report. Every fixed point of the design (each corner, supply end and load of `sizing/design.tcl`) must be there exactly once, with its thesis form (see "The thesis's loop forms"), and one budget line and one fault line per corner. Wherever two neighbouring fixed loads of a corner and supply are in different modes, the report must hold a boundary line between them, and a boundary where the fixed loads show no change is an error. A boundary line carries both sides of the bisected pair, the side with the least margin as its own figures and the other, a microampere away, as `other_pm_deg` and `other_offset_mv`. Both sides are judged, and a miss on the far side is listed under the boundary's row with `:far` appended (`manlo:sizing:slow_hot:3.3:light/handover:far`). A line of a kind the judge does not know stops it, an indented line too.
+
+Figures that no working model can give stop the judge as well. Every figure must be finite (`1e999` reads as a number in Tcl and is refused), a margin must lie within ±180°, no current, undershoot, overshoot or budget may be negative, and a fault band's low end may not lie above its high end. `tclsh sizing/sizing.tcl -judge FILE` judges a saved report the same way, and `-pending FILE` reads another pending list, which the tests use. The row `manlo:sizing:second_sim_undershoot` belongs to the step model's second simulation (see "Second simulation") and is left alone by the report's judge.
+
+The tests of planted designs run only the part of the script that they need. `-corner NAME` runs one corner, and `-parts loop,steps,startup,budget,fault` runs some of the report's parts. Such a partial run judges what it ran and ends with `sizing: PARTIAL` (or `sizing: FAIL`), never with `PASS` or `OPEN`, and a pending row of a part or corner it left out is not called unused. `make sizing` always runs the whole report.
 
 ## Mode boundaries
 
@@ -145,6 +149,36 @@ The loop gain at DC is `beta Gm gm_p / (g_g g_o)` = 1586, or 64.01 dB. The denom
 | phase margin | 67.71° | 65.44° | -3.35 % |
 
 The report's margin is lower because the amplifier's poles and the divider take 2.3° more at the crossover. `tests/cases/sizing/hand_point.tcl` holds the report to these figures within 5 %. The same script also checks the balance above, the equation-11 width from the printed KP, and the budget total from its branches. Planted copies of the report with the unity-gain frequency doubled, the gate pole swapped with the second pole, or the zero moved to the left half plane must fail it.
+
+### The thesis's loop forms
+
+The reference thesis gives the loop of its LDO in two forms (chapter 3.4, numbered 2.9 and 2.10 in its text). At light load the main output is disconnected, the second output drives the pass gate, and the loop is `Gm gm_MP R_L R_out2 / ((1 + s C_L R_L)(1 + s C_G,MP R_out2))`, with the output pole `1/(C_L R_L)` dominant. Once the buffer conducts, the main output drives the gate through it and `C_C` splits the poles, and the loop is `Gm gm_MP R_L R_out1 / ((1 + s C_GG,Buf C_L / (gm_MP C_C))(1 + s gm_MP C_C R_out1 R_L))`. The report prints one `thesis_tf` line beside every point line, with the form that the point's mode calls for (2.9 where `vout1` sits on its rail, 2.10 elsewhere), our values, the two poles in the order of the thesis's factors (`p1_hz`, `p2_hz`), the DC gain, the crossover and the margin, and the full model's margin (`model_pm_deg`) beside them. The thesis leaves the divider out of both forms, and we take the gain with its DC ratio of 0.83333 so that the margins compare.
+
+| symbol | our value |
+|---|---|
+| `Gm` | the transconductance of the output that drives, the second output's for 2.9 and the main output's for 2.10 |
+| `gm_MP`, `R_L` | the pass device's gm, and its gds with the divider's conductance, at the point |
+| `R_out1` | the cascoded main output |
+| `R_out2` | the pass gate's own resistance, the second output's with the follower and the starved sink beside it |
+| `C_L` | the cmim array with half the divider's capacitance |
+| `C_G,MP` | the pass device's gate capacitance, overlaps included, without `cc2` |
+| `C_GG,Buf` | the follower's gate capacitance |
+| `C_C` | `cc` |
+
+The forms hold where their poles are far apart and nothing else comes near the crossover. At typical, 1.4 V and 10 mA, equation 2.10 gives 89.95° against the full model's 84.67°. The difference is the divider's pole near 1.5 MHz and the amplifier's own poles, which neither form carries. They do not hold at light load with 100 pF. The thesis keeps the output pole dominant with its 1 uF, which at 1.17 Mohm puts it near 0.14 Hz. With our 111.5 pF it lies at 1.22 kHz, above the gate pole of 267 Hz that the 477 Mohm of the starved gate sets even without `cc2`, so equation 2.9 gives 3.76° at slow_hot, 3.3 V, no load, where the full model gives 65.44° with `cc2` as a Miller capacitor across the pass device. Our main output leaves its rail already at no load at every other locked point, and there equation 2.10 reads 89.6° at typical, 1.4 V, no load, against 69.36°, because its second pole `gm_MP C_C / (C_GG,Buf C_L)` assumes a pole splitting that the 41 kHz of `gm_MP / C_L` at 26 uS does not give. (`make sizing` at commit 6b7597d, 1 of the 60 forms of equation 2.9.)
+
+One point of each form is worked by hand from the values the report prints. The crossover is the root of `(1 + f^2/p1^2)(1 + f^2/p2^2) = A^2`, a quadratic in `f^2`, and the margin is 180° less the phase of both poles there.
+
+| figure | 2.9, slow_hot, 3.3 V, no load | 2.10, typical, 1.4 V, 10 mA |
+|---|---|---|
+| values | `Gm` 0.20438 uS, `gm_MP` 16.627 uS, `R_L` 1167.5 kohm, `R_out2` 476.85 Mohm, `C_L` 111.53 pF, `C_G,MP` 1.2509 pF | `Gm` 13.065 uS, `gm_MP` 31.901 mS, `R_L` 41.327 ohm, `R_out1` 1089.6 Mohm, `C_L` 101.41 pF, `C_GG,Buf` 0.10261 pF, `C_C` 2 pF |
+| `p1` by hand (report) | 1222.3 Hz (1222.3 Hz) | 975.85 MHz (975.86 MHz) |
+| `p2` by hand (report) | 266.82 Hz (266.82 Hz) | 55.397 Hz (55.395 Hz) |
+| DC gain `A` by hand (report) | 1576.6, 63.95 dB (63.95 dB) | 15640, 83.88 dB (83.89 dB) |
+| crossover by hand (report) | 22.658 kHz (22.66 kHz) | 866.40 kHz (866.4 kHz) |
+| margin by hand (report) | 3.76° (3.76°) | 89.95° (89.95°) |
+
+`tests/cases/sizing/thesis_hand.tcl` holds both lines to these figures within 2 %, and copies of the report with the two poles of either line swapped must fail it. The judge requires one well-formed `thesis_tf` line at every point, of the form that the point's mode calls for.
 
 ## Attempts
 
@@ -241,7 +275,9 @@ For an ideal pull-down that gives the pass device the full 10 mA after tau, and 
 
 ### Second simulation
 
-`tests/cases/sizing/step_sim.tcl` holds the model to account at slow_hot, 1.4 V, for the full step from rest. The second simulation is an ngspice transient of the same nodes. It uses the real `pass_array` and `follower_iso` subcircuits and every detector, leg, switch and copy device of the kit. The amplifier's outputs, the sink, the comparator, the bias sources and the capacitances that belong to no drawn device are the model's own currents (as behavioural sources with the same formulas and tables) and capacitances. Both start from the model's rest state. At commit cbd205c the model gives 147.5 mV at 57.8 ns after the edge starts, with `vout1` 516.6 mV down, and ngspice gives 160.5 mV at 60.9 ns and 502.9 mV. The undershoot, the time of the lowest `vout` and the fall of `vout1` must each agree within 10 %. A planted copy of the model without the `vout1` leg (`tests/faults/sizing_step_no_vout1_leg.patch`) gives 144.4 mV at 57.8 ns with `vout1` only 334.6 mV down and must miss. Its undershoot misses by only 10.03 %, because at this point the follower turns on after the lowest `vout`, and the leg's effect before then reaches `vout` through `cc`. The fall of `vout1` is therefore compared as well.
+`tests/cases/sizing/step_sim.tcl` holds the model to account at slow_hot, 1.4 V, for the full step from rest. The second simulation is an ngspice transient of the same nodes. It uses the real `pass_array` and `follower_iso` subcircuits and every detector, leg, switch and copy device of the kit. The amplifier's outputs, the sink, the comparator, the bias sources and the capacitances that belong to no drawn device are the model's own currents (as behavioural sources with the same formulas and tables) and capacitances. Two things are set in the deck itself and never taken from the model, so that a model with the wrong step or the wrong output capacitor cannot agree with it. The load step is the one of the `undershoot` row, 0 to 10 mA with a 1 us edge, and the output capacitor is the `cmim_array` of `sizing/design.tcl`, 42 `cap_cmim` instances of 40 um by 40 um, each written out, with half the divider's capacitance beside them. Both start from the model's rest state. At commit a598bfa the model gives 147.5 mV at 57.8 ns after the edge starts, with `vout1` 516.6 mV down, and ngspice gives 160.5 mV at 60.9 ns and 502.9 mV (`tclsh tests/cases/sizing/step_sim.tcl sizing/lib/step.tcl OUT`). The undershoot, the time of the lowest `vout` and the fall of `vout1` must each agree within 10 %. Copies of the model with a 2 us edge (`tests/faults/sizing_step_edge_2us.patch`, 120.4 mV) or with twice the output capacitance (`tests/faults/sizing_step_cout_doubled.patch`, 121.4 mV) must miss, and do.
+
+The ngspice figure is the nearer of the two to the circuit, because it carries the kit devices' own capacitances, and it lies past the 150 mV of the `undershoot` row. The second simulation therefore judges its own figure against 150 mV as well, against the pending list. Over the limit it is a miss, listed by the row `manlo:sizing:second_sim_undershoot` until the drawn transient paths meet the row at the transistor level, and a row with no miss under it fails the case. The design is not changed for it here, because the amplifier's transient paths are drawn and sized again against the `loadstep` bench. A planted copy of the model without the `vout1` leg (`tests/faults/sizing_step_no_vout1_leg.patch`) gives 144.4 mV at 57.8 ns with `vout1` only 334.6 mV down and must miss. Its undershoot misses by only 10.03 %, because at this point the follower turns on after the lowest `vout`, and the leg's effect before then reaches `vout` through `cc`. The fall of `vout1` is therefore compared as well.
 
 ### Start-up
 
@@ -253,7 +289,9 @@ For `vin` ramped from 0 to 1.4 V and to 3.3 V in 100 us at no load, the report p
 | slow_hot | 42.51 mV | +1.204 % | 58.42 mV | +1.818 % |
 | fast_cold | 24.22 mV | +0.623 % | 34.77 mV | +1.165 % |
 
-(`make sizing` at commit cbd205c.) Without the comparator the plan's R26 estimate was about 2.9 V at the 3.3 V ramp. The overshoot is now set by the comparator's threshold and by the time it needs to lift the gate from ground, about 1 V at up to 4 uA into 4.4 pF, while `vout` still follows `vin`. The final error stays positive: 1 ms after the ramp the comparator still holds `vout` near its threshold, while the amplifier at its 20 nA minimum tail brings `vout` back only slowly.
+(`make sizing` at commit cbd205c.) Without the comparator the plan's R26 estimate was about 2.9 V at the 3.3 V ramp. The overshoot is now set by the comparator's threshold and by the time it needs to lift the gate from ground, about 1 V at up to 4 uA into 4.4 pF, while `vout` still follows `vin`. The final error stays positive, and in the model the amplifier never brings `vout` back. At 3.3 V the comparator holds `vout` on its threshold, and at 1.4 V `vout` settles below the threshold but still above 1.2 V.
+
+Run longer, the 3.3 V start-ups never come back. At slow_hot `vout` holds at 1.22181 V to 1.22182 V (+1.818 %) from 700 us to 5 ms after the ramp, on the comparator's threshold of 1.798 %. The pass array's leakage (21 nA against the divider's 919 nA) and the sink (0.011 nA, still starved) play no part. What holds `vout` high is the model of the amplifier's outputs, which scales each output current by the drain factor of the DC balance and then again by the rail table of a unit device (the leg or `up_unit` at 1 uA, normalised at 0.6 V). At 3.3 V that table gives the second output's pull-down 2.24 times its current at the gate's 3.07 V and the main output's pull-down 1.41 times. With the comparator off the amplifier therefore balances only at x = 0.385, with `vout` at +4.03 %, and with the comparator on `vout` is caught at the threshold. Typical and fast_cold hold on their thresholds in the same way (+1.400 % against 1.381 %, +1.165 % against 1.141 %). At 1.4 V `vout` stays below the thresholds, but the same tables leave it at +0.60 % (fast_cold) to +1.10 % (slow_hot), where it has settled 3 ms after the ramp. A study copy of the model without the rail tables, which is not the design, settles instead. At slow_hot, 3.3 V it reaches 1.20346 V (+0.29 %) 5 ms after the ramp, held up by the legs' 0.57 nA of leakage at 125 °C less the pull-up's 0.16 nA. With those standing currents removed as well it reaches 1.19996 V, within 0.03 % of the DC balance's level of 1.20023 V, and at the other locked corners and ramps the copy ends within 0.12 % of that level. `tests/suite/sizing_startup.tcl` requires the end 5 ms after the ramp at slow_hot, 3.3 V to lie within 0.5 % of the DC balance's level. The copy meets it, and the model misses it as the listed miss `manlo:case:startup_holds_high`. The figures come from `tclsh tests/cases/sizing/startup_long.tcl CORNER RAMP 5e-3 100e-6` at every locked corner and both ramps, the same with `cmp_gain=0 cmp_vout1_gain=0 cmp_down_gain=0` added for the comparator off, and the same with `-step COPY/sizing/lib/step.tcl` for the study copy (`tests/cases/sizing/step_no_rail_tables.patch` applied with `patch -p1` to a copy of `sizing/` in COPY), with `gate_leg=0 vout1_leg=0 switch_units=0` added for the standing currents removed. All were run at commit b4719ed.
 
 `tests/cases/sizing/startup_hand.tcl` holds the start-up model to the charge balance of the gate. While `vin` ramps at 33 mV/us and `vout` holds its level, the gate must rise with `vin`, so the currents into it must charge its capacitance to `vout` and to ground, (3.224 pF + 0.057 pF) x 33 mV/us = 108.3 nA at slow_hot. From 60 us to 95 us of the 3.3 V ramp the model's gate currents average 110.6 nA, and the gate rises at 33.63 mV/us against `vin`'s 33.00 (commit cbd205c). Both must agree within 10 %. A copy that drives the capacitances to `vin` in the wrong sense (`tests/faults/sizing_step_vin_sense.patch`) reads 198.2 nA and must fail. No second simulation of the start-up is built, so its figures stay estimates until the `startup` bench runs (`manlo:case:startup_tracking`).
 
@@ -275,10 +313,10 @@ Without the fault, 3 sigma is 0.43 %, 0.44 % and 0.42 % of 1.2 V. At fast_cold t
 
 ## Tests
 
-`tests/suite/sizing.tcl` runs the whole report and the hand-worked point (its loop and its balance), and it checks the fault step against its second simulation. A copy of the design whose sink is ten times larger must fail the hand-worked balance, and a copy whose second output is a thousandth of the first stage, with the sink always on, must stop the run at a point that has no balance. The bisection is tested on made-up modes with one change, two changes and none in an interval, and the pick of the side with the least margin in both orders.
+`tests/suite/sizing.tcl` judges the report that the build has just written, holds it to the hand-worked point (its loop and its balance) and to the two hand-worked thesis forms, and checks the fault step against its second simulation. A copy of the design whose sink is ten times larger must fail the hand-worked balance (its loop at slow_hot alone), and a copy whose second output is a thousandth of the first stage, with the sink always on, must stop the run at a point that has no balance. The bisection is tested on made-up modes with one change, two changes and none in an interval, and the pick of the side with the least margin in both orders.
 
-The judge is tested on two saved whole reports of commit cbd205c, `make sizing` and a copy of the design with `cc` at 0.2 pF (22 margin misses at 2 mA and above, worst 1.13° at fast_cold, 1.4 V, 10 mA), each with planted edits made by `tests/cases/sizing/judge_case.tcl`. The saved report of `-set cc2=1.2e-12` used before could not be made again: with `cc2` at 1.2 pF the step model rings without end at fast_cold, 3.3 V, and that run is now a case of its own that must stop with its message. The edits put each verdict at its limit: a margin of 44.9° fails and one of 45.1° passes, at a fixed point and at the boundary, an input error of 1.01 mV or -1.01 mV fails and one of 0.99 mV or -0.99 mV passes, a budget of 20.1 uA fails and one of 19.9 uA passes, and a fault band reaching 1.99 % or -1.99 % is a miss while one reaching 2.01 % or -2.01 % is not. An undershoot of 149.9 mV passes and one of 150.1 mV fails, and so do a start-up overshoot of 149.9 mV and 150.1 mV, while a final error of 1.99 % or -1.99 % passes and one of 2.01 % or -2.01 % fails. An undershoot miss listed by its own row passes as listed. The worst point, the worst input error, the worst budget, the worst undershoot and the worst final error must be found whether they come first or last. A garbled undershoot or final error, a missing or unknown step line, a step given twice and a missing start-up line must fail. An indented point line, a report without the slow_hot points, without its fault lines or two budget lines, with a point or a boundary given twice, a corner the design does not name, a garbled margin or input error, a missing boundary, a boundary outside its interval or where the modes do not change, or a garbled boundary must fail, and so must a missing report. An input-error miss listed by its own row passes as listed. Fault bands planted inside ±2 % at typical and slow_hot must fail while fast_cold stays listed. A pending row with no miss under it, a pattern or a garbled row, and a missing pending list also fail. The saved cross-corner report of commit bc285ce passes as OPEN with its two `manlo:crossing:` rows and fails without them. The whole run on a copy of the design with `cc` at 0.2 pF must fail, and a copy of the pending list that lists one of its misses turns that one into a listed miss while the run still fails on the others. Eight kinds of spoilt device data, among them a drain sweep with a lost row and the pull-down detector's grid with a garbled or a lost row, must each stop the run with their own message. So must the whole run with a limit of 100 steps for the step model.
+The judge is tested on two saved reports of commit 6b7597d, the whole report of `make sizing` and the loop part of a copy of the design with `cc` at 0.2 pF (22 margin misses at 2 mA and above, worst 1.13° at fast_cold, 1.4 V, 10 mA), each with planted edits made by `tests/cases/sizing/judge_case.tcl`. The saved report of `-set cc2=1.2e-12` used before could not be made again: with `cc2` at 1.2 pF the step model rings without end at fast_cold, 3.3 V, and that run is now a case of its own that must stop with its message. The edits put each verdict at its limit: a margin of 44.9° fails and one of 45.1° passes, at a fixed point and at the boundary, an input error of 1.01 mV or -1.01 mV fails and one of 0.99 mV or -0.99 mV passes, a budget of 20.1 uA fails and one of 19.9 uA passes, and a fault band reaching 1.99 % or -1.99 % is a miss while one reaching 2.01 % or -2.01 % is not. An undershoot of 149.9 mV passes and one of 150.1 mV fails, and so do a start-up overshoot of 149.9 mV and 150.1 mV, while a final error of 1.99 % or -1.99 % passes and one of 2.01 % or -2.01 % fails. An undershoot miss listed by its own row passes as listed. The worst point, the worst input error, the worst budget, the worst undershoot and the worst final error must be found whether they come first or last. A garbled undershoot or final error, a missing or unknown step line, a step given twice and a missing start-up line must fail. An indented point line, a report without the slow_hot points, without its fault lines or two budget lines, with a point or a boundary given twice, a corner the design does not name, a garbled margin or input error, a missing boundary, a boundary outside its interval or where the modes do not change, or a garbled boundary must fail, and so must a missing report. An input-error miss listed by its own row passes as listed. Fault bands planted inside ±2 % at typical and slow_hot must fail while fast_cold stays listed. A pending row with no miss under it, a pattern or a garbled row, and a missing pending list also fail. The far side of a boundary fails at 44.9° and passes at 45.1°, fails at 1.01 mV and -1.01 mV and passes at 0.99 mV, and a far-side miss listed by its own row passes as listed. A margin of `1e999` on a point line, `1e999` as either end of a fault band or as a step's time, a margin of 412.5°, 180.1° or -180.1° (at a point or on the far side), a negative undershoot, overshoot, start-up overshoot, budget, branch current or sink current, and a fault band upside down must each stop the judge, while an undershoot of 0 passes and a margin of -179.9° is an ordinary miss. A thesis form that is missing, given twice, garbled, with a zero pole, of an unknown equation, of the wrong equation for its point's mode, or at a point the design does not have must fail, and a form without a crossover (`none`) passes. The saved cross-corner report of commit 6b7597d passes as OPEN with its `manlo:crossing:` rows and fails without them. The loop of a copy of the design with `cc` at 0.2 pF must fail, and its saved report judged with a copy of the pending list that lists one of its misses turns that one into a listed miss while the judge still fails on the others. Eight kinds of spoilt device data, among them a drain sweep with a lost row and the pull-down detector's grid with a garbled or a lost row, must each stop the run with their own message. So must the steps at typical with a limit of 100 steps for the step model, and the steps at fast_cold, 3.3 V of the design with `cc2` at 1.2 pF. Partial runs are tested as well: a run of the loop and the fault at fast_cold ends PARTIAL with the fast_cold fault band listed, a budget row at typical with no miss fails as unused while the same row at slow_hot is left alone, and an unknown part, a part twice and an unknown corner stop the script.
 
 `tests/suite/sizing_devices.tcl` holds the rppd unit's capacitance from the device deck (2.970 fF at typical) to a second ngspice run, in which each end of the unit has its own AC source, and to the kit's model card by hand (area and perimeter capacitance of both ends), each within 5 %. A copy of the deck generator patched to ground one end (`tests/faults/sizing_rppd_one_end.patch`) reads 1.485 fF and must fail. `tests/suite/sizing_math.tcl` checks the root finder and the margin routine on hand-worked loops: a two-pole loop, a three-pole loop with a negative margin (-72.78°, never wrapped to a positive figure), a loop with positive feedback, two crossings, no crossing and a pole at the origin.
 
-`tests/suite/sizing_step.tcl` checks the step model. Its integrator must find the hand formula `k tau^2 / (2 C_out)` of an ideal pull-down within 5 % at two points, and a copy limited to 50 steps must stop with its message. The model must agree with the second simulation at slow_hot, 1.4 V within 10 %, and the copy without the `vout1` leg must not. The start-up model must agree with the gate's charge balance by hand within 10 %, and a copy that drives the capacitances to `vin` in the wrong sense must not. Missing or garbled inputs to each script must fail.
+`tests/suite/sizing_step.tcl` checks the step model. Its integrator must find the hand formula `k tau^2 / (2 C_out)` of an ideal pull-down within 5 % at two points, and a copy limited to 50 steps must stop with its message. The model must agree with the second simulation at slow_hot, 1.4 V within 10 %, and the copies without the `vout1` leg, with a 2 us edge and with twice the output capacitance must not. The second simulation's own verdict is tested without ngspice at 149.9 mV, 150 mV and 150.1 mV, listed and unlisted, with a row left unused, a missing and a garbled pending list and a garbled figure. The start-up model must agree with the gate's charge balance by hand within 10 %, and a copy that drives the capacitances to `vin` in the wrong sense must not. Missing or garbled inputs to each script must fail.
