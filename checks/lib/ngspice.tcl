@@ -21,6 +21,15 @@ proc read_options {arguments names} {
     }
 }
 
+# A leading -write FOLDER asks a script to leave its deck in FOLDER and not run it; returns
+# {write_only folder remaining_arguments}.
+proc write_option {arguments folder} {
+    if {[lindex $arguments 0] ne "-write"} {
+        return [list 0 $folder $arguments]
+    }
+    list 1 [lindex $arguments 1] [lrange $arguments 2 end]
+}
+
 # Reads the one value NAME that an ngspice output prints; anything else is a failure.
 proc read_figure {log name} {
     set value [read_signed_figure $log $name]

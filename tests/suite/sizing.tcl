@@ -60,7 +60,7 @@ case sizing_bisect_none -says {pairs \n} -- tclsh $cases/boundary_case.tcl none
 case sizing_least_first -says {least 47\.2 3211u} -- tclsh $cases/boundary_case.tcl least_first
 case sizing_least_second -says {least 47\.2 3212u} -- tclsh $cases/boundary_case.tcl least_second
 
-# The judge on saved reports. report_good.txt is the output of `make sizing` at COMMIT and
+# The judge on saved reports. report_good.txt is the output of `make sizing` at 6b7597d and
 # report_cc_0p2.txt that of `tclsh sizing/sizing.tcl -design COPY -parts loop` there, COPY being
 # sizing/design.tcl with cc at 0.2 pF (design_copy.tcl), with 22 margin misses at 2 mA and above.
 # The saved report of -set cc2=1.2e-12 could not be made again: with cc2 at 1.2 pF the step model
@@ -340,7 +340,7 @@ judged no_startup $good [list drop $start_t] $listed_fault -expect fail \
     -says {no startup line for corner=typical ramp_v=3\.3}
 
 # The judge at the cross corners, on crossings_good.txt, the output of `make crossings` at
-# cbd205c: margin, offset, budget, steps and start-ups are judged under manlo:crossing rows, the
+# 6b7597d: margin, offset, budget, steps and start-ups are judged under manlo:crossing rows, the
 # fault is not
 case sizing_crossings_listed -says {crossing: 160 points and 4 boundaries.*crossing: 176 steps, worst undershoot_mv=154\.67 at ss_hot_bcs:1\.4:full, 1 over 150.*crossing: OPEN, all 3 misses are listed} -- \
     tclsh $sizing -corners crossings -pending $cases/pending_crossings.txt -judge $cases/crossings_good.txt

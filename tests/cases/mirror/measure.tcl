@@ -3,14 +3,7 @@ set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 set check_name mirror_measure
 source [file join $root checks lib ngspice.tcl]
 
-# -write leaves the deck in FOLDER and does not run it
-set folder [file join build tests mirror_measure]
-set write_only 0
-if {[lindex $argv 0] eq "-write"} {
-    set write_only 1
-    set folder [lindex $argv 1]
-    set argv [lrange $argv 2 end]
-}
+lassign [write_option $argv [file join build tests mirror_measure]] write_only folder argv
 if {[llength $argv] != 2 || $folder eq ""} {
     fail "usage: tclsh tests/cases/mirror/measure.tcl ?-write FOLDER? BENCH NETLIST"
 }

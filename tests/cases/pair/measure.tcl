@@ -3,14 +3,7 @@ set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 set check_name pair_measure
 source [file join $root checks lib ngspice.tcl]
 
-# -write leaves the deck in FOLDER and does not run it
-set folder [file join build tests pair_measure]
-set write_only 0
-if {[lindex $argv 0] eq "-write"} {
-    set write_only 1
-    set folder [lindex $argv 1]
-    set argv [lrange $argv 2 end]
-}
+lassign [write_option $argv [file join build tests pair_measure]] write_only folder argv
 lassign $argv shift netlist
 if {[llength $argv] < 1 || [llength $argv] > 2 || ![string is double -strict $shift] || $folder eq ""} {
     fail "usage: tclsh tests/cases/pair/measure.tcl ?-write FOLDER? SHIFT_V ?NETLIST?"

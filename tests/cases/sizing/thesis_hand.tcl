@@ -45,13 +45,10 @@ proc field {fields key} {
 if {[llength $argv] != 1} {
     fail "usage: tclsh tests/cases/sizing/thesis_hand.tcl REPORT"
 }
-set report [lindex $argv 0]
-if {![file readable $report]} {
-    fail "no report $report"
+source [file join [file dirname [info script]] .. .. .. sizing lib report.tcl]
+if {[catch {report::read_file [lindex $argv 0]} lines]} {
+    fail $lines
 }
-set handle [open $report r]
-set lines [split [read $handle] \n]
-close $handle
 
 # Each point: the form, its values as printed, and the poles, DC gain (times the divider's
 # 0.83333), crossover and margin worked from them by hand. The crossover is the root of

@@ -79,13 +79,13 @@ The tests of planted designs run only the part of the script that they need. `-c
 
 ## Mode boundaries
 
-A margin can dip where the model changes from one mode to the next, and no fixed load list samples that. So at every corner and supply end the script bisects between each pair of neighbouring fixed loads whose modes differ, down to 1 uA, and prints the side of the last pair with the least margin as an `at=boundary` line. The line names both modes and the fixed load it follows, and gives the other side's load and margin:
+A margin can dip where the model changes from one mode to the next, and no fixed load list samples that. So at every corner and supply end the script bisects between each pair of neighbouring fixed loads whose modes differ, down to 1 uA, and prints the side of the last pair with the least margin as an `at=boundary` line. The line names both modes and the fixed load it follows, and gives the other side's load, margin and input error:
 
 ```
-corner=slow_hot vin=3.3 iload=0u at=boundary between=light/handover after=0 other_iload=1u other_pm_deg=76.35 mode=light ... pm_deg=65.44 ...
+corner=slow_hot vin=3.3 iload=0u at=boundary between=light/handover after=0 other_iload=1u other_pm_deg=76.35 other_offset_mv=0.1182 mode=light ... pm_deg=65.44 offset_mv=0.1885 ...
 ```
 
-At the locked corners there is one boundary, between 0 and 1 uA at slow_hot and 3.3 V, where the margin steps from 65.44° on the rail to 76.35° off it.
+At the locked corners there is one boundary, between 0 and 1 uA at slow_hot and 3.3 V, where the margin steps from 65.44° on the rail to 76.35° off it and the input error falls from 0.1885 mV to 0.1182 mV (`make sizing` at commit 6b7597d). At the cross corners the far sides of the four boundaries reach 79.34° to 82.45° with at most 0.1235 mV (`make crossings` at commit 6b7597d).
 
 ## Chosen sizes
 
