@@ -179,7 +179,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - Every figure must be finite, margins within ±180°, currents, undershoots, overshoots and budgets not negative, fault bands the right way up, and both sides of every boundary are judged on margin and input error.
      - ``tests/suite/sizing.tcl``: the ``sizing_judge_*_infinite``, ``pm_412_5``, ``pm_180_1``, ``*_negative``, ``fault_band_upside_down`` and ``far_*`` cases.
    * - R41
-     - ngspice 45 runs two OpenMP threads for every run unless the deck sets ``num_threads``, and it does not read ``OMP_NUM_THREADS``. Two runs side by side on two cores then fight for them: a sizing device deck that takes about a minute alone took over 15 minutes beside another run on the same two cores. Build and own tests took 1135 s of CI at a3ac407, past their 15-minute share, mostly in whole sizing runs of planted designs.
+     - ngspice 45 runs two OpenMP threads for every run unless the deck sets ``num_threads``, and it does not read ``OMP_NUM_THREADS``. Two runs side by side on two cores then fight for them: a sizing device deck that takes about a minute alone took about 17 minutes while the test suite and its own two-thread ngspice runs shared the same two cores. Build and own tests took 1135 s of CI at a3ac407, past their 15-minute share, mostly in whole sizing runs of planted designs.
      - major (60-minute CI)
      - ``set num_threads=1`` in every deck and generated deck, and in ``[spice] init`` of both sign-off configurations. A planted design runs only the corner and the part of the sizing script that its test needs, and the tests share the build's device data and report.
      - ``tests/suite/threads.tcl`` (every committed and generated deck, a planted copy without the line), and the CI times in doc/ci_times.rst.

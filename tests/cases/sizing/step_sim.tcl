@@ -132,8 +132,21 @@ puts $handle [join $lines \n]
 close $handle
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
 set env(PDK) ihp-sg13g2
-if {[catch {exec sh -c "cd '$folder' && ngspice -b step_sim.sp > step_sim.out 2>&1"}]} {
-    fail "ngspice failed on $deck, see [file join $folder step_sim.out]"
+
+# A planted copy of the model that leaves the deck as it is (the deck takes only the model's
+# rest state and tables) reuses the output of the same deck from an earlier run in this build.
+package require md5
+set cache [file join $root build tests step_sim_cache]
+set cached [file join $cache [md5::md5 -hex [join $lines \n]].out]
+if {[file readable $cached]} {
+    file copy -force $cached [file join $folder step_sim.out]
+    puts "step_sim: the deck is the one of an earlier run, whose output is reused"
+} else {
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b step_sim.sp > step_sim.out 2>&1"}]} {
+        fail "ngspice failed on $deck, see [file join $folder step_sim.out]"
+    }
+    file mkdir $cache
+    file copy -force [file join $folder step_sim.out] $cached
 }
 set values {}
 set handle [open [file join $folder step_sim.out] r]

@@ -165,7 +165,7 @@ The reference thesis gives the loop of its LDO in two forms (chapter 3.4, number
 | `C_GG,Buf` | the follower's gate capacitance |
 | `C_C` | `cc` |
 
-The forms hold where their poles are far apart and nothing else comes near the crossover. At typical, 1.4 V and 10 mA, equation 2.10 gives 89.95° against the full model's 84.67°. The difference is the divider's pole near 1.5 MHz and the amplifier's own poles, which neither form carries. They do not hold at light load with 100 pF. The thesis keeps the output pole dominant with its 1 uF, which at 1.17 Mohm puts it near 0.14 Hz. With our 111.5 pF it lies at 1.22 kHz, above the gate pole of 267 Hz that the 477 Mohm of the starved gate sets even without `cc2`, so equation 2.9 gives 3.76° at slow_hot, 3.3 V, no load, where the full model gives 65.44° with `cc2` as a Miller capacitor across the pass device. Our main output leaves its rail already at no load at every other locked point, and there equation 2.10 reads 89.6° at typical, 1.4 V, no load, against 69.36°, because its second pole `gm_MP C_C / (C_GG,Buf C_L)` assumes a pole splitting that the 41 kHz of `gm_MP / C_L` at 26 uS does not give. (`make sizing` at commit 6b7597d, 1 of the 60 forms of equation 2.9.)
+The forms hold where their poles are far apart and nothing else comes near the crossover. At typical, 1.4 V and 10 mA, equation 2.10 gives 89.95° against the full model's 84.67°. The difference is the divider's lowest pole (1.5 MHz to 2.0 MHz over the corners) and the amplifier's own poles, which neither form carries. They do not hold at light load with 100 pF. The thesis keeps the output pole dominant with its 1 uF, which at 1.17 Mohm puts it near 0.14 Hz. With our 111.5 pF it lies at 1.22 kHz, above the gate pole of 267 Hz that the 477 Mohm of the starved gate sets even without `cc2`, so equation 2.9 gives 3.76° at slow_hot, 3.3 V, no load, where the full model gives 65.44° with `cc2` as a Miller capacitor across the pass device. Our main output leaves its rail already at no load at every other locked point, and there equation 2.10 reads 89.6° at typical, 1.4 V, no load, against 69.36°, because its second pole `gm_MP C_C / (C_GG,Buf C_L)` assumes a pole splitting that the 41 kHz of `gm_MP / C_L` at 26 uS does not give. (`make sizing` at commit 6b7597d, 1 of the 60 forms of equation 2.9.)
 
 One point of each form is worked by hand from the values the report prints. The crossover is the root of `(1 + f^2/p1^2)(1 + f^2/p2^2) = A^2`, a quadratic in `f^2`, and the margin is 180° less the phase of both poles there.
 
@@ -275,7 +275,7 @@ For an ideal pull-down that gives the pass device the full 10 mA after tau, and 
 
 ### Second simulation
 
-`tests/cases/sizing/step_sim.tcl` holds the model to account at slow_hot, 1.4 V, for the full step from rest. The second simulation is an ngspice transient of the same nodes. It uses the real `pass_array` and `follower_iso` subcircuits and every detector, leg, switch and copy device of the kit. The amplifier's outputs, the sink, the comparator, the bias sources and the capacitances that belong to no drawn device are the model's own currents (as behavioural sources with the same formulas and tables) and capacitances. Two things are set in the deck itself and never taken from the model, so that a model with the wrong step or the wrong output capacitor cannot agree with it. The load step is the one of the `undershoot` row, 0 to 10 mA with a 1 us edge, and the output capacitor is the `cmim_array` of `sizing/design.tcl`, 42 `cap_cmim` instances of 40 um by 40 um, each written out, with half the divider's capacitance beside them. Both start from the model's rest state. At commit a598bfa the model gives 147.5 mV at 57.8 ns after the edge starts, with `vout1` 516.6 mV down, and ngspice gives 160.5 mV at 60.9 ns and 502.9 mV (`tclsh tests/cases/sizing/step_sim.tcl sizing/lib/step.tcl OUT`). The undershoot, the time of the lowest `vout` and the fall of `vout1` must each agree within 10 %. Copies of the model with a 2 us edge (`tests/faults/sizing_step_edge_2us.patch`, 120.4 mV) or with twice the output capacitance (`tests/faults/sizing_step_cout_doubled.patch`, 121.4 mV) must miss, and do.
+`tests/cases/sizing/step_sim.tcl` holds the model to account at slow_hot, 1.4 V, for the full step from rest. The second simulation is an ngspice transient of the same nodes. It uses the real `pass_array` and `follower_iso` subcircuits and every detector, leg, switch and copy device of the kit. The amplifier's outputs, the sink, the comparator, the bias sources and the capacitances that belong to no drawn device are the model's own currents (as behavioural sources with the same formulas and tables) and capacitances. Two things are set in the deck itself and never taken from the model, so that a model with the wrong step or the wrong output capacitor cannot agree with it. The load step is the one of the `undershoot` row, 0 to 10 mA with a 1 us edge, and the output capacitor is the `cmim_array` of `sizing/design.tcl`, 42 `cap_cmim` instances of 40 um by 40 um, each written out, with half the divider's capacitance beside them. Both start from the model's rest state. At commit a598bfa the model gives 147.5 mV at 57.8 ns after the edge starts, with `vout1` 516.6 mV down, and ngspice gives 160.5 mV at 60.9 ns and 502.9 mV (`tclsh tests/cases/sizing/step_sim.tcl sizing/lib/step.tcl OUT`). The undershoot, the time of the lowest `vout` and the fall of `vout1` must each agree within 10 %. Copies of the model with a 2 us edge (`tests/faults/sizing_step_edge_2us.patch`, 120.4 mV) or with twice the output capacitance (`tests/faults/sizing_step_cout_doubled.patch`, 121.4 mV) must miss, and do. These copies and the one without the `vout1` leg leave the deck unchanged, so they reuse the ngspice output of the same deck from the first run of the build (`build/tests/step_sim_cache/`).
 
 The ngspice figure is the nearer of the two to the circuit, because it carries the kit devices' own capacitances, and it lies past the 150 mV of the `undershoot` row. The second simulation therefore judges its own figure against 150 mV as well, against the pending list. Over the limit it is a miss, listed by the row `manlo:sizing:second_sim_undershoot` until the drawn transient paths meet the row at the transistor level, and a row with no miss under it fails the case. The design is not changed for it here, because the amplifier's transient paths are drawn and sized again against the `loadstep` bench. A planted copy of the model without the `vout1` leg (`tests/faults/sizing_step_no_vout1_leg.patch`) gives 144.4 mV at 57.8 ns with `vout1` only 334.6 mV down and must miss. Its undershoot misses by only 10.03 %, because at this point the follower turns on after the lowest `vout`, and the leg's effect before then reaches `vout` through `cc`. The fall of `vout1` is therefore compared as well.
 
