@@ -31,7 +31,7 @@ set error_limit 2.0
 
 proc usage {message} {
     puts stderr "sizing: $message"
-    puts stderr "usage: tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-corner NAME? ?-parts PART,...? ?-design FILE? ?-pending FILE? ?-devices FOLDER? ?-jobs N? ?-out FILE? ?-set NAME=VALUE ...?\n       tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-corner NAME? ?-parts PART,...? ?-design FILE? ?-pending FILE? -judge FILE\n       PART is one of loop steps startup budget fault"
+    puts stderr "usage: tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-corner NAME? ?-parts PART,...? ?-design FILE? ?-pending FILE? ?-devices FOLDER? ?-jobs N? ?-steps NAME,...? ?-out FILE? ?-set NAME=VALUE ...?\n       tclsh sizing/sizing.tcl ?-corners locked|crossings? ?-corner NAME? ?-parts PART,...? ?-design FILE? ?-pending FILE? -judge FILE\n       PART is one of loop steps startup budget fault"
     exit 2
 }
 
@@ -42,7 +42,8 @@ set out ""
 set judge ""
 set which locked
 set only_corner ""
-set jobs 2
+set jobs 3
+set step_filter {}
 set parts {loop steps startup budget fault}
 set settings {}
 if {[llength $argv] % 2} {
@@ -60,6 +61,7 @@ foreach {option value} $argv {
         -corner  { set only_corner $value }
         -parts   { set parts [split $value ,] }
         -jobs    { set jobs $value }
+        -steps   { set step_filter [split $value ,] }
         default  { usage "unknown option $option" }
     }
 }
@@ -115,7 +117,17 @@ foreach part $parts {
     }
 }
 dict set options parts $parts
-dict set options partial [expr {$only_corner ne "" || [llength $parts] < 5}]
+set step_names [lmap case [step::cases] {lindex $case 0}]
+foreach name $step_filter {
+    if {$name ni $step_names} {
+        usage "-steps takes names of step::cases ([join $step_names {, }]), not '$name'"
+    }
+}
+if {[llength $step_filter] > 0} {
+    set report::step_filter $step_filter
+    dict set options steps $step_filter
+}
+dict set options partial [expr {$only_corner ne "" || [llength $parts] < 5 || [llength $step_filter] > 0}]
 set corner_names [lmap corner $corners {dict get $corner name}]
 set points [expr {"loop" in $parts ? [report::expected_points $design $corners] : {}}]
 
@@ -134,7 +146,7 @@ if {[catch {
     }
     set devices [report::device_list $design]
 
-    # device data, one ngspice run per corner, two at a time
+    # device data, one ngspice run per corner, three at a time
     set runs {}
     foreach corner $corners {
         if {$devices_folder eq ""} {

@@ -3,6 +3,8 @@ namespace eval report {
     variable out ""
     variable lines {}
     variable misses 0
+    # the load steps a partial run is limited to, all of step::cases when empty
+    variable step_filter {}
 }
 
 proc report::open_out {file} {
@@ -366,6 +368,7 @@ proc report::transients {design corners parts} {
 # the transient paths' thresholds, every load step and the study of the detector's bias;
 # returns the step contexts for the start-up
 proc report::steps {design corners} {
+    variable step_filter
     # where each path fires: the detectors' and the comparator's thresholds from the n Vt of
     # their input devices, and the slowest fall that keeps the pull-down firing
     say "## transient paths"
@@ -393,6 +396,9 @@ proc report::steps {design corners} {
             set c [step::context $design $name $vin]
             dict set contexts $name $vin $c
             foreach case [step::cases] {
+                if {[llength $step_filter] > 0 && [lindex $case 0] ni $step_filter} {
+                    continue
+                }
                 set r [step::run_case $c $case]
                 say [format "step corner=%s vin=%s name=%s undershoot_mv=%.2f t_min_ns=%.1f overshoot_mv=%.2f follower_peak_ua=%.3f pulldown_peak_ua=%.2f vout1_low_v=%.4f gate_distance_mv=%.1f steps=%d" \
                     $name $vin [dict get $r name] [expr {1000 * [dict get $r undershoot]}] \
@@ -402,6 +408,10 @@ proc report::steps {design corners} {
             }
         }
     }
+    if {[llength $step_filter] > 0} {
+        return $contexts
+    }
+
     # the plan's bias of the pull-down stage, 2 uA, against the chosen one, on the full step
     say "## study: the pull-down detector stage at a 2 uA bias, the full step at 1.4 V"
     set study $design
@@ -608,7 +618,7 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     set undershoot_limit [expr {[dict exists $options undershoot_limit] ? [dict get $options undershoot_limit] : 150.0}]
     set startup_limit [expr {[dict exists $options startup_limit] ? [dict get $options startup_limit] : 150.0}]
     set final_limit [expr {[dict exists $options final_limit] ? [dict get $options final_limit] : 2.0}]
-    set step_names [lmap case [step::cases] {lindex $case 0}]
+    set step_names [expr {[dict exists $options steps] ? [dict get $options steps] : [lmap case [step::cases] {lindex $case 0}]}]
     set steps {}
     set startups {}
     set seen {}

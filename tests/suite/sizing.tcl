@@ -391,11 +391,12 @@ case sizing_unknown_setting -expect fail -says {-set needs name=value} -- \
     tclsh $sizing -set cc3=1e-12
 
 # a step that does not settle within its step count stops the run with a message: the design
-# with cc2 at 1.2 pF, whose step model rings without end at fast_cold, 3.3 V, and the design as
-# it is with a limit of 100 steps; only the steps of that corner and supply are run
+# with cc2 at 1.2 pF, whose step model rings without end at fast_cold, 3.3 V, in the step from
+# no load to 1 mA with a 10 us edge, and the design as it is with a limit of 100 steps; only
+# those steps of that corner and supply are run
 case sizing_design_cc2_1p2_rings -timeout 600 -expect fail \
     -says {sizing: FAIL: step: the run at fast_cold, 3\.3 V does not settle within 40000 steps} -- \
-    tclsh $sizing -set cc2=1.2e-12 -corner fast_cold -set supplies=3.3 -parts steps -out $out/cc2_1p2.txt
+    tclsh $sizing -set cc2=1.2e-12 -corner fast_cold -set supplies=3.3 -parts steps -steps small_1000u_10us -out $out/cc2_1p2.txt
 case sizing_step_limit -timeout 300 -expect fail \
     -says {sizing: FAIL: step: the run at typical, 1\.4 V does not settle within 100 steps} -- \
     tclsh $sizing -set step_limit=100 -corner typical -parts steps -out $out/step_limit.txt
@@ -418,6 +419,10 @@ case sizing_corner_unknown -expect fail -says {-corner nokit is not a corner of 
     tclsh $sizing -corner nokit -judge $good
 case sizing_jobs_garbled -expect fail -says {-jobs needs a whole number of 1 or more, not '0'} -- \
     tclsh $sizing -jobs 0 -judge $good
+case sizing_steps_unknown -expect fail -says {-steps takes names of step::cases \(full, .*\), not 'nokit'} -- \
+    tclsh $sizing -steps full,nokit -judge $good
+case sizing_steps_one -says {sizing: 2 steps, worst undershoot_mv=\S+ at typical:\S+:small_20u_1us, 0 over 150.*sizing: PARTIAL} -- \
+    tclsh $sizing -corner typical -parts steps -steps small_20u_1us -out $out/steps_one.txt
 
 # device data spoilt after a good run
 set messages {
