@@ -551,19 +551,30 @@ proc report::read_pending {file {prefix manlo:sizing} {others {manlo:sizing:seco
     return $keys
 }
 
-# Whether a pending KEY of PREFIX lists a miss of one of PARTS at one of CORNERS.
-proc report::in_scope {key prefix parts corners} {
+# Whether a pending KEY of PREFIX lists a miss of one of PARTS at one of CORNERS, SUPPLIES
+# and, for an undershoot, STEPS.
+proc report::in_scope {key prefix parts corners supplies steps} {
     set fields [split [string range $key [string length $prefix:] end] :]
     set parts_of {offset loop budget budget fault fault undershoot steps startup_overshoot startup startup_final startup}
     if {[dict exists $parts_of [lindex $fields 0]]} {
-        set part [dict get $parts_of [lindex $fields 0]]
-        set corner [lindex $fields 1]
+        set kind [lindex $fields 0]
+        set fields [lrange $fields 1 end]
     } else {
         # a margin miss: corner, supply, load
-        set part loop
-        set corner [lindex $fields 0]
+        set kind pm
     }
-    expr {$part in $parts && $corner in $corners}
+    lassign $fields corner vin name
+    set part [expr {$kind eq "pm" ? "loop" : [dict get $parts_of $kind]}]
+    if {$part ni $parts || $corner ni $corners} {
+        return 0
+    }
+    if {$kind in {budget fault}} {
+        return 1
+    }
+    if {$vin ni $supplies} {
+        return 0
+    }
+    expr {$kind ne "undershoot" || $name in $steps}
 }
 
 # the point lines a whole report must hold, as "corner=... vin=... iload=..."
@@ -952,7 +963,7 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     set unused 0
     foreach key $listed {
         # a partial run cannot see the misses of the parts and corners it left out
-        if {$partial && ![in_scope $key $prefix $parts $corner_names]} {
+        if {$partial && ![in_scope $key $prefix $parts $corner_names $supplies $step_names]} {
             continue
         }
         if {$key ni $used} {

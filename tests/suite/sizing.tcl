@@ -411,6 +411,15 @@ case sizing_partial_budget_unused -expect fail \
            echo 'manlo:sizing:budget:typical  no miss stands here' >> $out/pending_partial.txt &&\
            echo 'manlo:sizing:budget:slow_hot  outside this run' >> $out/pending_partial.txt &&\
            tclsh $sizing -corner typical -parts budget -pending $out/pending_partial.txt -out $out/partial_budget.txt"
+case sizing_partial_step_outside -says {sizing: PARTIAL, 0 listed misses in steps at typical} -- \
+    sh -c "cp signoff/pending $out/pending_step_outside.txt &&\
+           echo 'manlo:sizing:undershoot:typical:1.4:full  a step this run leaves out' >> $out/pending_step_outside.txt &&\
+           echo 'manlo:sizing:undershoot:typical:3.3:small_20u_1us  a supply this run leaves out' >> $out/pending_step_outside.txt &&\
+           tclsh $sizing -corner typical -set supplies=1.4 -parts steps -steps small_20u_1us -pending $out/pending_step_outside.txt -out $out/step_outside.txt"
+case sizing_partial_step_unused -expect fail -says {UNUSED pending row manlo:sizing:undershoot:typical:1\.4:small_20u_1us:} -- \
+    sh -c "cp signoff/pending $out/pending_step_unused.txt &&\
+           echo 'manlo:sizing:undershoot:typical:1.4:small_20u_1us  no miss stands here' >> $out/pending_step_unused.txt &&\
+           tclsh $sizing -corner typical -set supplies=1.4 -parts steps -steps small_20u_1us -pending $out/pending_step_unused.txt -out $out/step_unused.txt"
 case sizing_parts_unknown -expect fail -says {-parts takes loop, steps, startup, budget and fault, not 'nokit'} -- \
     tclsh $sizing -parts loop,nokit -judge $good
 case sizing_parts_twice -expect fail -says {-parts needs a list of distinct parts, not 'loop,loop'} -- \

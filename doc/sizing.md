@@ -75,7 +75,7 @@ The judge reads the whole report. Every fixed point of the design (each corner, 
 
 Figures that no working model can give stop the judge as well. Every figure must be finite (`1e999` reads as a number in Tcl and is refused), a margin must lie within ±180°, no current, undershoot, overshoot or budget may be negative, and a fault band's low end may not lie above its high end. `tclsh sizing/sizing.tcl -judge FILE` judges a saved report the same way, and `-pending FILE` reads another pending list, which the tests use. The row `manlo:sizing:second_sim_undershoot` belongs to the step model's second simulation (see "Second simulation") and is left alone by the report's judge.
 
-The tests of planted designs run only the part of the script that they need. `-corner NAME` runs one corner, `-parts loop,steps,startup,budget,fault` runs some of the report's parts, and `-steps NAME,...` runs only the named load steps. Such a partial run judges what it ran and ends with `sizing: PARTIAL` (or `sizing: FAIL`), never with `PASS` or `OPEN`, and a pending row of a part or corner it left out is not called unused. `make sizing` always runs the whole report.
+The tests of planted designs run only the part of the script that they need. `-corner NAME` runs one corner, `-parts loop,steps,startup,budget,fault` runs some of the report's parts, and `-steps NAME,...` runs only the named load steps. Such a partial run judges what it ran and ends with `sizing: PARTIAL` (or `sizing: FAIL`), never with `PASS` or `OPEN`, and a pending row of a part, corner, supply end or load step it left out is not called unused. `make sizing` always runs the whole report.
 
 ## Mode boundaries
 
@@ -315,7 +315,7 @@ Without the fault, 3 sigma is 0.43 %, 0.44 % and 0.42 % of 1.2 V. At fast_cold t
 
 `tests/suite/sizing.tcl` judges the report that the build has just written, holds it to the hand-worked point (its loop and its balance) and to the two hand-worked thesis forms, and checks the fault step against its second simulation. A copy of the design whose sink is ten times larger must fail the hand-worked balance (its loop at slow_hot alone), and a copy whose second output is a thousandth of the first stage, with the sink always on, must stop the run at a point that has no balance. The bisection is tested on made-up modes with one change, two changes and none in an interval, and the pick of the side with the least margin in both orders.
 
-The judge is tested on two saved reports of commit 6b7597d, the whole report of `make sizing` and the loop part of a copy of the design with `cc` at 0.2 pF (22 margin misses at 2 mA and above, worst 1.13° at fast_cold, 1.4 V, 10 mA), each with planted edits made by `tests/cases/sizing/judge_case.tcl`. The saved report of `-set cc2=1.2e-12` used before could not be made again: with `cc2` at 1.2 pF the step model rings without end at fast_cold, 3.3 V, and that run is now a case of its own that must stop with its message. The edits put each verdict at its limit: a margin of 44.9° fails and one of 45.1° passes, at a fixed point and at the boundary, an input error of 1.01 mV or -1.01 mV fails and one of 0.99 mV or -0.99 mV passes, a budget of 20.1 uA fails and one of 19.9 uA passes, and a fault band reaching 1.99 % or -1.99 % is a miss while one reaching 2.01 % or -2.01 % is not. An undershoot of 149.9 mV passes and one of 150.1 mV fails, and so do a start-up overshoot of 149.9 mV and 150.1 mV, while a final error of 1.99 % or -1.99 % passes and one of 2.01 % or -2.01 % fails. An undershoot miss listed by its own row passes as listed. The worst point, the worst input error, the worst budget, the worst undershoot and the worst final error must be found whether they come first or last. A garbled undershoot or final error, a missing or unknown step line, a step given twice and a missing start-up line must fail. An indented point line, a report without the slow_hot points, without its fault lines or two budget lines, with a point or a boundary given twice, a corner the design does not name, a garbled margin or input error, a missing boundary, a boundary outside its interval or where the modes do not change, or a garbled boundary must fail, and so must a missing report. An input-error miss listed by its own row passes as listed. Fault bands planted inside ±2 % at typical and slow_hot must fail while fast_cold stays listed. A pending row with no miss under it, a pattern or a garbled row, and a missing pending list also fail. The far side of a boundary fails at 44.9° and passes at 45.1°, fails at 1.01 mV and -1.01 mV and passes at 0.99 mV, and a far-side miss listed by its own row passes as listed. A margin of `1e999` on a point line, `1e999` as either end of a fault band or as a step's time, a margin of 412.5°, 180.1° or -180.1° (at a point or on the far side), a negative undershoot, overshoot, start-up overshoot, budget, branch current or sink current, and a fault band upside down must each stop the judge, while an undershoot of 0 passes and a margin of -179.9° is an ordinary miss. A thesis form that is missing, given twice, garbled, with a zero pole, of an unknown equation, of the wrong equation for its point's mode, or at a point the design does not have must fail, and a form without a crossover (`none`) passes. The saved cross-corner report of commit 6b7597d passes as OPEN with its `manlo:crossing:` rows and fails without them. The loop of a copy of the design with `cc` at 0.2 pF must fail, and its saved report judged with a copy of the pending list that lists one of its misses turns that one into a listed miss while the judge still fails on the others. Eight kinds of spoilt device data, among them a drain sweep with a lost row and the pull-down detector's grid with a garbled or a lost row, must each stop the run with their own message. So must the steps at typical with a limit of 100 steps for the step model, and the step from no load to 1 mA with a 10 us edge at fast_cold, 3.3 V of the design with `cc2` at 1.2 pF, which rings without end. Partial runs are tested as well: a run of the loop and the fault at fast_cold ends PARTIAL with the fast_cold fault band listed, a budget row at typical with no miss fails as unused while the same row at slow_hot is left alone, a run of one load step at typical prints that step at both supply ends and ends PARTIAL, and an unknown part, a part twice, an unknown corner, an unknown load step and a job count of 0 stop the script.
+The judge is tested on two saved reports of commit 6b7597d, the whole report of `make sizing` and the loop part of a copy of the design with `cc` at 0.2 pF (22 margin misses at 2 mA and above, worst 1.13° at fast_cold, 1.4 V, 10 mA), each with planted edits made by `tests/cases/sizing/judge_case.tcl`. The saved report of `-set cc2=1.2e-12` used before could not be made again: with `cc2` at 1.2 pF the step model rings without end at fast_cold, 3.3 V, and that run is now a case of its own that must stop with its message. The edits put each verdict at its limit: a margin of 44.9° fails and one of 45.1° passes, at a fixed point and at the boundary, an input error of 1.01 mV or -1.01 mV fails and one of 0.99 mV or -0.99 mV passes, a budget of 20.1 uA fails and one of 19.9 uA passes, and a fault band reaching 1.99 % or -1.99 % is a miss while one reaching 2.01 % or -2.01 % is not. An undershoot of 149.9 mV passes and one of 150.1 mV fails, and so do a start-up overshoot of 149.9 mV and 150.1 mV, while a final error of 1.99 % or -1.99 % passes and one of 2.01 % or -2.01 % fails. An undershoot miss listed by its own row passes as listed. The worst point, the worst input error, the worst budget, the worst undershoot and the worst final error must be found whether they come first or last. A garbled undershoot or final error, a missing or unknown step line, a step given twice and a missing start-up line must fail. An indented point line, a report without the slow_hot points, without its fault lines or two budget lines, with a point or a boundary given twice, a corner the design does not name, a garbled margin or input error, a missing boundary, a boundary outside its interval or where the modes do not change, or a garbled boundary must fail, and so must a missing report. An input-error miss listed by its own row passes as listed. Fault bands planted inside ±2 % at typical and slow_hot must fail while fast_cold stays listed. A pending row with no miss under it, a pattern or a garbled row, and a missing pending list also fail. The far side of a boundary fails at 44.9° and passes at 45.1°, fails at 1.01 mV and -1.01 mV and passes at 0.99 mV, and a far-side miss listed by its own row passes as listed. A margin of `1e999` on a point line, `1e999` as either end of a fault band or as a step's time, a margin of 412.5°, 180.1° or -180.1° (at a point or on the far side), a negative undershoot, overshoot, start-up overshoot, budget, branch current or sink current, and a fault band upside down must each stop the judge, while an undershoot of 0 passes and a margin of -179.9° is an ordinary miss. A thesis form that is missing, given twice, garbled, with a zero pole, of an unknown equation, of the wrong equation for its point's mode, or at a point the design does not have must fail, and a form without a crossover (`none`) passes. The saved cross-corner report of commit 6b7597d passes as OPEN with its `manlo:crossing:` rows and fails without them. The loop of a copy of the design with `cc` at 0.2 pF must fail, and its saved report judged with a copy of the pending list that lists one of its misses turns that one into a listed miss while the judge still fails on the others. Eight kinds of spoilt device data, among them a drain sweep with a lost row and the pull-down detector's grid with a garbled or a lost row, must each stop the run with their own message. So must the steps at typical with a limit of 100 steps for the step model, and the step from no load to 1 mA with a 10 us edge at fast_cold, 3.3 V of the design with `cc2` at 1.2 pF, which rings without end. Partial runs are tested as well: a run of the loop and the fault at fast_cold ends PARTIAL with the fast_cold fault band listed, a budget row at typical with no miss fails as unused while the same row at slow_hot is left alone, a run of one load step at typical prints that step at both supply ends and ends PARTIAL, an undershoot row of a step or supply end that a run leaves out is left alone while one of the step it ran fails as unused, and an unknown part, a part twice, an unknown corner, an unknown load step and a job count of 0 stop the script.
 
 `tests/suite/sizing_devices.tcl` holds the rppd unit's capacitance from the device deck (2.970 fF at typical) to a second ngspice run, in which each end of the unit has its own AC source, and to the kit's model card by hand (area and perimeter capacitance of both ends), each within 5 %. A copy of the deck generator patched to ground one end (`tests/faults/sizing_rppd_one_end.patch`) reads 1.485 fF and must fail. `tests/suite/sizing_math.tcl` checks the root finder and the margin routine on hand-worked loops: a two-pole loop, a three-pole loop with a negative margin (-72.78°, never wrapped to a positive figure), a loop with positive feedback, two crossings, no crossing and a pole at the origin.
 
