@@ -9,6 +9,18 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
    * - run
      - commit
      - wall time
+   * - ``bash .ci/run`` (build with the sizing report, its step model and three device decks at a time on one thread each, and the pictures, 570 own tests with the planted designs run only in the corner and part their tests need, both sign-off runs with ten drawn primitives, 120 pair samples and four primitive faults)
+     - 93acf07
+     - 773 s
+   * - build and own tests, the part of the same ``bash .ci/run`` from its start to the tests' summary
+     - 93acf07
+     - 682 s
+   * - ``bash .ci/run`` (as above with two device decks at a time, and the ringing ``cc2`` copy running all its load steps at fast_cold and 3.3 V)
+     - fea59e4
+     - 959 s
+   * - build and own tests, the part of the same run from its start to the tests' summary
+     - fea59e4
+     - 881 s
    * - ``bash .ci/run`` (build with the sizing report and its step model, and the pictures, 470 own tests with five whole sizing runs of planted designs, the step model's second simulation and hand checks, both sign-off runs with ten drawn primitives, 120 pair samples and four primitive faults)
      - a3ac407
      - 1135 s
@@ -36,5 +48,7 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
    * - ``signoff run signoff/ldo.toml`` (no bench or layout yet)
      - 646aa50
      - 0.7 s
+
+The wall time of every test case is in ``build/tests/times.txt`` after a run. At 93acf07 the slowest are the second simulation of the step model (34 s), the ringing ``cc2`` copy (22 s) and the loop of the ``cc`` 0.2 pF copy (19 s), and the build spends 5 min 18 s on the sizing report with its device decks. The build took 6 min 1 s at ce4409d and 7 min 4 s at fea59e4 with the same build sources, so a time can vary by about 15 % from run to run on this machine.
 
 The LDO's own run is not timed yet, because it has no bench. Its first extracted ``loadstep`` run and one Monte Carlo sample will be timed and scaled by the run count before more is added.
