@@ -2,28 +2,11 @@
 # load steps and start-up from the step model, current budget and the input-pair fault
 # prediction.
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {poly margin devices balance loop step budget report} {
+foreach library {poly margin devices balance loop step budget report corners} {
     source [file join $root sizing lib $library.tcl]
 }
-
-# locked corners
-set corners {
-    {name typical process tt temp 27}
-    {name slow_hot process ss temp 125 res wcs cap wcs}
-    {name fast_cold process ff temp -40 res bcs cap bcs}
-}
-# cross corners of `make crossings`: temperature crossed with the process, the passives
-# crossed with the process, and the two skewed processes at both temperatures
-set crossing_corners {
-    {name ss_cold process ss temp -40 res wcs cap wcs}
-    {name ff_hot process ff temp 125 res bcs cap bcs}
-    {name sf_cold process sf temp -40}
-    {name sf_hot process sf temp 125}
-    {name fs_cold process fs temp -40}
-    {name fs_hot process fs temp 125}
-    {name ss_hot_bcs process ss temp 125 res bcs cap bcs}
-    {name ff_cold_wcs process ff temp -40 res wcs cap wcs}
-}
+set corners $corners::locked
+set crossing_corners $corners::crossings
 set pm_limit 45.0
 set offset_limit 1.0
 set budget_limit 20e-6
@@ -44,7 +27,7 @@ set which locked
 set only_corner ""
 set jobs 3
 set step_filter {}
-set parts {loop steps startup budget fault}
+set parts $report::parts
 set settings {}
 if {[llength $argv] % 2} {
     usage "options come in pairs: $argv"
@@ -112,7 +95,7 @@ if {[llength $parts] == 0 || [llength [lsort -unique $parts]] != [llength $parts
     usage "-parts needs a list of distinct parts, not '[join $parts ,]'"
 }
 foreach part $parts {
-    if {$part ni {loop steps startup budget fault}} {
+    if {$part ni $report::parts} {
         usage "-parts takes loop, steps, startup, budget and fault, not '$part'"
     }
 }
@@ -127,7 +110,7 @@ if {[llength $step_filter] > 0} {
     set report::step_filter $step_filter
     dict set options steps $step_filter
 }
-dict set options partial [expr {$only_corner ne "" || [llength $parts] < 5 || [llength $step_filter] > 0}]
+dict set options partial [expr {$only_corner ne "" || [llength $parts] < [llength $report::parts] || [llength $step_filter] > 0}]
 set corner_names [lmap corner $corners {dict get $corner name}]
 set points [expr {"loop" in $parts ? [report::expected_points $design $corners] : {}}]
 

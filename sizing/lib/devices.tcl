@@ -152,7 +152,7 @@ proc devices::run {folder deck names} {
 
 # Runs the decks of RUNS, each {folder deck names}, JOBS at a time, each where it has not
 # run already with the same text and left its data.
-proc devices::run_all {runs {jobs 2}} {
+proc devices::run_all {runs jobs} {
     set waiting {}
     foreach run $runs {
         lassign $run folder deck names

@@ -3,7 +3,9 @@ namespace eval report {
     variable out ""
     variable lines {}
     variable misses 0
-    # the load steps a partial run is limited to, all of step::cases when empty
+    # the parts of a whole report, and the load steps a partial run is limited to (all of
+    # step::cases when empty)
+    variable parts {loop steps startup budget fault}
     variable step_filter {}
 }
 
@@ -194,8 +196,8 @@ proc report::loop_lines {design corner vin} {
     }
 }
 
-# The whole report, or the PARTS of it that a test needs (of loop steps startup budget fault).
-proc report::run {design corners {parts {loop steps startup budget fault}}} {
+# The whole report, or the PARTS of it that a test needs.
+proc report::run {design corners parts} {
     set loads [dict get $design loads]
     set supplies [dict get $design supplies]
     say "# manlo LDO sizing report"
@@ -612,9 +614,8 @@ proc report::judge {lines points corner_names listed pm_limit budget_limit error
     variable misses
     set misses 0
     set prefix [dict get $options prefix]
-    set all_parts {loop steps startup budget fault}
-    set parts [expr {[dict exists $options parts] ? [dict get $options parts] : $all_parts}]
-    set partial [expr {[dict exists $options partial] ? [dict get $options partial] : [llength $parts] < [llength $all_parts]}]
+    set parts [expr {[dict exists $options parts] ? [dict get $options parts] : $report::parts}]
+    set partial [expr {[dict exists $options partial] && [dict get $options partial]}]
     # a kind is judged only where its part was run
     set kinds {}
     foreach kind [dict get $options kinds] {

@@ -18,7 +18,7 @@ case startup_long_no_rail_tables -timeout 120 -says $settles -- \
 # refused arguments
 case startup_long_missing -expect fail -says {startup_long: FAIL: no step library} -- \
     tclsh $long -step $cases/nokit_step.tcl slow_hot 3.3 5e-3 100e-6
-case startup_long_no_corner -expect fail -says {startup_long: FAIL: no corner nokit in sizing\.tcl} -- \
+case startup_long_no_corner -expect fail -says {startup_long: FAIL: corners: no corner nokit, only typical, slow_hot, fast_cold, ss_cold} -- \
     tclsh $long nokit 3.3 5e-3 100e-6
 case startup_long_garbled_time -expect fail -says {startup_long: FAIL: SAMPLE_S is '1OOe-6', not a positive number} -- \
     tclsh $long slow_hot 3.3 5e-3 1OOe-6

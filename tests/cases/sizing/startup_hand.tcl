@@ -5,7 +5,7 @@
 # that within 10 %, and the gate must rise at vin's rate within 10 % as well.
 set script startup_hand
 set usage STEP_LIBRARY
-set corner {name slow_hot process ss temp 125 res wcs cap wcs}
+set corner_name slow_hot
 source [file join [file dirname [info script]] step_setup.tcl]
 
 set ramp 3.3

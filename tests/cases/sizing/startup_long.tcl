@@ -47,27 +47,6 @@ foreach setting [lrange $words 4 end] {
     lappend overrides $key $value
 }
 
-# The corners are those of sizing.tcl, read from its text because sourcing it would run it.
-set file [open [file join $root sizing sizing.tcl] r]
-set text [read $file]
-close $file
-set known {}
-foreach list {corners crossing_corners} {
-    if {![regexp "\nset $list \\{\n(.*?)\n\\}" $text -> body] || [catch {llength $body}]} {
-        fail "sizing.tcl sets no $list list"
-    }
-    lappend known {*}$body
-}
-set corner ""
-foreach entry $known {
-    if {[dict get $entry name] eq $corner_name} {
-        set corner $entry
-    }
-}
-if {$corner eq ""} {
-    fail "no corner $corner_name in sizing.tcl ([join [lmap entry $known {dict get $entry name}] {, }])"
-}
-
 set argv [list $library]
 set usage STEP_LIBRARY
 source [file join [file dirname [info script]] step_setup.tcl]

@@ -1,5 +1,6 @@
-# The start that step_sim.tcl and startup_hand.tcl share. The sourcing script sets SCRIPT (its
-# own name), USAGE (its arguments, STEP_LIBRARY first, optional ones as ?NAME?) and CORNER;
+# The start that step_sim.tcl, startup_hand.tcl and startup_long.tcl share. The sourcing
+# script sets SCRIPT (its own name), USAGE (its arguments, STEP_LIBRARY first, optional ones as
+# ?NAME?) and CORNER_NAME;
 # this defines fail, sources the sizing libraries with the step library given, and loads the
 # corner's device data from build/sizing/<corner>, where make sizing leaves it.
 proc fail {message} {
@@ -20,11 +21,14 @@ if {![file readable $library]} {
 if {![info exists env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
-foreach name {poly margin devices balance loop budget report} {
+foreach name {poly margin devices balance loop budget report corners} {
     source [file join $root sizing lib $name.tcl]
 }
 source $library
 source [file join $root sizing design.tcl]
+if {[catch {corners::named $corner_name} corner]} {
+    fail $corner
+}
 
 # The deck is the one sizing.tcl writes, so that devices::run finds the build's data and runs
 # nothing. Without a build it runs the deck there, as make sizing would.

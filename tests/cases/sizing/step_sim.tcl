@@ -2,7 +2,7 @@
 # step from rest, and the transient's own undershoot against the undershoot row
 set script step_sim
 set usage "STEP_LIBRARY OUT_FOLDER ?PENDING?"
-set corner {name slow_hot process ss temp 125 res wcs cap wcs}
+set corner_name slow_hot
 set vin 1.4
 source [file join [file dirname [info script]] step_setup.tcl]
 source [file join [file dirname [info script]] second_sim_verdict.tcl]
@@ -62,7 +62,7 @@ set x "tanh([get atanh_rest]+[get beta]*(v(vout)-[get vout_rest])/(2*[get nvt_pa
 set fired "[get cmp_tail]*max(0,(exp(min(50,([get beta]*v(vout)-[get vref])/[get nvt_cmp]))/[get cmp_ratio]-1)/(exp(min(50,([get beta]*v(vout)-[get vref])/[get nvt_cmp]))/[get cmp_ratio]+1))"
 
 set lines [list "* step model check at slow_hot, 1.4 V, the full step from rest (written by tests/cases/sizing/step_sim.tcl)"]
-lappend lines {*}[devices::libs $corner] ".temp 125" ".option seed=1"
+lappend lines {*}[devices::libs $corner] ".temp [dict get $corner temp]" ".option seed=1"
 lappend lines ".include [file join $root schematic pass_array.spice]" ".include [file join $root schematic follower_iso.spice]"
 lappend lines "vin vin 0 $vin" "vsense vin vinp 0" "xpass vinp gate vout pass_array" "xfollower vin vout1 gate 0 follower_iso"
 # output capacitance: the cmim array of the design, one instance per unit, and half the

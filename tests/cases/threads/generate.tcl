@@ -21,13 +21,10 @@ switch -- $kind {
             fail "no devices file $devices_file"
         }
 
-        # the locked corners of sizing/sizing.tcl and the device list of sizing/design.tcl
-        set corners {
-            {name typical process tt temp 27}
-            {name slow_hot process ss temp 125 res wcs cap wcs}
-            {name fast_cold process ff temp -40 res bcs cap bcs}
-        }
+        # the locked corners and the device list of sizing/design.tcl
         if {[catch {
+            source [file join $root sizing lib corners.tcl]
+            set corners $corners::locked
             source $devices_file
             source [file join $root sizing lib report.tcl]
             source [file join $root sizing design.tcl]
