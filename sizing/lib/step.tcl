@@ -677,15 +677,21 @@ proc step::run_case {c case} {
 # their rest; it runs 1 ms past the ramp. Returns the overshoot above the set value, the
 # largest error of the last 50 us in percent, and the gate's distance below vin at the end of
 # the ramp.
-proc step::startup {c ramp} {
+# The start of a start-up to RAMP: {initial state, vin wave, end of the ramp, time skipped}.
+# The ramp runs from 0 in 100 us, and the model starts where it reaches 1.0 V.
+proc step::startup_start {c ramp} {
     set length 100e-6
     set start [expr {1.0 / $ramp * $length}]
     set vin0 1.0
-    set end [expr {$length + 1e-3}]
     set y0 [list $vin0 0.0 0.0 [dict get $c rest_sense_down] [dict get $c rest_out_down] \
         [dict get $c rest_sense_up] [expr {$vin0 - [dict get $c rest_out_up_drop]}]]
-    set vin_wave [list 0 $vin0 [expr {$length - $start}] $ramp]
     set ramp_end [expr {$length - $start}]
+    list $y0 [list 0 $vin0 $ramp_end $ramp] $ramp_end $start
+}
+
+proc step::startup {c ramp} {
+    lassign [startup_start $c $ramp] y0 vin_wave ramp_end start
+    set end [expr {100e-6 + 1e-3}]
     set result [integrate $c $y0 {0 0} $vin_wave [expr {$end - $start}] [list $ramp_end] $::step::watch \
         [expr {$end - $start - 50e-6}] 1e-6]
     set set_value [dict get $c vout_rest]

@@ -79,19 +79,13 @@ puts "corner $corner_name, ramp to $ramp V, run to [format %g [expr {1e6 * $end}
 puts [format "DC balance at no load: vout %.5f V (x %.5f, input error %.4f mV); comparator threshold %+.3f %%" \
     $level [dict get $point x] [expr {1e3 * [dict get $point offset]}] $threshold_pct]
 
-# Start-up as step::startup, with vin ramped from 0 in 100 us and the model started at 1.0 V,
-# run on to END_S after the ramp.
-set length 100e-6
-set start [expr {1.0 / $ramp * $length}]
-set ramp_end [expr {$length - $start}]
-set vin0 1.0
-set y0 [list $vin0 0.0 0.0 [dict get $c rest_sense_down] [dict get $c rest_out_down] \
-    [dict get $c rest_sense_up] [expr {$vin0 - [dict get $c rest_out_up_drop]}]]
+# start-up as step::startup, run on to END_S after the ramp
+lassign [step::startup_start $c $ramp] y0 vin_wave ramp_end
 set marks {}
 for {set k 1} {$k * $sample <= $end * (1 + 1e-9)} {incr k} {
     lappend marks [expr {$ramp_end + $k * $sample}]
 }
-if {[catch {step::integrate $c $y0 {0 0} [list 0 $vin0 $ramp_end $ramp] [expr {$ramp_end + $end}] \
+if {[catch {step::integrate $c $y0 {0 0} $vin_wave [expr {$ramp_end + $end}] \
         [list $ramp_end {*}$marks] {} Inf 1e-6} result]} {
     fail "the run did not finish: $result"
 }
