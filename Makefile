@@ -6,10 +6,12 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
 CELLS = pass_array guard_ring_sub guard_ring_nwell follower_iso diff_pair_cc diff_pair_cc_small \
-        cascode_mirror_n1 cascode_mirror_n4 cascode_mirror_p1 cascode_mirror_p4
+        cascode_mirror_n1 cascode_mirror_n4 cascode_mirror_p1 cascode_mirror_p4 \
+        cmim_array cmim_array_small rppd_ladder rppd_ladder_small
 GDS = $(CELLS:%=build/gds/%.gds)
 PICTURES = $(CELLS:%=doc/pictures/%.png)
-LAYOUT_SOURCES = layout/cells.tcl layout/make_cell.tcl $(wildcard layout/lib/*.tcl) $(wildcard layout/primitives/*.tcl)
+LAYOUT_SOURCES = layout/cells.tcl layout/make_cell.tcl layout/extblock.py $(wildcard layout/lib/*.tcl) \
+                 $(wildcard layout/primitives/*.tcl)
 
 .PHONY: all gds pictures sizing structure test check signoff mc crossings datasheet clean
 .DELETE_ON_ERROR:
@@ -24,6 +26,7 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 	  -rcfile $(MAGICRC) ../../../layout/make_cell.tcl > make_cell.out 2>&1 \
 	  || { tail -20 make_cell.out; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+	$(PYTHON) layout/extblock.py $@
 
 # layout pictures for the documents
 pictures: $(PICTURES)

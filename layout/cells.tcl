@@ -10,4 +10,8 @@ set cells {
     cascode_mirror_n4  {cascode_mirror polarity n ratio 4 w 10 l 2 wc 20 lc 4 dummies 1}
     cascode_mirror_p1  {cascode_mirror polarity p ratio 1 w 10 l 2 wc 20 lc 4 dummies 1}
     cascode_mirror_p4  {cascode_mirror polarity p ratio 4 w 10 l 2 wc 20 lc 4 dummies 1}
+    cmim_array         {cmim_array rows 6 columns 7 size 40}
+    cmim_array_small   {cmim_array rows 2 columns 2 size 10}
+    rppd_ladder        {rppd_ladder units 228 rows 6 w 1 l 20 taps {190}}
+    rppd_ladder_small  {rppd_ladder units 12 rows 2 w 1 l 4 taps {10}}
 }

@@ -69,7 +69,7 @@ proc run_folder {folder logs} {
 }
 
 # Writes a run deck: models, corner and parameters of our own, then a bench deck without its
-# title and end.
+# title and end. A corner with res or cap keys also gets the kit's resistor or capacitor corner.
 proc write_deck {out title corner bench params include} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set file [open $bench r]
@@ -78,6 +78,11 @@ proc write_deck {out title corner bench params include} {
     set deck [open $out w]
     puts $deck "* $title"
     puts $deck ".lib [file join $models cornerMOShv.lib] mos_[dict get $corner process]"
+    foreach {key library} {res cornerRES.lib cap cornerCAP.lib} {
+        if {[dict exists $corner $key]} {
+            puts $deck ".lib [file join $models $library] ${key}_[dict get $corner $key]"
+        }
+    }
     puts $deck ".temp [dict get $corner temp]"
     puts $deck ".option seed=1"
     puts $deck ".param vdd=[dict get $corner vdd]"
