@@ -94,6 +94,17 @@ proc check_arguments {generator parameters} {
             return [list mirror --ratio [dict get $parameters ratio] \
                         --polarity [dict get $parameters polarity] --rings]
         }
+        cmim_array {
+            require $parameters rows columns size
+            return [list cmim_array --rows [dict get $parameters rows] \
+                        --columns [dict get $parameters columns] --size [dict get $parameters size]]
+        }
+        rppd_ladder {
+            require $parameters units rows w l taps
+            return [list rppd_ladder --units [dict get $parameters units] \
+                        --rows [dict get $parameters rows] --w [dict get $parameters w] \
+                        --l [dict get $parameters l] --taps {*}[dict get $parameters taps]]
+        }
     }
     return {}
 }

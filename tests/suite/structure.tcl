@@ -331,9 +331,13 @@ case structure_unknown_check -expect fail -says {invalid choice} -- \
 
 # run over a cell list
 # The matched stand-ins in cells/ carry no tap rings, and the run asks for rings on the matched
-# cells, so exactly those six fail while the four others pass.
+# cells, so exactly those six fail while the eight others pass. The descriptions cannot draw MIM
+# or PolyRes, so the capacitor arrays and ladders stand in as copies of the built GDS.
+case structure_run_planted_copies -- \
+    cp build/gds/cmim_array.gds build/gds/cmim_array_small.gds build/gds/rppd_ladder.gds \
+    build/gds/rppd_ladder_small.gds $planted/cells
 case structure_run_planted -expect fail \
-    -says {diff_pair_cc: no closed substrate ring around every gate.*cascode_mirror_n4: no closed isolating n-well ring around the cascode row.*verdict: structure fails, 10 cell\(s\) checked, failed: diff_pair_cc, diff_pair_cc_small, cascode_mirror_n1, cascode_mirror_n4, cascode_mirror_p1, cascode_mirror_p4\n} -- \
+    -says {diff_pair_cc: no closed substrate ring around every gate.*cascode_mirror_n4: no closed isolating n-well ring around the cascode row.*rppd_ladder_small: passes\nverdict: structure fails, 14 cell\(s\) checked, failed: diff_pair_cc, diff_pair_cc_small, cascode_mirror_n1, cascode_mirror_n4, cascode_mirror_p1, cascode_mirror_p4\n} -- \
     tclsh checks/run_structure.tcl --gds $planted/cells
 case structure_run_ring_deleted -expect fail -says {follower_iso: no closed substrate ring} -- \
     tclsh checks/run_structure.tcl --cells tests/cases/structure/fault_cells.tcl --gds $planted/fault
@@ -341,7 +345,7 @@ case structure_run_gds_missing -expect fail -says {pass_array: \S+/nowhere/pass_
     tclsh checks/run_structure.tcl --gds $planted/nowhere
 case structure_run_no_cell_list -expect fail -says {cannot read the cell list} -- \
     tclsh checks/run_structure.tcl --cells $planted/no_cells.tcl
-case structure_run_unchecked_cell -expect fail -says {rppd_ladder: no structure check for rppd_ladder} -- \
+case structure_run_unchecked_cell -expect fail -says {unchecked_block: no structure check for unchecked_block} -- \
     tclsh checks/run_structure.tcl --cells tests/cases/structure/unchecked_cells.tcl --gds $planted/cells
 case structure_run_pair_no_units -expect fail -says {diff_pair_cc: cannot check, no units in the cell list} -- \
     tclsh checks/run_structure.tcl --cells $planted/list_pair_no_units.tcl --gds $planted/cells
@@ -354,7 +358,7 @@ case structure_run_unknown_option -expect fail -says {unknown option} -- \
     tclsh checks/run_structure.tcl --cell layout/cells.tcl
 
 # cells built by make
-case structure_cells -says {verdict: structure passes, 10 cell} -- \
+case structure_cells -says {verdict: structure passes, 14 cell} -- \
     tclsh checks/run_structure.tcl
 # Hand count on guard_ring_sub (box 0 0 20 20): the contact centre line is
 # the box plus the 0.5 um band, 20.5 um, rounded up to whole 0.34 um
@@ -434,3 +438,242 @@ case structure_cut_unknown_layer -expect fail -says {unknown layer Metal9} -- \
 # a missing corner contact leaves one pitch along the ring
 case structure_ring_corner_contact_missing -expect fail -says {contact gap 0\.520 um} -- \
     {*}$structure_py $planted/ring_sub_corner_drop.gds sub_ring --box 0 0 9.7 9.7
+
+# capacitor array, built cells
+# Hand count on cmim_array_small: 2 x 2 units of 10 um on a 12.2 um pitch (the 10 um MIM, a
+# 0.6 um Metal5 rim on each side and the 1 um gap), centred at (0, 0), (12.2, 0), (0, 12.2) and
+# (12.2, 12.2). That is 4 x 10 x 10 = 400 um2 of MIM, all four top plates on top and all four
+# bottom plates on bot.
+case structure_cmim_array_small \
+    -says {units = 4 \(expected 2 x 2 = 4\)\nunit grid = 2 rows x 2 columns\nunit size = 10\.000 x 10\.000 um \(expected 10\.000 um square\)\nMIM area = 400\.000 um2\nunits with the top plate on top = 4 of 4\nunits with the bottom plate on bot = 4 of 4\nverdict: cmim_array passes} -- \
+    {*}$structure_py build/gds/cmim_array_small.gds cmim_array --rows 2 --columns 2 --size 10
+# 6 x 7 = 42 units of 40 um, 42 x 1600 = 67200 um2
+case structure_cmim_array \
+    -says {units = 42 .*unit grid = 6 rows x 7 columns\nunit size = 40\.000 x 40\.000 um .*MIM area = 67200\.000 um2\n.*top = 42 of 42\n.*bot = 42 of 42\nverdict: cmim_array passes} -- \
+    {*}$structure_py build/gds/cmim_array.gds cmim_array --rows 6 --columns 7 --size 40
+
+# capacitor array, asked wrong
+case structure_cmim_count_one_more -expect fail -says {4 MIM units drawn, expected 1 x 5 = 5} -- \
+    {*}$structure_py build/gds/cmim_array_small.gds cmim_array --rows 1 --columns 5 --size 10
+case structure_cmim_count_one_fewer -expect fail -says {4 MIM units drawn, expected 1 x 3 = 3} -- \
+    {*}$structure_py build/gds/cmim_array_small.gds cmim_array --rows 1 --columns 3 --size 10
+case structure_cmim_grid_asked_wrong -expect fail \
+    -says {units = 4 \(expected 4 x 1 = 4\)\n.*units stand in 2 rows, expected 4\nfail: units stand in 2 columns, expected 1\n.*fails, 2 finding} -- \
+    {*}$structure_py build/gds/cmim_array_small.gds cmim_array --rows 4 --columns 1 --size 10
+case structure_cmim_size_asked_bigger -expect fail \
+    -says {4 unit\(s\) of 10\.000 x 10\.000 um, unit_0_0 at \(0\.000, 0\.000\), .* expected 10\.005 um square} -- \
+    {*}$structure_py build/gds/cmim_array_small.gds cmim_array --rows 2 --columns 2 --size 10.005
+case structure_cmim_size_asked_smaller -expect fail -says {4 unit\(s\) of 10\.000 x 10\.000 um, .* expected 9\.995 um square} -- \
+    {*}$structure_py build/gds/cmim_array_small.gds cmim_array --rows 2 --columns 2 --size 9.995
+case structure_cmim_size_asked_off_grid -says {cmim_array passes} -- \
+    {*}$structure_py build/gds/cmim_array_small.gds cmim_array --rows 2 --columns 2 --size 10.002
+
+# capacitor array, planted faults on copies of cmim_array_small
+# unit_1_1 joins its neighbours through the straps at y 12.2 (x 4.8 to 7.4 between the top plates,
+# 5.6 to 6.6 between the bottom plates) and at x 12.2 in the same spans of y.
+case structure_cut_cmim_top_straps -says {erased 1 shape.*erased 1 shape} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_top_straps.gds \
+    TopMetal1@5,10.9,7.2,13.5 TopMetal1@10.9,5,13.5,7.2
+case structure_cmim_unit_top_floating -expect fail \
+    -says {fail: unit_1_1 at \(12\.200, 12\.200\): top plate floats, it is on no port\nunits with the top plate on top = 3 of 4\nunits with the bottom plate on bot = 4 of 4\nverdict: cmim_array fails, 1 finding} -- \
+    {*}$structure_py $real/cmim_top_straps.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_cut_cmim_bottom_straps -says {erased 1 shape.*erased 1 shape} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_bottom_straps.gds \
+    Metal5@5.7,10.9,6.5,13.5 Metal5@10.9,5.7,13.5,6.5
+case structure_cmim_unit_bottom_floating -expect fail \
+    -says {fail: unit_1_1 at \(12\.200, 12\.200\): bottom plate floats.*bot = 3 of 4\nverdict: cmim_array fails, 1 finding} -- \
+    {*}$structure_py $real/cmim_bottom_straps.gds cmim_array --rows 2 --columns 2 --size 10
+# TopMetal1 over the MIM is no contact, only Vmim is
+case structure_cut_cmim_vmim -says {erased 49 shape} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_no_vmim.gds Vmim@7.2,7.2,17.2,17.2
+case structure_cmim_unit_without_vmim -expect fail \
+    -says {fail: unit_1_1 at \(12\.200, 12\.200\): top plate floats.*fails, 1 finding} -- \
+    {*}$structure_py $real/cmim_no_vmim.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_cut_cmim_unit_shorted -says {TopVia1\+12,12,12\.5,12\.5: drawn} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_unit_shorted.gds \
+    TopMetal1@5,10.9,7.2,13.5 TopMetal1@10.9,5,13.5,7.2 TopVia1+12,12,12.5,12.5
+case structure_cmim_unit_shorted -expect fail \
+    -says {fail: unit_1_1 at \(12\.200, 12\.200\) is shorted, both plates on bot\n.*fails, 1 finding} -- \
+    {*}$structure_py $real/cmim_unit_shorted.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_cut_cmim_ports_shorted -says {drawn} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_ports_shorted.gds TopVia1+12,12,12.5,12.5
+case structure_cmim_ports_shorted -expect fail -says {ports top and bot are one net} -- \
+    {*}$structure_py $real/cmim_ports_shorted.gds cmim_array --rows 2 --columns 2 --size 10
+# unit_1_1 one grid step smaller and one larger, cut or grown at its right and top edges
+case structure_cut_cmim_unit_smaller -says {erased 1 shape.*erased 1 shape} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_unit_smaller.gds \
+    MIM@17.195,7,17.3,17.3 MIM@7,17.195,17.3,17.3
+case structure_cmim_unit_smaller -expect fail \
+    -says {unit sizes = 3 of 10\.000 x 10\.000 um, 1 of 9\.995 x 9\.995 um .*fail: 1 unit\(s\) of 9\.995 x 9\.995 um, unit_1_1 at .*MIM area = 399\.900 um2.*fails, 1 finding} -- \
+    {*}$structure_py $real/cmim_unit_smaller.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_cut_cmim_unit_larger -says {drawn.*drawn} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_unit_larger.gds \
+    MIM+17.2,7.2,17.205,17.205 MIM+7.2,17.2,17.205,17.205
+case structure_cmim_unit_larger -expect fail \
+    -says {unit sizes = 3 of 10\.000 x 10\.000 um, 1 of 10\.005 x 10\.005 um .*fail: 1 unit\(s\) of 10\.005 x 10\.005 um, unit_1_1 at .*fails, 1 finding} -- \
+    {*}$structure_py $real/cmim_unit_larger.gds cmim_array --rows 2 --columns 2 --size 10
+
+# unit_1_1 keeps the left TopMetal1 strap, cut off unit_1_0 and tied through TopVia1 to the
+# Metal5 strap of unit_1_0, which is cut off unit_1_1; its other straps are cut
+case structure_cut_cmim_top_on_bot -says {drawn} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_top_on_bot.gds \
+    TopMetal1@4.85,10.9,5.1,13.5 Metal5@6.45,10.9,6.55,13.5 TopVia1+5.7,11.5,6.2,12.9 \
+    TopMetal1@10.9,5,13.5,7.2 Metal5@10.9,5.7,13.5,6.5
+case structure_cmim_unit_top_on_bot -expect fail \
+    -says {fail: unit_1_1 at \(12\.200, 12\.200\): top plate is on bot, not on top\nfail: unit_1_1 at \(12\.200, 12\.200\): bottom plate floats.*fails, 2 finding} -- \
+    {*}$structure_py $real/cmim_top_on_bot.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_cut_cmim_no_metal5 -says {erased 3 shape} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_no_metal5.gds Metal5@6.6,6.6,17.8,17.8
+case structure_cmim_unit_without_metal5 -expect fail \
+    -says {fail: unit_1_1 at \(12\.200, 12\.200\): no Metal5 under the MIM, so no bottom plate\n.*fails, 1 finding} -- \
+    {*}$structure_py $real/cmim_no_metal5.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_cut_cmim_unit_notched -says {drawn} -- \
+    {*}$cut build/gds/cmim_array_small.gds $real/cmim_unit_notched.gds MIM+17.2,12,17.4,12.4
+case structure_cmim_unit_not_rectangle -expect fail \
+    -says {fail: unit_1_1 at \(7\.200, 7\.200\)-\(17\.400, 17\.200\): MIM is not a rectangle\n.*1 unit\(s\) of 10\.200 x 10\.000 um} -- \
+    {*}$structure_py $real/cmim_unit_notched.gds cmim_array --rows 2 --columns 2 --size 10
+
+# ladder, built cells
+# Hand count on rppd_ladder_small: 2 rows of 6 units with a dummy at each end, 8 units a row on a
+# 2 um pitch (W 1 um and a 1 um gap) from x 0 to 14, rows 6.86 um apart (the 4.86 um unit with
+# its heads and a 2 um gap). Row 0 at y 0 holds units 1 to 6 at x 2 to 12, row 1 at y 6.86 holds
+# units 7 to 12 back from x 12 to 2. The tap after unit 10 is in row 1, on the Metal1 link
+# between unit 10 at x 6 and unit 11 at x 4 at their bottom heads, (5, 4.58).
+case structure_rppd_ladder_small \
+    -says {unit size = W 1\.000 um, L 4\.000 um \(expected W 1\.000 um, L 4\.000 um\)\nunits in the chain from vss to top = 12 \(expected 12\)\nrows = 2 \(expected 2\)\nrow 0 at y = 0\.000 um: units 1 to 6, dummies at the left end 1, at the right end 1\nrow 1 at y = 6\.860 um: units 7 to 12, dummies at the left end 1, at the right end 1\ntap position = after unit 10 \(expected after unit 10\)\nverdict: rppd_ladder passes} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+# 228 / 6 = 38 units a row, so unit 190 = 5 x 38 ends row 4 and the tap is on the Metal2 strap
+# up to row 5
+case structure_rppd_ladder \
+    -says {W 1\.000 um, L 20\.000 um .*= 228 \(expected 228\)\nrows = 6 .*row 4 at y = 91\.440 um: units 153 to 190, dummies at the left end 1, at the right end 1\nrow 5 at y = 114\.300 um: units 191 to 228, .*tap position = after unit 190 .*rppd_ladder passes} -- \
+    {*}$structure_py build/gds/rppd_ladder.gds rppd_ladder --units 228 --rows 6 --w 1 --l 20 --taps 190
+
+# ladder, asked wrong
+case structure_rppd_units_one_more -expect fail -says {12 units in the chain from vss to top, expected 13} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 13 --rows 2 --w 1 --l 4 --taps 10
+case structure_rppd_units_one_fewer -expect fail -says {12 units in the chain from vss to top, expected 11} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 11 --rows 2 --w 1 --l 4 --taps 10
+case structure_rppd_rows_asked_wrong -expect fail -says {units stand in 2 rows, expected 3\n.*fails, 1 finding} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 3 --w 1 --l 4 --taps 10
+case structure_rppd_w_asked_wrong -expect fail \
+    -says {16 unit\(s\) of W 1\.000 um, L 4\.000 um at \(0\.000, 0\.000\), .* and 13 more, expected W 1\.005 um, L 4\.000 um} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 2 --w 1.005 --l 4 --taps 10
+case structure_rppd_l_asked_wrong -expect fail -says {16 unit\(s\) of W 1\.000 um, L 4\.000 um .*expected W 1\.000 um, L 3\.995 um} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 2 --w 1 --l 3.995 --taps 10
+case structure_rppd_l_asked_off_grid -says {rppd_ladder passes} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4.002 --taps 10
+case structure_rppd_tap_asked_lower -expect fail -says {tap sits after unit 10, asked 9\n.*fails, 1 finding} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 9
+case structure_rppd_tap_asked_higher -expect fail -says {tap sits after unit 10, asked 11\n.*fails, 1 finding} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 11
+case structure_rppd_tap_asked_higher_large -expect fail -says {tap sits after unit 190, asked 191\n} -- \
+    {*}$structure_py build/gds/rppd_ladder.gds rppd_ladder --units 228 --rows 6 --w 1 --l 20 --taps 191
+case structure_rppd_two_taps_asked -expect fail \
+    -says {port tap is labelled, but the taps asked are tap1, tap2\nfail: no port tap1 labelled.*no port tap2 labelled} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10 11
+
+# ladder, planted faults on copies of rppd_ladder_small
+# the right dummy of row 1, x 13.3 to 14.7 and y 4.25 to 9.47
+case structure_cut_rppd_dummy -says {PolyRes@[^\n]*: erased 1 shape.*GatPoly@[^\n]*: erased 2 shape} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_no_dummy.gds \
+    PolyRes@13.3,4.25,14.7,9.47 GatPoly@13.3,4.25,14.7,9.47 Cont@13.3,4.25,14.7,9.47 \
+    Metal1@13.3,4.25,14.7,9.47 SalBlock@13.3,4.25,14.7,9.47 pSD@13.3,4.25,14.7,9.47 \
+    EXTBlock@13.3,4.25,14.7,9.47
+case structure_rppd_dummy_missing -expect fail \
+    -says {row 1 at y = 6\.860 um: units 7 to 12, dummies at the left end 1, at the right end 0\nfail: row 1 at y = 6\.860 um: no dummy at the right end, it holds unit 7 of the chain at \(12\.000, 6\.860\)\n.*fails, 1 finding} -- \
+    {*}$structure_py $real/rppd_no_dummy.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+# the top head of the right dummy of row 0 loses its tie to the ring
+case structure_cut_rppd_dummy_tie -says {erased 1 shape} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_dummy_tie.gds Metal1@14.55,2.1,15.0,2.5
+case structure_rppd_dummy_tie_cut -expect fail \
+    -says {units in the chain from vss to top = 12 .*row 0 [^\n]*: no dummy at the right end, it holds a unit outside the chain, its heads on (vss and on no port|no port and on vss), at \(14\.000, 0\.000\)\n.*fails, 1 finding} -- \
+    {*}$structure_py $real/rppd_dummy_tie.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+# the tap label moved to the links after unit 9 (top heads of x 8 and 6) and unit 11 (x 4 and 2)
+case structure_cut_rppd_tap_after_9 -says {moved tap from \(5\.000, 4\.580\)} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_tap_after_9.gds label:tap@7,9.14
+case structure_rppd_tap_after_9 -expect fail \
+    -says {tap position = after unit 9 \(expected after unit 10\)\nfail: tap sits after unit 9, asked 10\nverdict: rppd_ladder fails, 1 finding} -- \
+    {*}$structure_py $real/rppd_tap_after_9.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_cut_rppd_tap_after_11 -says {moved tap} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_tap_after_11.gds label:tap@3,9.14
+case structure_rppd_tap_after_11 -expect fail \
+    -says {fail: tap sits after unit 11, asked 10\nverdict: rppd_ladder fails, 1 finding} -- \
+    {*}$structure_py $real/rppd_tap_after_11.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_cut_rppd_tap_off_metal -says {moved tap} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_tap_off_metal.gds label:tap@5,5.5
+case structure_rppd_tap_off_metal -expect fail -says {port tap label at \(5\.000, 5\.500\) lies on no Metal1} -- \
+    {*}$structure_py $real/rppd_tap_off_metal.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+# the top-head link between units 3 and 4 cut
+case structure_cut_rppd_link -says {erased 1 shape} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_link_cut.gds Metal1@6.7,2.2,7.3,2.4
+case structure_rppd_link_cut -expect fail \
+    -says {fail: chain stops after unit 3 at \(6\.000, 0\.000\).*units in the chain from vss to top = 3 .*tap sits on no joint of the chain} -- \
+    {*}$structure_py $real/rppd_link_cut.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+# unit 3 shorted by Metal1 from head to head, and unit 3 with GatPoly under its body
+case structure_cut_rppd_unit_shorted -says {drawn} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_unit_shorted.gds Metal1+5.9,-2.3,6.1,2.3
+case structure_rppd_unit_shorted -expect fail \
+    -says {fail: 11 units in the chain from vss to top, expected 12\n.*unit at \(6\.000, 0\.000\) lies outside the chain, its heads shorted together on no port\n.*tap sits after unit 9, asked 10} -- \
+    {*}$structure_py $real/rppd_unit_shorted.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_cut_rppd_poly_under_body -says {drawn} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_poly_under_body.gds GatPoly+5.5,-2,6.5,2
+case structure_rppd_poly_under_body -expect fail \
+    -says {fail: unit at \(6\.000, 0\.000\) has 1 GatPoly head\(s\), expected 2\n.*11 units in the chain} -- \
+    {*}$structure_py $real/rppd_poly_under_body.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+
+# the tap label on the ring and on the top head
+case structure_cut_rppd_tap_on_vss -says {moved tap} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_tap_on_vss.gds label:tap@7,-3.71
+case structure_rppd_tap_on_vss -expect fail -says {fail: tap sits on vss, before unit 1, asked after unit 10\n} -- \
+    {*}$structure_py $real/rppd_tap_on_vss.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_cut_rppd_tap_on_top -says {moved tap} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_tap_on_top.gds label:tap@2,4.58
+case structure_rppd_tap_on_top -expect fail -says {fail: tap sits on top, after the last unit, asked after unit 10\n} -- \
+    {*}$structure_py $real/rppd_tap_on_top.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+# unit 1 loses its tie to the ring, and the joint of units 2 and 3 is joined to that of 4 and 5
+case structure_cut_rppd_start -says {erased 1 shape} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_start_cut.gds Metal1@1.8,-3.3,2.2,-2.9
+case structure_rppd_start_cut -expect fail \
+    -says {fail: no unit has one head on vss, so the chain does not start\nunits in the chain from vss to top = 0 } -- \
+    {*}$structure_py $real/rppd_start_cut.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_cut_rppd_branch -says {drawn} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_branch.gds Metal1+5.6,-2.36,7.6,-2.2
+case structure_rppd_branch -expect fail \
+    -says {fail: chain branches after unit 2: 3 units have a head on that joint, at \(6\.000, 0\.000\), \(8\.000, 0\.000\), \(10\.000, 0\.000\)} -- \
+    {*}$structure_py $real/rppd_branch.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_cut_label_missing -expect fail -says {0 labels tap2 in the top cell, expected 1} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/unused.gds label:tap2@5,4.58
+
+# capacitor array and ladder, unreadable or of another family
+case structure_missing_cmim -expect fail -says {no such file.*verdict: cmim_array cannot run} -- \
+    {*}$structure_py $planted/missing.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_missing_rppd -expect fail -says {no such file.*verdict: rppd_ladder cannot run} -- \
+    {*}$structure_py $planted/missing.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_text_file_cmim -expect fail -says {cannot read .*unknown format.*verdict: cmim_array cannot run} -- \
+    {*}$structure_py $planted/text_file.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_text_file_rppd -expect fail -says {cannot read .*unknown format.*verdict: rppd_ladder cannot run} -- \
+    {*}$structure_py $planted/text_file.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_truncated_cmim -expect fail -says {cannot read .*end-of-file.*verdict: cmim_array cannot run} -- \
+    {*}$structure_py $planted/truncated.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_truncated_rppd -expect fail -says {cannot read .*end-of-file.*verdict: rppd_ladder cannot run} -- \
+    {*}$structure_py $planted/truncated.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+case structure_ladder_checked_as_cmim -expect fail -says {layer MIM \(36/0\) not found.*cannot run} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds cmim_array --rows 2 --columns 2 --size 10
+case structure_cmim_checked_as_ladder -expect fail -says {layer PolyRes \(128/0\) not found.*cannot run} -- \
+    {*}$structure_py build/gds/cmim_array_small.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+
+# capacitor array and ladder in a run over a cell list
+case structure_run_cmim_no_size -expect fail -says {cmim_array_small: cannot check, no size in the cell list} -- \
+    tclsh checks/run_structure.tcl --cells $planted/list_cmim_no_size.tcl --gds $planted/cells
+case structure_run_ladder_no_taps -expect fail -says {rppd_ladder_small: cannot check, no taps in the cell list} -- \
+    tclsh checks/run_structure.tcl --cells $planted/list_ladder_no_taps.tcl --gds $planted/cells
+set faulty $planted/fault_arrays
+file mkdir $faulty
+case structure_cut_run_cmim -says {wrote} -- \
+    {*}$cut build/gds/cmim_array_small.gds $faulty/cmim_array_small.gds \
+    TopMetal1@5,10.9,7.2,13.5 TopMetal1@10.9,5,13.5,7.2
+case structure_cut_run_rppd -says {wrote} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $faulty/rppd_ladder_small.gds label:tap@7,9.14
+case structure_run_array_faults -expect fail \
+    -says {cmim_array_small: unit_1_1 at \(12\.200, 12\.200\): top plate floats.*rppd_ladder_small: tap sits after unit 9, asked 10\n.*verdict: structure fails, 2 cell\(s\) checked, failed: cmim_array_small, rppd_ladder_small\n} -- \
+    tclsh checks/run_structure.tcl --cells tests/cases/structure/fault_array_cells.tcl --gds $faulty

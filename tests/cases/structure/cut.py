@@ -1,7 +1,11 @@
-"""Writes a flattened copy of a built GDS with shapes of some layers erased.
+"""Writes a flattened copy of a built GDS with shapes of some layers erased or added.
 
-Usage: cut.py IN OUT LAYER[@X1,Y1,X2,Y2] ...  A bare LAYER erases the whole layer,
-a window erases what lies inside it (um). The top cell's labels are kept.
+Usage: cut.py IN OUT EDIT ...  with EDIT one of
+  LAYER                  erases the whole layer
+  LAYER@X1,Y1,X2,Y2      erases what lies inside the window (um)
+  LAYER+X1,Y1,X2,Y2      draws a rectangle
+  label:NAME@X,Y         moves the top cell's label NAME to X,Y on its own layer
+The top cell's labels are kept.
 """
 
 import sys
@@ -9,10 +13,21 @@ import sys
 import klayout.db as db
 
 LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "Cont": (6, 0),
     "Metal1": (8, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "SalBlock": (28, 0),
+    "MIM": (36, 0),
+    "Metal5": (67, 0),
+    "EXTBlock": (111, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
 }
 
 
@@ -37,6 +52,17 @@ def main():
     top.flatten(True)
 
     for spec in sys.argv[3:]:
+        if spec.startswith("label:"):
+            move_label(layout, top, spec)
+            continue
+        if "+" in spec:
+            name, _, corners = spec.partition("+")
+            if name not in LAYERS:
+                raise SystemExit(f"unknown layer {name}, one of {', '.join(LAYERS)}")
+            x1, y1, x2, y2 = (float(value) for value in corners.split(","))
+            top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(x1, y1, x2, y2))
+            print(f"{spec}: drawn")
+            continue
         name, _, window = spec.partition("@")
         if name not in LAYERS:
             raise SystemExit(f"unknown layer {name}, one of {', '.join(LAYERS)}")
@@ -61,6 +87,23 @@ def main():
 
     layout.write(target)
     print(f"wrote {target}")
+
+
+def move_label(layout, top, spec):
+    name, _, place = spec[len("label:"):].partition("@")
+    x, y = (float(value) for value in place.split(","))
+    found = []
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            if shape.text.string == name:
+                found.append(shape)
+    if len(found) != 1:
+        raise SystemExit(f"{spec}: {len(found)} labels {name} in the top cell, expected 1")
+    text = found[0].dtext
+    old = f"({text.x:.3f}, {text.y:.3f})"
+    text.x, text.y = x, y
+    found[0].dtext = text
+    print(f"{spec}: moved {name} from {old}")
 
 
 if __name__ == "__main__":

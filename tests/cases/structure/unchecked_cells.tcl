@@ -1,5 +1,5 @@
 # Cell list with a cell whose generator has no structure check
 set cells {
-    guard_ring_sub {guard_ring_sub box {0 0 20 20}}
-    rppd_ladder    {rppd_ladder units 12}
+    guard_ring_sub  {guard_ring_sub box {0 0 20 20}}
+    unchecked_block {unchecked_block size 10}
 }

@@ -44,8 +44,41 @@ whose centre line is a whole number of pitches a side (for example the
 9.7 um box, 10.2 um = 30 pitches) has 0.18 um gaps all round, which the gap
 cases start from.
 
-`cut.py IN OUT LAYER[@x1,y1,x2,y2] ...` works on a cell that `make` built
-rather than on a description: it writes a flattened copy of IN with the
-shapes of Cont, Metal1, Via1 or Metal2 erased, whole or inside a window, and
-keeps only the top cell's labels. The suite uses it to cut the ties and gate
-lines of the real `follower_iso` and `pass_array`.
+`cut.py IN OUT EDIT ...` works on a cell that `make` built rather than on a
+description. It writes a flattened copy of IN with the edits applied in turn
+and keeps only the top cell's labels.
+
+| edit | does |
+|---|---|
+| `LAYER` | erases the whole layer |
+| `LAYER@x1,y1,x2,y2` | erases what lies inside the window |
+| `LAYER+x1,y1,x2,y2` | draws a rectangle |
+| `label:NAME@x,y` | moves the top cell's label NAME to x y on its own layer |
+
+LAYER is one of Activ, GatPoly, Cont, Metal1, Via1, Metal2, pSD, SalBlock,
+MIM, Metal5, EXTBlock, TopVia1, TopMetal1, PolyRes and Vmim. An erase that
+finds nothing, or a label that is missing or labelled twice, stops the script
+with an error. The suite uses it to cut the ties and gate lines of the real
+`follower_iso` and `pass_array`, and to plant faults in copies of
+`cmim_array_small` and `rppd_ladder_small`. Because the descriptions cannot
+draw MIM or PolyRes, the capacitor arrays and ladders have no description in
+`cells/`, and the suite copies their built GDS there before the run over the
+cell list.
+
+The faults in `cmim_array_small` are placed on unit_1_1 at (12.2, 12.2). Its
+straps to the neighbours cross the gaps at y = 12.2 and x = 12.2. Between the
+top plates (TopMetal1) the gap runs from 4.8 to 7.4, and between the bottom
+plates (Metal5) from 5.6 to 6.6, so a window over the middle of a gap cuts one
+strap and nothing else. Cutting both top straps leaves the top plate floating,
+and a TopVia1 drawn inside the unit then shorts it to the bottom plate.
+
+The faults in `rppd_ladder_small` use the unit places of its two rows: units
+on a 2 um pitch from x = 0 to 14, row 0 at y = 0 and row 1 at y = 6.86, with
+the heads 2.28 um above and below a unit's centre. The tap label sits on the
+Metal1 link at (5, 4.58) after unit 10. Moved to (7, 9.14) it lands after
+unit 9, and moved to (3, 9.14) after unit 11. The right dummy of row 1 is
+erased with the window 13.3, 4.25 to 14.7, 9.47.
+
+`fault_array_cells.tcl` is a cell list for the run over the two small cells
+with one planted fault each, written by the suite into
+`build/tests/cases/structure/fault_arrays/`.
