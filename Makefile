@@ -13,7 +13,7 @@ PICTURES = $(CELLS:%=doc/pictures/%.png)
 LAYOUT_SOURCES = layout/cells.tcl layout/make_cell.tcl layout/extblock.py $(wildcard layout/lib/*.tcl) \
                  $(wildcard layout/primitives/*.tcl)
 
-.PHONY: all gds pictures sizing structure test check signoff mc crossings datasheet clean
+.PHONY: all gds pictures sizing structure rules test check signoff mc crossings datasheet clean
 .DELETE_ON_ERROR:
 
 all: gds bench/.spiceinit sizing pictures
@@ -50,6 +50,10 @@ crossings:
 # own structure checks of every drawn cell
 structure: gds
 	tclsh checks/run_structure.tcl
+
+# own rule scripts, LU.b and wide-line spacing, on every built cell
+rules: gds
+	tclsh checks/run_rules.tcl
 
 test: all
 	tclsh tests/run.tcl

@@ -1,0 +1,246 @@
+"""Wide-line spacing of the metal stack (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on a GDS, with KLayout."""
+
+import argparse
+import os
+import sys
+
+# KLayout's module, or cannot run
+try:
+    import klayout.db as db
+except ImportError as error:
+    print(f"fail: {error}")
+    print("verdict: wide_spacing cannot run")
+    sys.exit(2)
+
+LAYERS = {
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0),
+}
+
+CHECK = "wide_spacing"
+
+# rule, layer, line wider than, parallel run above, least space (um)
+RULES = [("M1.e", "Metal1", 0.30, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0, 0.60)]
+for number in range(2, 6):
+    RULES += [(f"M{number}.e", f"Metal{number}", 0.39, 1.0, 0.24),
+              (f"M{number}.f", f"Metal{number}", 10.0, 10.0, 0.60)]
+RULES.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
+
+UNRULED = ["TopMetal1"]
+
+
+def search_distance(space):
+    """How far beside a wide line we look for the least space, pass or fail."""
+    return max(2 * space, space + 1.0)
+
+
+class CannotRun(Exception):
+    pass
+
+
+class Report:
+    def __init__(self):
+        self.findings = 0
+
+    def figure(self, text):
+        print(text)
+
+    def fail(self, text):
+        self.findings += 1
+        print("fail: " + text)
+
+    def verdict(self):
+        if self.findings:
+            print(f"verdict: {CHECK} fails, {self.findings} finding(s)")
+            return 1
+        print(f"verdict: {CHECK} passes")
+        return 0
+
+
+class Drawing:
+    def __init__(self, path):
+        if not os.path.isfile(path):
+            raise CannotRun(f"no such file: {path}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(path)
+        except RuntimeError as error:
+            raise CannotRun(f"cannot read {path}: {error}")
+        tops = self.layout.top_cells()
+        if not tops:
+            raise CannotRun(f"{path} holds no top cell")
+        if len(tops) > 1:
+            names = ", ".join(cell.name for cell in tops)
+            raise CannotRun(f"{path} holds {len(tops)} top cells ({names})")
+        self.top = tops[0]
+        self.dbu = self.layout.dbu
+
+    def region(self, name):
+        """Every shape of the layer in the top cell and below it, merged."""
+        index = self.layout.find_layer(*LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def to_dbu(self, value):
+        return int(round(value / self.dbu))
+
+    def um(self, value):
+        return value * self.dbu
+
+    def point(self, x, y):
+        return f"({x * self.dbu:.3f}, {y * self.dbu:.3f})"
+
+    def box(self, box):
+        return f"{self.point(box.left, box.bottom)}-{self.point(box.right, box.top)}"
+
+
+# sides of the wide lines
+
+class Sides:
+    """The outline edges of the wide part of a layer, looked up by the line they lie on."""
+
+    def __init__(self, edges):
+        self.lines = {}
+        self.slanted = db.Edges()
+        for edge in edges.each():
+            if edge.p1.y == edge.p2.y:
+                key = ("y", edge.p1.y)
+                span = sorted((edge.p1.x, edge.p2.x))
+            elif edge.p1.x == edge.p2.x:
+                key = ("x", edge.p1.x)
+                span = sorted((edge.p1.y, edge.p2.y))
+            else:
+                self.slanted.insert(edge)
+                continue
+            self.lines.setdefault(key, []).append(span)
+
+        # stretches that meet end to end are one side
+        for key, spans in self.lines.items():
+            joined = []
+            for start, end in sorted(spans):
+                if joined and start <= joined[-1][1]:
+                    joined[-1][1] = max(joined[-1][1], end)
+                else:
+                    joined.append([start, end])
+            self.lines[key] = joined
+
+    def runs(self, edge):
+        """Lengths of the stretches of EDGE that lie on a wide line's side."""
+        if edge.p1.y == edge.p2.y:
+            key, low, high = ("y", edge.p1.y), *sorted((edge.p1.x, edge.p2.x))
+        elif edge.p1.x == edge.p2.x:
+            key, low, high = ("x", edge.p1.x), *sorted((edge.p1.y, edge.p2.y))
+        else:
+            return [piece.length() for piece in (db.Edges([edge]) & self.slanted).each()]
+        lengths = []
+        for start, end in self.lines.get(key, []):
+            overlap = min(end, high) - max(start, low)
+            if overlap > 0:
+                lengths.append(overlap)
+        return lengths
+
+
+def wide_part(region, width):
+    """The part of REGION that is wider than WIDTH (dbu): what survives an opening by half of it."""
+    half = width // 2
+    return region.sized(-half).sized(half) & region
+
+
+def check_rule(drawing, report, rule, layer, region, violations):
+    name, _, width, run, space = rule
+    width_dbu = drawing.to_dbu(width)
+    run_dbu = drawing.to_dbu(run)
+    space_dbu = drawing.to_dbu(space)
+    search = search_distance(space)
+    title = f"{layer} {name} (wider than {width:g} um, run above {run:g} um, space {space:g} um)"
+
+    wide = wide_part(region, width_dbu)
+    if wide.is_empty():
+        report.figure(f"{title}: no line wider than {width:g} um")
+        return
+    sides = Sides(wide.edges() & region.edges())
+
+    # Space and notch pairs of the whole layer, measured square to the edges so that each
+    # pair's edges are exactly their parallel run, then kept where a run beside a wide side
+    # passes the limit.
+    pairs = region.space_check(drawing.to_dbu(search), False, db.Metrics.Projection,
+                               None, None, None)
+    least = None
+    found = []
+    for pair in pairs.each():
+        longest = max(sides.runs(pair.first) + sides.runs(pair.second) + [0])
+        if longest <= run_dbu:
+            continue
+        distance = pair.distance()
+        if least is None or distance < least[0]:
+            least = (distance, pair)
+        if distance < space_dbu:
+            found.append((space_dbu - distance, name, layer, space, distance, longest, pair))
+
+    if least is None:
+        report.figure(f"{title}: no metal within {search:g} um of a wide line over such a run")
+        return
+    distance, pair = least
+    report.figure(f"{title}: least space = {drawing.um(distance):.3f} um "
+                  f"at {drawing.box(pair.bbox())}")
+    for _, _, _, _, distance, longest, pair in found:
+        report.fail(f"{layer} {name}: space {drawing.um(distance):.3f} um beside a line wider "
+                    f"than {width:g} um over a {drawing.um(longest):.3f} um run, below "
+                    f"{space:g} um, at {drawing.box(pair.bbox())}")
+    violations.extend(found)
+
+
+def check(drawing, report):
+    regions = {name: drawing.region(name) for name in LAYERS}
+    held = [name for name in LAYERS if not regions[name].is_empty()]
+    empty = [name for name in LAYERS if regions[name].is_empty()]
+    report.figure("layers with shapes: " + (", ".join(held) or "none"))
+    if empty:
+        report.figure("layers without shapes: " + ", ".join(empty))
+    for layer in UNRULED:
+        report.figure(f"{layer}: no wide-line spacing rule, not checked")
+
+    violations = []
+    for rule in RULES:
+        layer = rule[1]
+        if regions[layer].is_empty():
+            continue
+        check_rule(drawing, report, rule, layer, regions[layer], violations)
+
+    if violations:
+        shortfall, name, layer, space, distance, _, pair = max(violations, key=lambda item: item[0])
+        report.figure(f"worst violation: {layer} {name}, space {drawing.um(distance):.3f} um, "
+                      f"{drawing.um(shortfall):.3f} um below {space:g} um, "
+                      f"at {drawing.box(pair.bbox())}")
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Wide-line spacing of Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).")
+    parser.add_argument("gds")
+    arguments = parser.parse_args()
+
+    report = Report()
+    try:
+        drawing = Drawing(arguments.gds)
+        print(f"{CHECK}: {arguments.gds}, top cell {drawing.top.name}")
+        check(drawing, report)
+    except CannotRun as problem:
+        print(f"fail: {problem}")
+        print(f"verdict: {CHECK} cannot run")
+        return 2
+    except Exception as problem:
+        print(f"fail: {CHECK} stopped on {type(problem).__name__}: {problem}")
+        print(f"verdict: {CHECK} cannot run")
+        return 2
+    return report.verdict()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
