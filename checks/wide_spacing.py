@@ -12,6 +12,10 @@ except ImportError as error:
     print("verdict: wide_spacing cannot run")
     sys.exit(2)
 
+# the shared reading of the structure checks, next to this script
+sys.path.insert(0, os.path.dirname(os.path.realpath(__file__)))
+from families.common import CannotRun, Drawing, Report
+
 LAYERS = {
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -37,67 +41,6 @@ UNRULED = ["TopMetal1"]
 def search_distance(space):
     """How far beside a wide line we look for the least space, pass or fail."""
     return max(2 * space, space + 1.0)
-
-
-class CannotRun(Exception):
-    pass
-
-
-class Report:
-    def __init__(self):
-        self.findings = 0
-
-    def figure(self, text):
-        print(text)
-
-    def fail(self, text):
-        self.findings += 1
-        print("fail: " + text)
-
-    def verdict(self):
-        if self.findings:
-            print(f"verdict: {CHECK} fails, {self.findings} finding(s)")
-            return 1
-        print(f"verdict: {CHECK} passes")
-        return 0
-
-
-class Drawing:
-    def __init__(self, path):
-        if not os.path.isfile(path):
-            raise CannotRun(f"no such file: {path}")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(path)
-        except RuntimeError as error:
-            raise CannotRun(f"cannot read {path}: {error}")
-        tops = self.layout.top_cells()
-        if not tops:
-            raise CannotRun(f"{path} holds no top cell")
-        if len(tops) > 1:
-            names = ", ".join(cell.name for cell in tops)
-            raise CannotRun(f"{path} holds {len(tops)} top cells ({names})")
-        self.top = tops[0]
-        self.dbu = self.layout.dbu
-
-    def region(self, name):
-        """Every shape of the layer in the top cell and below it, merged."""
-        index = self.layout.find_layer(*LAYERS[name])
-        if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
-
-    def to_dbu(self, value):
-        return int(round(value / self.dbu))
-
-    def um(self, value):
-        return value * self.dbu
-
-    def point(self, x, y):
-        return f"({x * self.dbu:.3f}, {y * self.dbu:.3f})"
-
-    def box(self, box):
-        return f"{self.point(box.left, box.bottom)}-{self.point(box.right, box.top)}"
 
 
 # sides of the wide lines
@@ -197,7 +140,7 @@ def check_rule(drawing, report, rule, layer, region, violations):
 
 
 def check(drawing, report):
-    regions = {name: drawing.region(name) for name in LAYERS}
+    regions = {name: drawing.region(name, needed=False) for name in LAYERS}
     held = [name for name in LAYERS if not regions[name].is_empty()]
     empty = [name for name in LAYERS if regions[name].is_empty()]
     report.figure("layers with shapes: " + (", ".join(held) or "none"))
@@ -226,7 +169,7 @@ def main():
     parser.add_argument("gds")
     arguments = parser.parse_args()
 
-    report = Report()
+    report = Report(CHECK)
     try:
         drawing = Drawing(arguments.gds)
         print(f"{CHECK}: {arguments.gds}, top cell {drawing.top.name}")
