@@ -103,7 +103,7 @@ proc check_arguments {generator parameters} {
             require $parameters units rows w l taps
             return [list rppd_ladder --units [dict get $parameters units] \
                         --rows [dict get $parameters rows] --w [dict get $parameters w] \
-                        --l [dict get $parameters l] --taps {*}[dict get $parameters taps]]
+                        --l [dict get $parameters l] --taps {*}[dict get $parameters taps] --rings]
         }
     }
     return {}

@@ -58,6 +58,7 @@ def main():
     ladder.add_argument("--l", type=float, required=True, help="body length in um")
     ladder.add_argument("--taps", type=int, nargs="+", required=True,
                         help="units between vss and each tap")
+    ladder.add_argument("--rings", action="store_true", help="also the substrate ring")
 
     arguments = parser.parse_args()
     report = Report(arguments.check)
@@ -80,7 +81,7 @@ def main():
             check_cmim_array(drawing, report, arguments.rows, arguments.columns, arguments.size)
         else:
             check_rppd_ladder(drawing, report, arguments.units, arguments.rows, arguments.w,
-                              arguments.l, arguments.taps)
+                              arguments.l, arguments.taps, arguments.rings)
     except CannotRun as problem:
         print(f"fail: {problem}")
         print(f"verdict: {arguments.check} cannot run")

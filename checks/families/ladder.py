@@ -5,6 +5,7 @@ import re
 import klayout.db as db
 
 from .common import Wiring, inner_point, label_names, net_key, on_words, polygons, resolve_ports
+from .rings import check_ring
 
 # manufacturing grid, sizes are compared on it
 GRID = 0.005
@@ -125,7 +126,7 @@ def head_words(labels, resistor):
     return "its heads " + " and ".join(on_words(labels, net) for net in nets)
 
 
-def check_rppd_ladder(drawing, report, units, rows, width, length, taps):
+def check_rppd_ladder(drawing, report, units, rows, width, length, taps, rings=False):
     for name in ("PolyRes", "GatPoly", "Cont", "Metal1"):
         drawing.region(name)
     wiring = Wiring(drawing, devices=True)
@@ -228,3 +229,7 @@ def check_rppd_ladder(drawing, report, units, rows, width, length, taps):
         else:
             report.figure(f"{name} position = off the chain (expected after unit {tap})")
             report.fail(f"{name} sits on no joint of the chain, asked after unit {tap}")
+
+    # substrate ring round the units
+    if rings:
+        check_ring(drawing, report, wiring, "sub", drawing.region("PolyRes"), "every unit", "vss")

@@ -548,6 +548,20 @@ case structure_rppd_ladder \
     -says {W 1\.000 um, L 20\.000 um .*= 228 \(expected 228\)\nrows = 6 .*row 4 at y = 91\.440 um: units 153 to 190, dummies at the left end 1, at the right end 1\nrow 5 at y = 114\.300 um: units 191 to 228, .*tap position = after unit 190 .*rppd_ladder passes} -- \
     {*}$structure_py build/gds/rppd_ladder.gds rppd_ladder --units 228 --rows 6 --w 1 --l 20 --taps 190
 
+# ladder's substrate ring: the band of rppd_ladder_small spans (-2.26, -3.96)-(16.26, 10.82),
+# so its centre line is 18.02 um by 14.28 um, 53 and 42 pitches of 0.34 um, and one contact per
+# pitch round it gives 2 x (53 + 42) = 190 contacts
+case structure_rppd_ladder_small_rings \
+    -says {tap position = after unit 10 .*substrate rings = 1 .*contacts = 190\n.*worst gap = 0\.180 um.*taps on vss\nverdict: rppd_ladder passes} -- \
+    {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10 --rings
+case structure_cut_ladder_ring -says {Activ@6\.0,-4\.0,7\.0,-3\.4: erased 1 shape} -- \
+    {*}$cut build/gds/rppd_ladder_small.gds $real/rppd_ring_open.gds Activ@6.0,-4.0,7.0,-3.4
+case structure_rppd_ring_open -expect fail \
+    -says {no closed substrate ring around every unit, the taps form no closed ring} -- \
+    {*}$structure_py $real/rppd_ring_open.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10 --rings
+case structure_rppd_ring_open_not_asked -says {verdict: rppd_ladder passes} -- \
+    {*}$structure_py $real/rppd_ring_open.gds rppd_ladder --units 12 --rows 2 --w 1 --l 4 --taps 10
+
 # ladder, asked wrong
 case structure_rppd_units_one_more -expect fail -says {12 units in the chain from vss to top, expected 13} -- \
     {*}$structure_py build/gds/rppd_ladder_small.gds rppd_ladder --units 13 --rows 2 --w 1 --l 4 --taps 10
