@@ -2,6 +2,7 @@
 # Usage: tclsh checks/run_rules.tcl ?--cells FILE? ?--gds DIR?
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join checks lib cells.tcl]
 
 set checks {substrate_ties wide_spacing}
 
@@ -11,37 +12,13 @@ proc cannot_run {message} {
     exit 2
 }
 
-set cells_file [file join layout cells.tcl]
-set gds_dir [file join build gds]
-if {[llength $argv] % 2} {
-    cannot_run "option [lindex $argv end] needs a value"
+if {[catch {cells::options $argv} paths]} {
+    cannot_run $paths
 }
-foreach {option value} $argv {
-    switch -- $option {
-        --cells { set cells_file $value }
-        --gds   { set gds_dir $value }
-        default { cannot_run "unknown option $option" }
-    }
+lassign $paths cells_file gds_dir
+if {[catch {cells::read_list $cells_file} cells]} {
+    cannot_run $cells
 }
-
-if {[info exists env(PYTHON)]} {
-    set python $env(PYTHON)
-} elseif {[info exists env(PYTHON_EXE)]} {
-    set python $env(PYTHON_EXE)
-} else {
-    set python python3
-}
-
-# cell list, read in its own interpreter
-set reader [interp create]
-if {[catch {
-    $reader eval [list source $cells_file]
-    set cells [$reader eval {set cells}]
-    dict size $cells
-} message]} {
-    cannot_run "cannot read the cell list $cells_file: $message"
-}
-interp delete $reader
 if {[dict size $cells] == 0} {
     cannot_run "no cell in $cells_file"
 }
@@ -57,12 +34,7 @@ dict for {cell spec} $cells {
 
     set good 1
     foreach check $checks {
-        set code 0
-        if {[catch {exec $python [file join checks $check.py] $gds 2>@1} output options]} {
-            set status [dict get $options -errorcode]
-            set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "error"}]
-            regsub {\n?child process exited abnormally$} [string trimright $output] {} output
-        }
+        lassign [cells::run_script [file join checks $check.py] $gds {}] code output
         foreach line [split $output \n] {
             if {[regexp {^fail: (.*)} $line - finding]} {
                 puts "$cell: $finding"

@@ -2,46 +2,19 @@
 # Usage: tclsh checks/run_structure.tcl ?--cells FILE? ?--gds DIR?
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join checks lib cells.tcl]
 
-set cells_file [file join layout cells.tcl]
-set gds_dir [file join build gds]
-foreach {option value} $argv {
-    switch -- $option {
-        --cells { set cells_file $value }
-        --gds   { set gds_dir $value }
-        default {
-            puts "run_structure: unknown option $option"
-            puts "verdict: structure cannot run"
-            exit 2
-        }
-    }
-}
-if {[llength $argv] % 2} {
-    puts "run_structure: option [lindex $argv end] needs a value"
+if {[catch {cells::options $argv} paths]} {
+    puts "run_structure: $paths"
     puts "verdict: structure cannot run"
     exit 2
 }
-
-if {[info exists env(PYTHON)]} {
-    set python $env(PYTHON)
-} elseif {[info exists env(PYTHON_EXE)]} {
-    set python $env(PYTHON_EXE)
-} else {
-    set python python3
-}
-
-# cell list, read in its own interpreter
-set reader [interp create]
-if {[catch {
-    $reader eval [list source $cells_file]
-    set cells [$reader eval {set cells}]
-    dict size $cells
-} message]} {
-    puts "run_structure: cannot read the cell list $cells_file: $message"
+lassign $paths cells_file gds_dir
+if {[catch {cells::read_list $cells_file} cells]} {
+    puts "run_structure: $cells"
     puts "verdict: structure cannot run"
     exit 2
 }
-interp delete $reader
 
 # a generator parameter, or the generator's own default
 proc parameter {parameters key default} {
@@ -133,12 +106,7 @@ dict for {cell spec} $cells {
         continue
     }
 
-    set code 0
-    if {[catch {exec $python checks/structure.py $gds {*}$arguments 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "error"}]
-        regsub {\n?child process exited abnormally$} [string trimright $output] {} output
-    }
+    lassign [cells::run_script checks/structure.py $gds $arguments] code output
     foreach line [split $output \n] {
         if {[regexp {^fail: (.*)} $line - finding]} {
             puts "$cell: $finding"

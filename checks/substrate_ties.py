@@ -1,6 +1,5 @@
 """Latch-up rule LU.b on a GDS: every part of an N+ area outside a well within 20 um of a substrate tie."""
 
-import argparse
 import math
 import os
 import sys
@@ -15,7 +14,7 @@ except ImportError as error:
 
 # the shared reading of the structure checks, next to this script
 sys.path.insert(0, os.path.dirname(os.path.realpath(__file__)))
-from families.common import CannotRun, Drawing, Report
+from families.common import run_on_gds
 
 LAYERS = {
     "Activ": (1, 0),
@@ -153,27 +152,6 @@ def check(drawing, report):
                     f"{drawing.box(beyond.bbox())} beyond {REACH:g} um")
 
 
-def main():
-    parser = argparse.ArgumentParser(
-        description="LU.b: every part of an N+ area outside a well within 20 um of a substrate tie.")
-    parser.add_argument("gds")
-    arguments = parser.parse_args()
-
-    report = Report(CHECK)
-    try:
-        drawing = Drawing(arguments.gds)
-        print(f"{CHECK}: {arguments.gds}, top cell {drawing.top.name}")
-        check(drawing, report)
-    except CannotRun as problem:
-        print(f"fail: {problem}")
-        print(f"verdict: {CHECK} cannot run")
-        return 2
-    except Exception as problem:
-        print(f"fail: {CHECK} stopped on {type(problem).__name__}: {problem}")
-        print(f"verdict: {CHECK} cannot run")
-        return 2
-    return report.verdict()
-
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_on_gds(CHECK, "LU.b: every part of an N+ area outside a well within 20 um of a substrate tie.", check))

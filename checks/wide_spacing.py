@@ -1,6 +1,5 @@
 """Wide-line spacing of the metal stack (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on a GDS, with KLayout."""
 
-import argparse
 import os
 import sys
 
@@ -14,7 +13,7 @@ except ImportError as error:
 
 # the shared reading of the structure checks, next to this script
 sys.path.insert(0, os.path.dirname(os.path.realpath(__file__)))
-from families.common import CannotRun, Drawing, Report
+from families.common import run_on_gds
 
 LAYERS = {
     "Metal1": (8, 0),
@@ -163,27 +162,6 @@ def check(drawing, report):
                       f"at {drawing.box(pair.bbox())}")
 
 
-def main():
-    parser = argparse.ArgumentParser(
-        description="Wide-line spacing of Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).")
-    parser.add_argument("gds")
-    arguments = parser.parse_args()
-
-    report = Report(CHECK)
-    try:
-        drawing = Drawing(arguments.gds)
-        print(f"{CHECK}: {arguments.gds}, top cell {drawing.top.name}")
-        check(drawing, report)
-    except CannotRun as problem:
-        print(f"fail: {problem}")
-        print(f"verdict: {CHECK} cannot run")
-        return 2
-    except Exception as problem:
-        print(f"fail: {CHECK} stopped on {type(problem).__name__}: {problem}")
-        print(f"verdict: {CHECK} cannot run")
-        return 2
-    return report.verdict()
-
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_on_gds(CHECK, "Wide-line spacing of Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).", check))

@@ -1,5 +1,6 @@
 """Layers, reading and nets shared by the structure checks of every cell family."""
 
+import argparse
 import os
 
 import klayout.db as db
@@ -420,3 +421,27 @@ def read_rows(drawing, report, port_names):
         report.fail("no gate in the cell")
         return None
     return wiring, ports, label_names(wiring), units, rows_of(drawing, units)
+
+
+# command line of a check on one GDS
+
+def run_on_gds(check, description, body):
+    """Reads the GDS named on the command line and runs BODY(drawing, report); returns 0, 1 or 2."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    arguments = parser.parse_args()
+
+    report = Report(check)
+    try:
+        drawing = Drawing(arguments.gds)
+        print(f"{check}: {arguments.gds}, top cell {drawing.top.name}")
+        body(drawing, report)
+    except CannotRun as problem:
+        print(f"fail: {problem}")
+        print(f"verdict: {check} cannot run")
+        return 2
+    except Exception as problem:
+        print(f"fail: {check} stopped on {type(problem).__name__}: {problem}")
+        print(f"verdict: {check} cannot run")
+        return 2
+    return report.verdict()
