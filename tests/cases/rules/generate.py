@@ -6,6 +6,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import descriptions
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -65,14 +68,7 @@ def draw_pair(layout, cell, layer, width, length, space, run, x=0.0, y=0.0, neig
 
 
 def read_description(name):
-    path = os.path.join(HERE, name + ".txt")
-    with open(path) as handle:
-        lines = []
-        for number, line in enumerate(handle, 1):
-            words = line.split("#", 1)[0].split()
-            if words:
-                lines.append((f"{path}:{number}", words))
-    return lines
+    return descriptions.read_description(HERE, name)
 
 
 def build_cell(layout, cells, name):
@@ -114,56 +110,18 @@ def build_cell(layout, cells, name):
     return cell
 
 
-def write_case(name, output):
-    target = os.path.join(output, name + ".gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    lines = read_description(name)
-    command = lines[0][1][0]
-    if command == "text":
-        with open(target, "w") as handle:
-            handle.write("this is not a GDS stream\n")
-        return target
-    if command == "truncate":
-        words = lines[0][1]
-        source = write_case(os.path.normpath(os.path.join(os.path.dirname(name), words[1])), output)
-        with open(source, "rb") as handle:
-            data = handle.read()
-        with open(target, "wb") as handle:
-            handle.write(data[:int(words[2])])
-        return target
-    if command == "lyrdb_truncated":
-        # a report of the kit's deck cut off inside its first rule
-        target = os.path.join(output, name + ".lyrdb")
-        with open(target, "w") as handle:
-            handle.write('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
-                         ' <categories>\n  <category>\n   <name>LU.b</name>\n')
-        return target
-    if command == "cell":
-        target = os.path.join(output, name + ".tcl")
-        with open(target, "w") as handle:
-            handle.write("set cells {\n")
-            for _, words in lines:
-                handle.write(f"    {words[1]} {{{' '.join(words[2:])}}}\n")
-            handle.write("}\n")
-        return target
-    layout = db.Layout()
-    layout.dbu = DBU
-    if command != "empty":
-        build_cell(layout, {}, name)
-    layout.write(target)
+def write_truncated_report(name, output, lines):
+    """A report of the kit's deck cut off inside its first rule."""
+    target = os.path.join(output, name + ".lyrdb")
+    with open(target, "w") as handle:
+        handle.write('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+                     ' <categories>\n  <category>\n   <name>LU.b</name>\n')
     return target
 
 
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "tests", "cases", "rules")
-    names = []
-    for folder, _, files in os.walk(HERE):
-        for file in files:
-            if file.endswith(".txt"):
-                names.append(os.path.relpath(os.path.join(folder, file[:-4]), HERE))
-    for name in sorted(names):
-        print(write_case(name, output))
-    print(f"{len(names)} cases written to {output}")
+    descriptions.write_all(HERE, output, build_cell, DBU, {"lyrdb_truncated": write_truncated_report})
 
 
 if __name__ == "__main__":

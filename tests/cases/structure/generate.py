@@ -5,6 +5,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import descriptions
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -227,14 +230,7 @@ class Builder:
 
 
 def read_description(name):
-    path = os.path.join(HERE, name + ".txt")
-    with open(path) as handle:
-        lines = []
-        for number, line in enumerate(handle, 1):
-            words = line.split("#", 1)[0].split()
-            if words:
-                lines.append((f"{path}:{number}", words))
-    return lines
+    return descriptions.read_description(HERE, name)
 
 
 def build_cell(layout, cells, name):
@@ -298,48 +294,9 @@ def build_cell(layout, cells, name):
     return cell
 
 
-def write_case(name, output):
-    target = os.path.join(output, name + ".gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    commands = [words[0] for _, words in read_description(name)]
-    if commands[0] == "text":
-        with open(target, "w") as handle:
-            handle.write("this is not a GDS stream\n")
-        return target
-    if commands[0] == "truncate":
-        words = read_description(name)[0][1]
-        source = write_case(os.path.normpath(os.path.join(os.path.dirname(name), words[1])), output)
-        with open(source, "rb") as handle:
-            data = handle.read()
-        with open(target, "wb") as handle:
-            handle.write(data[:int(words[2])])
-        return target
-    if commands[0] == "cell":
-        target = os.path.join(output, name + ".tcl")
-        with open(target, "w") as handle:
-            handle.write("set cells {\n")
-            for _, words in read_description(name):
-                handle.write(f"    {words[1]} {{{' '.join(words[2:])}}}\n")
-            handle.write("}\n")
-        return target
-    layout = db.Layout()
-    layout.dbu = DBU
-    if commands[0] != "empty":
-        build_cell(layout, {}, name)
-    layout.write(target)
-    return target
-
-
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "tests", "cases", "structure")
-    names = []
-    for folder, _, files in os.walk(HERE):
-        for file in files:
-            if file.endswith(".txt"):
-                names.append(os.path.relpath(os.path.join(folder, file[:-4]), HERE))
-    for name in sorted(names):
-        print(write_case(name, output))
-    print(f"{len(names)} cases written to {output}")
+    descriptions.write_all(HERE, output, build_cell, DBU)
 
 
 if __name__ == "__main__":
