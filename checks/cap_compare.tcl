@@ -63,17 +63,8 @@ set hand [expr {$units * $unit * 1e12}]
 
 # bench on the schematic
 if {$log eq ""} {
-    if {![file readable $schematic]} {
-        fail "no schematic $schematic"
-    }
-    if {![file readable $bench]} {
-        fail "no bench $bench"
-    }
-    set folder [file join build cap_compare]
-    run_folder $folder {cap.log}
-    write_deck [file join $folder cap.sp] "$cell schematic at typical" $corner $bench {} [file normalize $schematic]
-    run_ngspice $folder cap.sp cap.log
-    set log [file join $folder cap.log]
+    set log [run_on_schematic [file join build cap_compare] cap "cmim_array schematic at typical" \
+        $corner $bench $schematic]
 }
 set measured [read_figure $log capacitance_pf]
 

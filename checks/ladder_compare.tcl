@@ -57,30 +57,26 @@ proc tap_gain {frequency} {
     set x [expr {sqrt(2 * acos(-1) * $frequency * $r_line * $c_line / 2.0)}]
     return [expr {[sinh_magnitude [expr {$fraction * $x}]] / [sinh_magnitude $x] / $fraction}]
 }
-set low 1e3
-set high 1e9
-for {set step 0} {$step < 200} {incr step} {
-    set middle [expr {sqrt($low * $high)}]
-    if {[tap_gain $middle] > 1 / sqrt(2)} {
-        set low $middle
-    } else {
-        set high $middle
+# frequency in MHz at which GAIN falls to TARGET, bisected on a log scale from 1 kHz to 1 GHz
+proc falls_to {gain target} {
+    set low 1e3
+    set high 1e9
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[$gain $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
     }
+    return [expr {sqrt($low * $high) / 1e6}]
 }
-set hand [expr {sqrt($low * $high) / 1e6}]
+set hand [falls_to tap_gain [expr {1 / sqrt(2)}]]
 
 # bench on the schematic
 if {$log eq ""} {
-    foreach {file what} [list $schematic schematic $bench bench] {
-        if {![file readable $file]} {
-            fail "no $what $file"
-        }
-    }
-    set folder [file join build ladder_compare]
-    run_folder $folder {pole.log}
-    write_deck [file join $folder pole.sp] "rppd_ladder schematic at typical" $corner $bench {} [file normalize $schematic]
-    run_ngspice $folder pole.sp pole.log
-    set log [file join $folder pole.log]
+    set log [run_on_schematic [file join build ladder_compare] pole "rppd_ladder schematic at typical" \
+        $corner $bench $schematic]
 }
 set measured [read_figure $log tap_f3db_mhz]
 
@@ -113,18 +109,7 @@ proc model_gain {frequency} {
     lassign [poly::eval $denominator $s] c d
     return [expr {hypot($a, $b) / hypot($c, $d)}]
 }
-set model_dc [model_gain 1.0]
-set low 1e3
-set high 1e9
-for {set step 0} {$step < 200} {incr step} {
-    set middle [expr {sqrt($low * $high)}]
-    if {[model_gain $middle] > $model_dc / sqrt(2)} {
-        set low $middle
-    } else {
-        set high $middle
-    }
-}
-set model [expr {sqrt($low * $high) / 1e6}]
+set model [falls_to model_gain [expr {[model_gain 1.0] / sqrt(2)}]]
 
 set deviation [expr {$measured / $hand - 1}]
 puts [format "ladder_compare: R %.5f Mohm, C %.5f pF, tap at %d of %d, by hand %.4f MHz, bench %.4f MHz, %+.2f %%" \

@@ -101,6 +101,19 @@ proc write_deck {out title corner bench params include} {
     close $deck
 }
 
+# Runs BENCH on the schematic SCHEMATIC at CORNER in FOLDER as NAME.sp and returns its output file.
+proc run_on_schematic {folder name title corner bench schematic} {
+    foreach {file what} [list $schematic schematic $bench bench] {
+        if {![file readable $file]} {
+            fail "no $what $file"
+        }
+    }
+    run_folder $folder [list $name.log]
+    write_deck [file join $folder $name.sp] $title $corner $bench {} [file normalize $schematic]
+    run_ngspice $folder $name.sp $name.log
+    return [file join $folder $name.log]
+}
+
 proc run_ngspice {folder deck log} {
     set ::env(PDK) ihp-sg13g2
     if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
