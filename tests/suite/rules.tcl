@@ -175,32 +175,38 @@ case rules_unknown_option -expect fail -says {unknown option --cell\n} -- \
     tclsh checks/run_rules.tcl --cell layout/cells.tcl
 
 # the kit's deck on the twins
+# One flat run of the deck on kit_survey, which places the twins 300 um apart, and each twin judged
+# by the markers inside its own 300 um window.
+set survey $kit_runs/survey/kit.lyrdb
+case kit_survey_run -timeout 120 -says {kit rules with markers: LU.b, M1.e, M3.e, TM2.bR\n} -- \
+    {*}$kit $planted/kit_survey.gds --run-dir $kit_runs/survey --flat \
+    --table latchup --table metal1 --table metaln --table topmetal2 \
+    --marked LU.b --marked M1.e --marked M3.e --marked TM2.bR
+proc twin {name place args} {
+    set x1 [expr {$place * 300 - 100}]
+    set x2 [expr {$place * 300 + 200}]
+    list {*}$::kit --report $::survey --window=$x1,-100,$x2,200 {*}$args
+}
 # The kit's LU.b flags only N+ areas that no part of the sized ties touches, so the twin out of
 # reach is lu_beyond, wholly past 20 um, and lu_long, mostly past it, stays unmarked.
-case kit_lu_beyond -timeout 120 -says {kit LU.b: 1 marker} -- \
-    {*}$kit $planted/lu_beyond.gds --run-dir $kit_runs/lu_beyond --table latchup --marked LU.b
-case kit_lu_inside -timeout 120 -says {kit LU.b: 0 marker} -- \
-    {*}$kit $planted/lu_inside.gds --run-dir $kit_runs/lu_inside --table latchup --clean LU.b
-case kit_lu_long_unmarked -timeout 120 -says {kit LU.b: 0 marker} -- \
-    {*}$kit $planted/lu_long.gds --run-dir $kit_runs/lu_long --table latchup --clean LU.b
-case kit_m1_space_under -timeout 120 -says {kit M1.e: 1 marker} -- \
-    {*}$kit $planted/m1_space_under.gds --run-dir $kit_runs/m1_space_under --table metal1 \
-    --marked M1.e --clean M1.b
-case kit_m1_space_at -timeout 120 -says {kit M1.e: 0 marker} -- \
-    {*}$kit $planted/m1_space_at.gds --run-dir $kit_runs/m1_space_at --table metal1 --clean M1.e
-case kit_m3_space_under -timeout 120 -says {kit M3.e: 1 marker} -- \
-    {*}$kit $planted/m3_space_under.gds --run-dir $kit_runs/m3_space_under --table metaln \
-    --marked M3.e --clean M3.b
-case kit_m3_space_at -timeout 120 -says {kit M3.e: 0 marker} -- \
-    {*}$kit $planted/m3_space_at.gds --run-dir $kit_runs/m3_space_at --table metaln --clean M3.e
-case kit_tm2_space_under -timeout 120 -says {kit TM2.bR: 1 marker} -- \
-    {*}$kit $planted/tm2_space_under.gds --run-dir $kit_runs/tm2_space_under --table topmetal2 \
-    --marked TM2.bR --clean TM2.b
-case kit_tm2_space_at -timeout 120 -says {kit TM2.bR: 0 marker} -- \
-    {*}$kit $planted/tm2_space_at.gds --run-dir $kit_runs/tm2_space_at --table topmetal2 --clean TM2.bR
+case kit_lu_beyond -says {kit LU.b: 1 marker} -- {*}[twin lu_beyond 0 --marked LU.b]
+case kit_lu_inside -says {kit LU.b: 0 marker} -- {*}[twin lu_inside 1 --clean LU.b]
+case kit_lu_long_unmarked -says {kit LU.b: 0 marker} -- {*}[twin lu_long 2 --clean LU.b]
+case kit_m1_space_under -says {kit M1.e: 1 marker} -- {*}[twin m1_space_under 3 --marked M1.e --clean M1.b]
+case kit_m1_space_at -says {kit M1.e: 0 marker} -- {*}[twin m1_space_at 4 --clean M1.e]
+case kit_m3_space_under -says {kit M3.e: 1 marker} -- {*}[twin m3_space_under 5 --marked M3.e --clean M3.b]
+case kit_m3_space_at -says {kit M3.e: 0 marker} -- {*}[twin m3_space_at 6 --clean M3.e]
+case kit_tm2_space_under -says {kit TM2.bR: 1 marker} -- {*}[twin tm2_space_under 7 --marked TM2.bR --clean TM2.b]
+case kit_tm2_space_at -says {kit TM2.bR: 0 marker} -- {*}[twin tm2_space_at 8 --clean TM2.bR]
 # The kit's M1.e leaves the space between two wide lines unmarked, where ours fails it.
-case kit_m1_both_wide_unmarked -timeout 120 -says {kit M1.e: 0 marker} -- \
-    {*}$kit $planted/m1_both_wide.gds --run-dir $kit_runs/m1_both_wide --table metal1 --clean M1.e
+case kit_m1_both_wide_unmarked -says {kit M1.e: 0 marker} -- {*}[twin m1_both_wide 9 --clean M1.e]
+# a window judges only its own twin's markers
+case kit_window_other_twin -expect fail -says {kit LU.b: 0 marker.*the kit deck does not mark LU.b} -- \
+    {*}[twin lu_inside 1 --marked LU.b]
+case kit_window_garbled -expect fail -says {window '1,2,x,4' is not X1,Y1,X2,Y2.*cannot run} -- \
+    {*}$kit --report $survey --window 1,2,x,4 --marked LU.b
+case kit_window_upside_down -expect fail -says {is not X1,Y1,X2,Y2 with X1 < X2.*cannot run} -- \
+    {*}$kit --report $survey --window 200,-100,-100,200 --marked LU.b
 case kit_missing_gds -expect fail -says {no such file.*verdict: kit_deck cannot run} -- \
     {*}$kit $planted/missing.gds --run-dir $kit_runs/missing --table latchup --marked LU.b
 case kit_report_missing -expect fail -says {no report.*verdict: kit_deck cannot run} -- \

@@ -36,7 +36,11 @@ rather than as a GDS.
 `kit_deck.py` runs tables of the kit's DRC deck (`run_drc.py`, one part, one
 thread) on one GDS in a run folder of its own and reads the report it leaves.
 `--marked RULE` and `--clean RULE` name the rules that must carry markers or
-none, and `--report FILE` reads a report without running the deck. A missing
+none, and `--report FILE` reads a report without running the deck. The report
+of a run is copied to `kit.lyrdb` in its run folder. `--flat` runs the deck
+flat, so that the markers lie in top-cell places, and `--window X1,Y1,X2,Y2`
+counts only the markers wholly inside that box. `kit_survey` places the ten
+twins of the comparison 300 um apart for one flat run. A missing
 or unreadable report, or a judged rule that the report does not hold, ends
 with exit code 2.
 
