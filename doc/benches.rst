@@ -111,3 +111,18 @@ Primitive benches
    * - ``follower``
      - ``follower_iso``
      - ``vgs_mv`` at 2 uA with the drain at ``{vdd}`` (3.3 V in its row) and the source near 2.3 V
+   * - ``pair``
+     - ``diff_pair_cc``
+     - ``offset_mv``, the differential input at which both drain currents are equal, at a 40 nA tail with the common mode at 1.0 V and the drains at ``{vdd}`` - 0.6 V
+   * - ``mirror_n1``, ``mirror_n4``, ``mirror_p1``, ``mirror_p4``
+     - ``cascode_mirror_*``
+     - ``ratio_error_pct`` and ``rout_ratio`` at 250 nA in, over the output range
+   * - ``cap``
+     - ``cmim_array``
+     - ``capacitance_pf`` between ``top`` and ``bot`` at 1 MHz, ``bot`` on ground
+   * - ``ladder``
+     - ``rppd_ladder``
+     - ``total_mohm`` and ``ratio_error_pct`` (the tap against 190/228) with 1.2 V on ``top`` and the bottom on ground
+   * - ``ladder_pole``
+     - ``rppd_ladder``
+     - ``tap_f3db_mhz``, the -3 dB frequency of the tap over ``top``, driven at ``top``

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script, and R21 by the benches of the cascoded mirror. R22 to R27 came from a review of the sized plan, which used the script's own device sweeps, six cross-corner sweeps, a three-node step model and a second simulation of three loop points. R28 to R30 were found by the sizing script's step model while the transient paths were chosen, and R38 to R41 by a probe of the landed sizing work, run on clones of commit 184819f. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
+The plan of the LDO was reviewed before any design work, and a second set of cases (R11 to R15) was found later by reading the plan and the specification. The plan as changed by those two was then reviewed once more by hand calculation, a two-node model of the pass gate and ``vout``, and operating points of the hv devices at tt, which gave R16 to R19. R20 was found by the sizing script, and R21 by the benches of the cascoded mirror. R22 to R27 came from a review of the sized plan, which used the script's own device sweeps, six cross-corner sweeps, a three-node step model and a second simulation of three loop points. R28 to R30 were found by the sizing script's step model while the transient paths were chosen, and R38 to R41 by a probe of the landed sizing work, run on clones of commit 184819f. R42 and R43 came from the comparison of our rule scripts with the kit's DRC deck on planted cases. Every case below held for the plan as it stood at the time. The table gives the case that fails, how bad it is, the fix taken into the design, and the test or run that covers it. "Not built yet" names the issue that builds the covering test, and the item stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +56,12 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - 1.2 Mohm of ``rppd`` at 1 um width carries about 0.65 pF, a pole near 1 MHz to 3 MHz at the tap that the thesis's loop equations leave out.
      - minor (phase margin near a MHz crossover)
      - The divider's RC in the sizing model, and a feed-forward capacitor where needed.
-     - The ladder of six RC sections in the sizing model, lowest pole 3.1 MHz at typical, so no feed-forward capacitor is drawn. Not built yet: an AC run from ``sense`` to the tap against that pole.
+     - The ladder of six RC sections in the sizing model, lowest pole 1.5 MHz to 2.0 MHz over the corners, so no feed-forward capacitor is drawn. The ``ladder_pole`` bench runs the AC from the ladder's top (the LDO's ``sense``) to the tap, and ``tclsh checks/ladder_compare.tcl`` holds its -3 dB frequency on the schematic (3.982 MHz at typical) to a distributed line by hand (3.975 MHz, within 3 %) and to the sizing model's six sections (3.826 MHz, within 10 %) at commit 1178206, with planted units of twice the length and a sizing capacitance of half the ladder's failing (``tests/suite/primitives.tcl``). The extracted ladder reads 3.676 MHz to 4.601 MHz over the corners (``signoff run signoff/primitives.toml`` at commit fb6aa51, stretch row ``ladder_tap_pole``).
    * - R10
      - CI on 2 cores runs about 320 simulations and five extractions, none timed, and a dummy ring around 13 by 13 capacitor units alone costs about 12 minutes of extraction and 101,000 um² of area.
      - major (60-minute CI, area row)
      - About 42 capacitor units of about 40 um and no dummy ring. One extracted ``loadstep`` run and one Monte Carlo sample are timed and scaled by the run count before more is added.
-     - The times of the two ``signoff run`` commands are recorded for this first issue in ``doc/ci_times.rst``. The timing run is not built yet (LDO layout).
+     - The times of the two ``signoff run`` commands are recorded in ``doc/ci_times.rst``. ``cmim_array`` is drawn as 6 by 7 units of 40 um with no dummy ring, 74,248 um² in all. Extraction of all fourteen primitives, this array with resistance, took 25.6 s in ``signoff run signoff/primitives.toml`` on two cores at commit fb6aa51. The timing run is not built yet (LDO layout).
    * - R11
      - A 10 mA release leaves the pass gate near ``vin``. With no load, ``vout`` then sags at about 10 mV/us, too slowly for the pull-down, and the amplifier lowers the gate only about 10 mV/us, so ``vout`` can fall by up to about 400 mV. A 10 mA step in that state needs the gate to fall 0.8 V, not 0.3 V. A single step from a settled state does not see this.
      - critical (undershoot)
@@ -146,7 +146,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - The script measured one rppd unit with one end grounded, which reads only the half of its capacitance at the driven end (1.485 fF against 2.970 fF), so the ladder's lowest pole was modelled near 3.1 MHz instead of 1.5 MHz. The intrinsic gate-drain capacitance was also taken as a magnitude, where the model gives -7.6 fF for the pass array at slow_hot, 3.3 V.
      - major (phase margin)
      - The unit is measured with both ends driven together against its body, and every capacitance keeps its sign.
-     - ``tests/suite/sizing_devices.tcl``: the unit's 2.970 fF (at commit 67c34d7) against a second ngspice run and the model card within 5 %, with the one-end patch failing. Not built yet: the AC run of the ladder from ``sense`` to the tap (R9, the ladder bench) (``manlo:case:divider_capacitance``).
+     - ``tests/suite/sizing_devices.tcl``: the unit's 2.970 fF (at commit 67c34d7) against a second ngspice run and the model card within 5 %, with the one-end patch failing. The AC run of the drawn ladder from its top to the tap against the sizing model and a hand figure (R9): ``tclsh checks/ladder_compare.tcl`` in ``tests/suite/primitives.tcl``, where a sizing capacitance of half the ladder's (the one-end reading) fails.
 
    * - R28
      - A start-up ramp, or the ``line`` bench's 1.9 V/us step, with the pull-down's detector a p-type stage referred to ``vin``. A rising ``vin`` looks to it like a falling ``vout``, so it fires and pulls the gate down while ``vout`` should stay still.
@@ -183,3 +183,13 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - major (60-minute CI)
      - ``set num_threads=1`` in every deck and generated deck, and in ``[spice] init`` of both sign-off configurations. A planted design runs only the corner and the part of the sizing script that its test needs, and the tests share the build's device data and report.
      - ``tests/suite/threads.tcl`` (every committed and generated deck, a planted copy without the line), and the CI times in doc/ci_times.rst.
+   * - R42
+     - An N+ area of which only a part lies more than 20 um from every substrate tie. The kit's deck flags an N+ area under LU.b only when no part of it is in reach, and grows the ties as octagons that reach up to 21.65 um between the axes, so a strip from 5 um to 30 um beside a tie, or a corner 21.0 um off at about 22.5°, passes its DRC.
+     - minor (latch-up, in no drawn cell: the farthest N+ is 13.69 um from a tie, ``tclsh checks/run_rules.tcl`` at commit fb6aa51)
+     - Our own LU.b script grows the ties as circles and fails every part of an N+ area beyond 20 um, on every primitive in ``make check``.
+     - ``tests/suite/rules.tcl``: ``lu_long``, ``lu_outside`` and ``lu_diagonal`` fail our script, and ``kit_lu_long_unmarked`` records that the kit's deck leaves ``lu_long`` unmarked.
+   * - R43
+     - Two Metal1 lines that are both wider than 0.3 um, 0.215 um apart over 5 um. The kit's deck measures M1.e between a layer and its own wide part, so a space between two wide lines is not marked by M1.e, and only M1.b (0.18 um) catches it once it is smaller still.
+     - minor (metal spacing, in no drawn cell: the least space beside a wide line is 0.4 um, ``tclsh checks/run_rules.tcl`` at commit fb6aa51)
+     - Our own wide-line spacing script judges every space beside a wide part, on every primitive in ``make check``. Mn.e and Mn.f are built the same way in the deck and were not probed.
+     - ``tests/suite/rules.tcl``: ``m1_both_wide`` fails our script, and ``kit_m1_both_wide_unmarked`` records that the kit's deck leaves it unmarked.

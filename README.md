@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `layout/cells.tcl` | the cells that `make` builds and their parameters |
 | `schematic/` | SPICE schematics of the cells, written apart from the layouts |
 | `bench/` | ngspice benches |
-| `checks/` | own layout checks (KLayout Python), comparison scripts, and the check that every deck runs ngspice on one thread |
+| `checks/` | own layout checks (KLayout Python: the structure checks with one file per cell family in `checks/families/`, and the rule scripts), comparison scripts, and the check that every deck runs ngspice on one thread |
 | `sizing/` | sizing script and its library, sizes in `sizing/design.tcl` (doc/sizing.md), the mirror study |
 | `model/` | Verilog-A model of the LDO (not built yet) |
 | `cace/` | CACE datasheet source (not built yet) |
@@ -57,13 +57,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `make sizing` | the sizing report: DC balance and input error, loop poles and margins at 60 points and both sides of every mode boundary, the reference thesis's loop forms at every point, pass width, the step model's load steps and start-up, budget and fault prediction, also in `build/sizing/report.txt`; fails on a miss that has no `manlo:sizing:` row in `signoff/pending` |
 | `make crossings` | the same report at eight cross corners in `build/sizing/crossings.txt`, margin and input error judged under `manlo:crossing:` rows; not run in CI |
 | `make structure` | own structure checks on the built GDS |
+| `make rules` | own rule scripts (substrate tie distance, wide-line spacing) on the built GDS |
 | `make test` | own tests, ending in `N passed, N failed` |
 | `make check` | `make test`, then `signoff run` on `signoff/primitives.toml` and `signoff/ldo.toml` |
 | `make mc`, `make datasheet` | not built yet (listed in `signoff/pending`) |
 
 ## Status
 
-The pass array, both guard rings, the isolated-well follower, the common-centroid input pair (two instances) and the cascoded bias mirrors (1:1 and 1:4 of each polarity) are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.md`. The rings' LVS waits on the sign-off command, which refuses a cell with no device, and our structure check stands in for it by tracing each ring's taps to their port through the drawn metal. The capacitor array, the divider ladder and the LDO's rows and benches are not built yet, and each stands in `signoff/pending`.
+The pass array, both guard rings, the isolated-well follower, the common-centroid input pair (two instances), the cascoded bias mirrors (1:1 and 1:4 of each polarity), the 100 pF `cap_cmim` array and the 1.2 Mohm `rppd` divider ladder (each with a small instance) are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.md`. The rings' LVS waits on the sign-off command, which refuses a cell with no device, and our structure check stands in for it by tracing each ring's taps to their port through the drawn metal. The LDO's rows and benches are not built yet, and each stands in `signoff/pending`.
 
 The sizing script shows 45° or more of phase margin and less than 1 mV of systematic input error at all 60 points (three corners, both supply ends, ten loads) and at every mode boundary, (`make sizing` at commit ead69ba). Its step model of `vout`, the pass gate and `vout1` with both transient paths keeps every undershoot of the load-step table within 150 mV (worst 147.49 mV at slow_hot, 1.4 V), every start-up overshoot within 58.42 mV and every final error within +1.818 %, with a budget of 9.97 uA to 10.19 uA at no load (`make sizing` at commit cbd205c). The sizes and their reasons are in doc/sizing.md. At the cross corners (`make crossings`) every margin reaches 45°, and two points at ff, 125 °C, 3.3 V miss the input-error limit (`make crossings` at commit bc285ce, listed in `signoff/pending`). There the full load step at ss, 125 °C with the best-case passives and 1.4 V falls 154.67 mV, a listed miss of the 150 mV limit (`make crossings` at commit cbd205c). The step model's second simulation, an ngspice transient with the kit's devices, gives 160.5 mV for the full step at slow_hot, 1.4 V, where the model gives 147.5 mV (`tclsh tests/cases/sizing/step_sim.tcl sizing/lib/step.tcl OUT` at commit a598bfa), and it stands in `signoff/pending` as `manlo:sizing:second_sim_undershoot` until the drawn transient paths meet the row. The model's start-up at 3.3 V holds `vout` on the start-up comparator's threshold instead of at its regulated level, because the model counts the amplifier outputs' drain dependence twice (doc/sizing.md, "Start-up", listed as `manlo:case:startup_holds_high`).
 

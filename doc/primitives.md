@@ -1,8 +1,8 @@
 # Primitives
 
-The LDO is laid out from a small set of primitive cells, each drawn by a Magic Tcl generator in `layout/primitives/` with the kit's own device generators and our own placement and routing. Each cell has a SPICE schematic in `schematic/` written apart from its layout, a structure check in `checks/structure.py` that reads its GDS, and it is signed off on its own by `signoff run signoff/primitives.toml`. The cells that `make` builds and their parameters are listed in `layout/cells.tcl`, and `make` also draws the pictures below from the GDS (`layout/picture.py`, with the kit's KLayout colours).
+The LDO is laid out from a small set of primitive cells, each drawn by a Magic Tcl generator in `layout/primitives/` with the kit's own device generators and our own placement and routing. Each cell has a SPICE schematic in `schematic/` written apart from its layout, a structure check in `checks/structure.py` that reads its GDS, and our rule scripts for LU.b and wide-line spacing (design note "Rule checks") run on its GDS, and it is signed off on its own by `signoff run signoff/primitives.toml`. The cells that `make` builds and their parameters are listed in `layout/cells.tcl`, and `make` also draws the pictures below from the GDS (`layout/picture.py`, with the kit's KLayout colours).
 
-Six primitives are drawn so far, in ten cells. The capacitor array and the divider ladder are not drawn yet and stand in `signoff/pending`.
+Eight primitives are drawn, in fourteen cells.
 
 ## pass_array
 
@@ -121,9 +121,53 @@ The benches hold `vcas` at a fixed offset beyond the reference gate voltage, 0.1
 
 The 1:1 instances are drawn the same way with one output unit (`pictures/cascode_mirror_n1.png` and `pictures/cascode_mirror_p1.png`).
 
+## cmim_array
+
+The output capacitor is a grid of equal `cap_cmim` units between `top` and `bot`. Each unit is one device of the kit's generator, placed as instances of a single cell, with its MIM plate, the Metal5 bottom plate 0.6 um beyond it and the TopMetal1 top plate 0.2 um inside it. Neighbouring bottom plates are 1 um apart and joined by Metal5 straps across every gap, and the top plates by TopMetal1 straps over the same gaps. A strap is a quarter of a unit wide, at most 10 um, so the 40 um units of the LDO are joined by 10 um lines on both plates. There is no dummy ring (review case R10), because only the array's total capacitance is used and the kit's mismatch of a 40 um unit is 0.025 % (1 % over the square root of its area in um²).
+
+| port | meaning |
+|---|---|
+| `top` | top plates (TopMetal1), the LDO's `vout` |
+| `bot` | bottom plates (Metal5), the LDO's `vss` |
+
+| parameter | meaning | `cmim_array` (LDO) | `cmim_array_small` |
+|---|---|---|---|
+| `rows`, `columns` | grid | 6 by 7 | 2 by 2 |
+| `size` | unit side (2 um to 75 um) | 40 um | 10 um |
+| `gap` | space between bottom plates | 1 um | 1 um |
+
+By hand, 42 units of 40 um by 40 um at the kit's 1.5 fF/um² and 0.04 fF/um of perimeter give 42 × 2.4064 pF = 101.07 pF, and the schematic on the `cap` bench gives the same figure (`tclsh checks/cap_compare.tcl` at commit 1178206). The extracted cell adds 0.25 pF of wiring between the plates, so it reads 101.32 pF at typical (`signoff run signoff/primitives.toml` at commit fb6aa51).
+
+![cmim_array](pictures/cmim_array.png)
+
+## rppd_ladder
+
+The feedback divider is a chain of equal `rppd` units in series. Each unit is one resistor of the kit's generator with its contacts in a row (`bar 0`) and no ring of its own. The units stand upright in rows at a 2 um pitch, and neighbouring heads are joined by Metal1, so the chain runs up one unit and down the next. Every row holds an even number of units and starts at its bottom head, so the chain leaves a row at its bottom head and climbs to the first head of the next row on a Metal2 strap over the last unit. The rows run in turn from left to right and from right to left. Each row has a dummy unit at both ends, whose two heads are tied by Metal1 to the substrate ring on `vss`. The chain counts from the `vss` end, so the tap between the fifth and sixth groups of 38 units sits after unit 190, on the strap from the fifth row to the sixth, and gives 190/228 of `top` (1.000 V at 1.2 V).
+
+Magic writes the resistor without EXTBlock, which the kit's rppd carries around its body and heads. `layout/extblock.py` runs after Magic for every cell and draws EXTBlock over the pSD and salicide block of every rppd, as the kit's own cell has it.
+
+| port | meaning |
+|---|---|
+| `top` | top of the chain, the LDO's `sense` |
+| `tap` | tap (`tap1`, `tap2` and so on for more than one) |
+| `vss` | bottom of the chain, dummies, substrate ring and body |
+
+| parameter | meaning | `rppd_ladder` (LDO) | `rppd_ladder_small` |
+|---|---|---|---|
+| `units` | units in the chain | 228 | 12 |
+| `rows` | rows, each an even number of units | 6 | 2 |
+| `w`, `l` | unit | 1 um, 20 um | 1 um, 4 um |
+| `taps` | units below each tap | 190 | 10 |
+
+The divider's own capacitance puts a pole near the tap (review cases R9 and R27). Driven at `top` with the bottom on ground, a uniform line follows sinh(a θ) / sinh(θ) at the tap, with θ = sqrt(s R C) and a = 190/228. By hand, R = 228 × (260 Ω × 20 / 1.006 + 35 Ω) = 1.18651 MΩ and C = 228 × 2.970 fF = 0.677 pF put the -3 dB frequency at 3.975 MHz, and the schematic on the `ladder_pole` bench gives 3.982 MHz. The sizing script's six RC sections give 3.826 MHz at typical, 3.9 % lower (`tclsh checks/ladder_compare.tcl` at commit 1178206). With resistance extraction the kit's model leaves the head capacitance to the extracted wiring (`postsim=1`), and the extracted ladder reads 4.113 MHz (`signoff run signoff/primitives.toml` at commit fb6aa51), so the sizing model is on the safe side.
+
+![rppd_ladder](pictures/rppd_ladder.png)
+
+![rppd_ladder_small](pictures/rppd_ladder_small.png)
+
 ## Results
 
-Figures from `signoff run signoff/primitives.toml -v` at commit f34fefc, on the extracted netlists (`pass_array` with resistance and capacitance, the others with capacitance).
+Figures from `signoff run signoff/primitives.toml -v` at commit f34fefc, on the extracted netlists (`pass_array` with resistance and capacitance, the others with capacitance), and for the capacitor arrays and ladders at commit fb6aa51, extracted with resistance and capacitance.
 
 | cell | size (um) | area (um²) | wiring (fF) | DRC | LVS |
 |---|---|---|---|---|---|
@@ -137,6 +181,10 @@ Figures from `signoff run signoff/primitives.toml -v` at commit f34fefc, on the 
 | `cascode_mirror_n4` | 50.5 by 52.6 | 2657.4 | 116.9 | clean | 14 devices, 5 ports match |
 | `cascode_mirror_p1` | 30.8 by 53.6 | 1652.0 | 48.2 | clean | 8 devices, 5 ports match |
 | `cascode_mirror_p4` | 47.5 by 53.6 | 2544.9 | 111.7 | clean | 14 devices, 5 ports match |
+| `cmim_array` | 294.4 by 252.2 | 74248 | 814.2 | clean | 42 devices, 2 ports match |
+| `cmim_array_small` | 23.4 by 23.4 | 547.6 | 14.3 | clean | 4 devices, 2 ports match |
+| `rppd_ladder` | 82.5 by 138.3 | 11406 | 882.7 | clean | 240 devices, 3 ports match |
+| `rppd_ladder_small` | 18.6 by 14.8 | 275.7 | 16.8 | clean | 16 devices, 3 ports match |
 
 | row | limit | typical | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -151,8 +199,14 @@ Figures from `signoff run signoff/primitives.toml -v` at commit f34fefc, on the 
 | `mirror_p1.rout_ratio` | at least 50 | 559.1 | 109.2 | 947.9 |
 | `mirror_p4.ratio_error_pct` | within ±2 % | +0.001 | -0.013 | +0.001 |
 | `mirror_p4.rout_ratio` | at least 50 | 559.1 | 110.0 | 948.5 |
+| `cap.capacitance_pf` | 85 pF to 115 pF, and 97 pF to 103 pF at typical | 101.32 | 111.45 | 91.22 |
+| `ladder.ratio_error_pct`, mean ± 3 sigma of 40 samples | within ±0.3 % | -0.027 to 0.030 | -0.027 to 0.030 | -0.027 to 0.030 |
+| `ladder.total_mohm` | 0.9 Mohm to 1.5 Mohm | 1.1881 | 1.3304 | 1.0617 |
+| `ladder_pole.tap_f3db_mhz` | printed only | 4.113 | 3.676 | 4.601 |
 
 The pair bench (`bench/pair.sp`) runs a 40 nA tail, the common mode at 1.0 V and both drains at `vdd` - 0.6 V, where the PMOS diode loads will hold them, and sweeps the differential input for equal drain currents. The seeds are fixed, so the three corners draw the same 40 samples. The mirror benches put 250 nA into the reference and sweep the output from 0.4 V to `vdd` - 0.2 V (NMOS) or from 0.2 V to `vdd` - 0.4 V (PMOS). They print the ratio error of largest magnitude and the least output resistance from an AC run every 50 mV, divided by that of a simple mirror of the same units at the same point. The ratio error row is nominal. Over 40 mismatch samples at typical on the extracted cells, `signoff sim signoff/primitives.toml mirror_n4 --corner typical --samples 40` at commit f34fefc gives a sigma of 3.69 % for the 1:4 NMOS mirror and 1.88 % for the 1:4 PMOS one. That spread is set by the 10 um by 2 um mirror units in weak inversion, and the amplifier's bias must allow for it.
+
+The `cap` bench drives `top` with a 1 MHz source and reads the capacitance from the imaginary part of its current, with `bot` on ground. The `ladder` bench puts 1.2 V on `top`, the LDO's output, with the bottom on ground, and prints the total resistance and the tap's error against 190/228 in percent. The `ladder_pole` bench is its AC twin and prints the tap's -3 dB frequency. Over 40 mismatch samples the tap ratio has a sigma of 0.0095 % at every corner (`signoff sim signoff/primitives.toml ladder --corner CORNER --samples 40` at commit fb6aa51), so the ±0.3 % row holds ten times over. The kit's capacitor corners move the array by ±10 %, and the extracted cell reads 91.22 pF at fast_cold and 111.45 pF at slow_hot.
 
 The well diodes of the mirrors (the NMOS cascode well to its ring, the PMOS cascode well to the substrate) are not extracted, as for `follower_iso`.
 
@@ -160,13 +214,17 @@ Sign-off's LVS refuses an analog cell whose schematic holds no device, and a gua
 
 ## Structure checks
 
-`checks/structure.py` reads each GDS with KLayout. Besides counting fingers and ring contacts, it traces nets with KLayout's netlist extractor on a flat copy of the cell, so that two placements of one ring cell are two nets, and only labels in the top cell count as ports. A ring cell carries a label of its own, which says nothing about whether the cell that places it joins the ring to anything.
+`checks/structure.py` reads each GDS with KLayout, with the checks of each cell family in a file of its own under `checks/families/`. Besides counting fingers and ring contacts, it traces nets with KLayout's netlist extractor on a flat copy of the cell, so that two placements of one ring cell are two nets, and only labels in the top cell count as ports. A ring cell carries a label of its own, which says nothing about whether the cell that places it joins the ring to anything.
 
 For the rings, nets run from the metal stack down through contacts into the taps, from n+ taps into their n-well and from the n-well into n-buried layer. The substrate is not a conductor here, so a substrate ring reaches `vss` through its own metal or not at all. A ring passes when its taps are on the port it is drawn for (`vss` for `guard_ring_sub`, `vdd` for `guard_ring_nwell`, `d` and `vss` in `follower_iso`), when every piece of n-buried layer under an isolating ring is on the ring's net, and when every n-well and n-buried layer net of the cell reaches some port. Two planted faults in `signoff/primitives.toml` apply this to the real `follower_iso`: `well_tie_deleted` removes the via1 array of the drain pad and `substrate_tie_cut` moves the `vss` pad clear of the substrate ring.
 
 For `pass_array` the nets run through the metal stack only, because the gate poly joins both straps of every finger and would hide a cut gate line. A gate end counts as strapped when its poly strap carries a contact under Metal1 that the metal joins to the `gate` port. A strap that also carries a contact off that net fails, since that is a gate line cut partway.
 
 For the matched rows every gate is a unit, with the nets of its gate and of the diffusions on either side. Units are grouped into rows by their height. In `diff_pair_cc` a unit belongs to side 1 or side 2 by its gate net (`g1` or `g2`), and a gate on `vss` is a dummy. Each side must hold the given number of units, every row must end in a dummy at both ends, and the area-weighted centroids of the two sides' gates must lie within one grid step (0.005 um) of each other in x and in y. In `cascode_mirror` the row whose gates are on `iin` is the mirror row and the row on `vcas` the cascode row. A cascode with a diffusion on `iout` is an output unit and one on `iin` the reference, and a mirror unit belongs to the branch whose cascode its drain feeds. Each row must hold one reference unit and as many output units as the ratio, and end in a dummy at both ends, which is a gate on the rail or a unit shorted on one net (the cascode-row dummies inside their well). For the built cells `make structure` also traces the rings and wells of the matched cells, as for `follower_iso`: a closed substrate ring round every gate and n-well with its taps on `vss`, in the NMOS mirrors an isolating n-well ring round the cascode row with its taps and n-buried layer on `vdd`, and no n-well or n-buried layer on a floating net (a well on a mirror's inner node counts as tied). LVS cannot see these ties, because `vdd` of the NMOS mirror and `vss` of the PMOS mirror meet no device in the schematics. The planted fault `pair_centroid_split` draws the pair AABB in both rows. On a copy of commit b752675 with that patch, `signoff run signoff/primitives.toml --only drc,lvs` still passed the pair (12 devices and 6 ports match), and on a copy of commit 86870b3 the centroid check (`checks/structure.py build/gds/diff_pair_cc.gds diff_pair --units 4`) reports the sides 6.96 um apart in x.
+
+For `cmim_array` each MIM shape is a unit. Its top plate is the TopMetal1 that its Vmim cuts reach, and its bottom plate the Metal5 under it. The MIM is joined to TopMetal1 only through Vmim, never to Metal5. The cell passes when it holds rows times columns units of exactly the asked size, on that grid, with every top plate on `top` and every bottom plate on `bot`, so a unit whose straps are cut (a floating plate) or whose plates are joined (a short) fails. For `rppd_ladder` each PolyRes body with its two GatPoly heads is a unit. The check walks from `vss` through the heads' nets to `top`, counting units, and fails where the chain stops, branches or passes a unit twice. Every unit must have the asked W and L, every row (found by its height) must end in a unit with both heads on `vss` at both ends, no other unit may lie outside the chain, and each tap port must sit on the joint after the asked unit. A tap one unit off is reported where it sits. LVS cannot stand in for these checks, because it drops shorted dummies, merges parallel capacitors and series resistors, and does not see where along a merged chain a tap lies. With `--rings`, which `make structure` gives it for the built cells, the ladder check also asks for a closed substrate ring round every unit with its taps on `vss`, because the resistors' bodies sit on the substrate.
+
+The planted copies of the built cells are cut by `tests/cases/structure/cut.py` at test time. One unit of `cmim_array_small` with its TopMetal1 straps cut reads as a floating top plate, and the right dummy of row 1 of `rppd_ladder_small` erased reads "no dummy at the right end, it holds unit 7". The tap label moved to the joint after unit 9 or 11 reads "tap sits after unit 9, asked 10" (or 11). On the built cells the hand count of `cmim_array_small` is 2 by 2 units of 10 um on a 12.2 um pitch (the 10 um plate, 0.6 um of Metal5 rim on both sides and the 1 um gap), 400 um² of MIM, and that of `rppd_ladder_small` is 2 rows of 6 units with a dummy at each end on a 2 um pitch, rows 6.86 um apart, units 1 to 6 in row 0 from left to right, units 7 to 12 back in row 1, and the tap on the Metal1 link between units 10 and 11 at (5, 4.58) um. `tclsh checks/run_structure.tcl` at commit 59e15f3 gives these figures and, for the LDO's instances, 42 units of 40 um (67,200 um² of MIM) with all plates on their ports and 228 units in six rows of 38 with the tap after unit 190.
 
 `make structure` at commit f34fefc counts on the built cells: 128 fingers in `pass_array`, all under thick oxide, with all 256 poly contacts joined to `gate` through Metal1, so every finger is strapped at both ends; 244 contacts on `guard_ring_sub` with a worst gap of 0.18 um, which is the hand count of 61 pitches of 0.34 um on each side of the 20.74 um centre line, and its taps on `vss`; 248 contacts on `guard_ring_nwell` with no part of the box outside n-buried layer and its taps on `vdd`; and in `follower_iso` one isolating n-well ring of 176 contacts with its taps on `d` inside one substrate ring of 248 contacts on `vss`. No cell has a floating well net. In `diff_pair_cc` it finds `dummy 1 2 2 1 dummy` over `dummy 2 1 1 2 dummy`, four units a side and both centroids at (10.040, -2.550) um. That is the hand count of the layout: columns 3.48 um apart, each gate 1.34 um into its active, side 1 in columns 1 and 4 of the first row and 2 and 3 of the second, so x = 1.34 + 3.48 × (1 + 4 + 2 + 3) / 4 = 10.04 um and y = (5 + 5 - 10.1 - 10.1) / 4 = -2.55 um. Each mirror has one reference and one or four output units in both rows and a dummy at every row end. At commit 76ca791 it finds the substrate rings of `diff_pair_cc`, `cascode_mirror_n4` and `cascode_mirror_p4` closed with 348, 600 and 588 contacts, a worst gap of 0.18 um and their taps on `vss`, the isolating ring of `cascode_mirror_n4` with 458 contacts on `vdd` and n-buried layer under its whole inside, and no floating well net in any of them.
 
