@@ -9,6 +9,18 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
    * - run
      - commit
      - wall time
+   * - ``bash .ci/run`` (build with the sizing report and fourteen drawn cells, 771 own tests with the structure checks and rule scripts of every cell and one run of the kit's deck on the rule twins, both sign-off runs with fourteen drawn primitives, 240 pair and ladder samples and five primitive faults)
+     - 1395995
+     - 952 s
+   * - build and own tests, the part of the same ``bash .ci/run`` from its start to the tests' summary
+     - 1395995
+     - 780 s
+   * - ``bash .ci/run`` (as above with a run of the kit's deck for each of the eleven rule twins)
+     - fb6aa51
+     - 1072 s
+   * - build and own tests, the part of the same run from its start to the tests' summary
+     - fb6aa51
+     - 885 s
    * - ``bash .ci/run`` (build with the sizing report, its step model and three device decks at a time on one thread each, and the pictures, 570 own tests with the planted designs run only in the corner and part their tests need, both sign-off runs with ten drawn primitives, 120 pair samples and four primitive faults)
      - 93acf07
      - 773 s
@@ -49,6 +61,6 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
      - 646aa50
      - 0.7 s
 
-The wall time of every test case is in ``build/tests/times.txt`` after a run. At 93acf07 the slowest are the second simulation of the step model (34 s), the ringing ``cc2`` copy (22 s) and the loop of the ``cc`` 0.2 pF copy (19 s), and the build spends 5 min 18 s on the sizing report with its device decks. The build took 6 min 1 s at ce4409d and 7 min 4 s at fea59e4 with the same build sources, so a time can vary by about 15 % from run to run on this machine.
+The wall time of every test case is in ``build/tests/times.txt`` after a run. At 1395995 the build took 351 s and the tests 429 s, of which the structure checks take 83 s and the rule scripts 43 s, and ``signoff run signoff/primitives.toml`` took 110 s for its rows (40 ladder samples at each corner among them) and 61 s for its five faults. At 93acf07 the slowest are the second simulation of the step model (34 s), the ringing ``cc2`` copy (22 s) and the loop of the ``cc`` 0.2 pF copy (19 s), and the build spends 5 min 18 s on the sizing report with its device decks. The build took 6 min 1 s at ce4409d and 7 min 4 s at fea59e4 with the same build sources, so a time can vary by about 15 % from run to run on this machine.
 
 The LDO's own run is not timed yet, because it has no bench. Its first extracted ``loadstep`` run and one Monte Carlo sample will be timed and scaled by the run count before more is added.

@@ -123,7 +123,7 @@ The 1:1 instances are drawn the same way with one output unit (`pictures/cascode
 
 ## cmim_array
 
-The output capacitor is a grid of equal `cap_cmim` units between `top` and `bot`. Each unit is one device of the kit's generator, placed as instances of a single cell, with its MIM plate, the Metal5 bottom plate 0.6 um beyond it and the TopMetal1 top plate 0.2 um inside it. Neighbouring bottom plates are 1 um apart and joined by Metal5 straps across every gap, and the top plates by TopMetal1 straps over the same gaps. A strap is a quarter of a unit wide, at most 10 um, so the 40 um units of the LDO are joined by 10 um lines on both plates. There is no dummy ring (review case R10), because only the array's total capacitance is used and the kit's mismatch of a 40 um unit is 0.025 % (1 % over the square root of its area in um²).
+The output capacitor is a grid of equal `cap_cmim` units between `top` and `bot`. Each unit is one device of the kit's generator, placed as instances of a single cell, with its MIM plate, the Metal5 bottom plate 0.6 um beyond it and the TopMetal1 top plate 0.2 um inside it. Neighbouring bottom plates are 1 um apart and joined by Metal5 straps across every gap, and the top plates by TopMetal1 straps over the same gaps. A strap is a quarter of a unit wide, at most 10 um, so the 40 um units of the LDO are joined by 10 um lines on both plates. Magic's `cap_cmim` generator cuts a side down to 30 um unless it is given a larger limit, so the cell passes it 75 um, the side of the kit's largest device of 5,625 um². There is no dummy ring (review case R10), because only the array's total capacitance is used and the kit's mismatch of a 40 um unit is 0.025 % (1 % over the square root of its area in um²).
 
 | port | meaning |
 |---|---|
