@@ -16,11 +16,8 @@ except ImportError as error:
 sys.path.insert(0, os.path.dirname(os.path.realpath(__file__)))
 from families.common import run_on_gds
 
-LAYERS = {
-    "Activ": (1, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-}
+# layers read, by their names in the shared layer table
+LAYERS = ["Activ", "pSD", "NWell"]
 
 CHECK = "substrate_ties"
 REACH = 20.0
@@ -50,6 +47,8 @@ def normal_angle(start, end):
     return math.atan2(-(end[0] - start[0]), end[1] - start[1])
 
 
+# KLayout's own Region.minkowski_sum with a disc of 1024 corners took 3 minutes on the tap rings of
+# cascode_mirror_n4 (0.4 s this way), so each convex piece is grown by hand.
 def reach(pieces, distance):
     """Everything within DISTANCE (dbu) of a tie: each convex piece grown by a round corner
     at every vertex, which is its Minkowski sum with a disc."""

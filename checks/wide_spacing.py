@@ -15,15 +15,8 @@ except ImportError as error:
 sys.path.insert(0, os.path.dirname(os.path.realpath(__file__)))
 from families.common import run_on_gds
 
-LAYERS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0),
-}
+# layers read, by their names in the shared layer table
+LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 CHECK = "wide_spacing"
 

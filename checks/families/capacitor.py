@@ -2,10 +2,7 @@
 
 import klayout.db as db
 
-from .common import Wiring, inner_point, label_names, net_key, on_words, polygons, resolve_ports
-
-# manufacturing grid, sizes are compared on it
-GRID = 0.005
+from .common import GRID, Wiring, inner_point, label_names, net_key, on_words, polygons, resolve_ports
 
 
 def spans(boxes, low, high):

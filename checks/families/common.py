@@ -37,6 +37,9 @@ METALS = [
 ]
 LABEL_DATATYPES = (0, 25)
 
+# manufacturing grid: the most two centroids may lie apart, and the step that sizes are compared on
+GRID = 0.005
+
 
 class CannotRun(Exception):
     pass

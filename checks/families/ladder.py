@@ -4,11 +4,8 @@ import re
 
 import klayout.db as db
 
-from .common import Wiring, inner_point, label_names, net_key, on_words, polygons, resolve_ports
+from .common import GRID, Wiring, inner_point, label_names, net_key, on_words, polygons, resolve_ports
 from .rings import check_ring
-
-# manufacturing grid, sizes are compared on it
-GRID = 0.005
 
 
 class Resistor:

@@ -2,11 +2,9 @@
 
 from fractions import Fraction
 
-from .common import check_dummies, check_wells, on_words, read_rows
+from .common import GRID, check_dummies, check_wells, on_words, read_rows
 from .rings import check_sub_ring_round
 
-# manufacturing grid, the most two centroids may lie apart
-GRID = 0.005
 
 PAIR_PORTS = ["g1", "g2", "d1", "d2", "s", "vss"]
 

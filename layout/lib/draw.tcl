@@ -182,3 +182,23 @@ proc draw::ring_contacts {type frame pitch size} {
     }
     return [expr {[llength $centres] / 2}]
 }
+
+# One kit device of GENERATOR (sg13g2::GENERATOR) as a cell of its own, placed nowhere; returns
+# the cell's name.
+proc draw::kit_cell {generator args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator kit_cell_first {*}$args
+    set cell [instance list celldef kit_cell_first]
+    select cell kit_cell_first
+    delete
+    select clear
+    return $cell
+}
+
+# Places CELL with its origin on X Y (microns) as the instance NAME.
+proc draw::place {cell x y name} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+    identify $name
+    select clear
+}

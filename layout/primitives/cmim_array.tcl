@@ -27,20 +27,10 @@ proc cmim_array {cellname args} {
     set half_strap [expr {$strap / 2.0}]
 
     # units, one definition placed rows x columns times
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim unit_first w $size l $size wmax 75 lmax 75 doports 0
-    select cell unit_first
-    set unit [lindex [cellname list children $cellname] 0]
-    delete
-    select clear
+    set unit [draw::kit_cell cap_cmim w $size l $size wmax 75 lmax 75 doports 0]
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$column * $pitch}]
-            set y [expr {$row * $pitch}]
-            box ${x}um ${y}um ${x}um ${y}um
-            getcell $unit child 0 0
-            identify unit_${row}_$column
-            select clear
+            draw::place $unit [expr {$column * $pitch}] [expr {$row * $pitch}] unit_${row}_$column
         }
     }
 

@@ -27,12 +27,7 @@ proc rppd_ladder {cellname args} {
     set previous [draw::begin_cell $cellname]
 
     # one unit from the kit generator, contacts in a row (bar 0), no ring or vias of its own
-    box 0 0 0 0
-    magic::gencell sg13g2::rppd unit_first w $w l $l bar 0 guard 0 vias 0 doports 0
-    select cell unit_first
-    set unit [lindex [cellname list children $cellname] 0]
-    delete
-    select clear
+    set unit [draw::kit_cell rppd w $w l $l bar 0 guard 0 vias 0 doports 0]
     lassign [draw::span $unit allm1 -$w 0 $w [expr {$l / 2.0 + 1.0}]] head_x1 head_y1 head_x2 head_y2
     lassign [draw::extent $unit] - unit_y1 - unit_y2
     set head_y [expr {($head_y1 + $head_y2) / 2.0}]
@@ -45,16 +40,8 @@ proc rppd_ladder {cellname args} {
     # units: dummies in columns 0 and per_row + 1
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column <= $last_column} {incr column} {
-            set x [expr {$column * $pitch}]
-            set y [expr {$row * $row_pitch}]
-            box ${x}um ${y}um ${x}um ${y}um
-            getcell $unit child 0 0
-            if {$column == 0 || $column == $last_column} {
-                identify dummy_${row}_$column
-            } else {
-                identify unit_${row}_$column
-            }
-            select clear
+            set name [expr {$column == 0 || $column == $last_column ? "dummy" : "unit"}]
+            draw::place $unit [expr {$column * $pitch}] [expr {$row * $row_pitch}] ${name}_${row}_$column
         }
     }
 
@@ -106,10 +93,7 @@ proc rppd_ladder {cellname args} {
     guard_ring_sub ${cellname}_ring box $ring_box
     draw::enter $cellname
     lassign [draw::extent ${cellname}_ring] ring_x1 ring_y1 ring_x2 ring_y2
-    box 0 0 0 0
-    getcell ${cellname}_ring child 0 0
-    identify ring
-    select clear
+    draw::place ${cellname}_ring 0 0 ring
     set band_left [expr {$ring_x1 + 0.25}]
     set band_right [expr {$ring_x2 - 0.25}]
     set band_bottom [expr {$ring_y1 + 0.25}]
