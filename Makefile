@@ -12,11 +12,16 @@ GDS = $(CELLS:%=build/gds/%.gds)
 PICTURES = $(CELLS:%=doc/pictures/%.png)
 LAYOUT_SOURCES = layout/cells.tcl layout/make_cell.tcl layout/extblock.py $(wildcard layout/lib/*.tcl) \
                  $(wildcard layout/primitives/*.tcl)
+XSCHEMRC = schematic/xschemrc
+SCHEMATICS = error_amp ldo
+NETLISTS = $(SCHEMATICS:%=build/schematic/%.spice)
+XSCHEM_SOURCES = $(XSCHEMRC) $(wildcard schematic/*.sym) $(SCHEMATICS:%=schematic/%.sch) \
+                 $(foreach cell,pass_array follower_iso cmim_array rppd_ladder,schematic/$(cell).spice)
 
-.PHONY: all gds pictures sizing structure rules test check signoff mc crossings datasheet clean
+.PHONY: all gds netlists pictures sizing structure rules test check signoff mc crossings datasheet clean
 .DELETE_ON_ERROR:
 
-all: gds bench/.spiceinit sizing pictures
+all: gds netlists bench/.spiceinit sizing pictures
 
 gds: $(GDS)
 
@@ -27,6 +32,30 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 	  || { tail -20 make_cell.out; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+# schematic netlists, each a .subckt holding every subcircuit it uses
+# xschem exits 0 after a missing symbol or an unreadable subcircuit file, so we look for the
+# marks it leaves in its log and netlist. Its comment lines name files by absolute path, which
+# we cut to paths in the checkout.
+netlists: $(NETLISTS)
+
+build/schematic/%.spice: schematic/%.sch $(XSCHEM_SOURCES)
+	@rm -rf $@ build/xschem/$* && mkdir -p build/schematic build/xschem/$*/.xschem
+	HOME=$(CURDIR)/build/xschem/$* xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	  -o build/schematic -N $*.spice $< > build/xschem/$*.out 2>&1 || { cat build/xschem/$*.out; exit 1; }
+	@test -s $@ || { cat build/xschem/$*.out; echo "no netlist written for $*"; exit 1; }
+	@! grep -E 'not found|IS MISSING|do not match|no matching|^\?$$' build/xschem/$*.out $@ \
+	  || { echo "xschem could not netlist every part of $<"; exit 1; }
+	sed -i 's|$(CURDIR)/||' $@
+
+# schematic pictures for the documents, not yet in all
+# xschem draws a PNG only on an X display, so it gets a virtual one.
+doc/pictures/%_sch.png: schematic/%.sch $(XSCHEM_SOURCES)
+	@rm -rf $@ build/xschem/$*_picture && mkdir -p doc/pictures build/xschem/$*_picture/.xschem
+	HOME=$(CURDIR)/build/xschem/$*_picture xvfb-run -a xschem -q -r --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0; set initial_geometry 1400x900' --png --plotfile $@ $< \
+	  > build/xschem/$*_picture.out 2>&1 || { cat build/xschem/$*_picture.out; exit 1; }
+	@test -s $@ || { cat build/xschem/$*_picture.out; echo "no picture written for $*"; exit 1; }
 
 # layout pictures for the documents
 pictures: $(PICTURES)
