@@ -30,15 +30,33 @@ set design {
 
     pair   {type nmos w 40 l 2 ng 4 vds 0.5}
     boost  {type nmos w 40 l 2 ng 4 vds 0.5}
-    load   {type pmos w 20 l 2 ng 2 vds 0.6}
-    mirror {type nmos w 20 l 2 ng 2 vds 0.6}
-    out_n  {type nmos w 4 l 1 ng 1 vds 0.6}
-    out_p  {type pmos w 4 l 1 ng 1 vds 0.6}
-    second_n {type nmos w 4 l 4 ng 1 vds 0.6}
-    second_p {type pmos w 4 l 4 ng 1 vds 0.6}
+    load   {type pmos w 20 l 2 ng 20 vds 0.6}
+    mirror {type nmos w 20 l 2 ng 20 vds 0.6}
+    out_n  {type nmos w 3 l 2 ng 3 vds 0.6}
+    out_p  {type pmos w 3 l 2 ng 3 vds 0.6}
+    second_n {type nmos w 10 l 2 ng 10 vds 0.6}
+    second_p {type pmos w 10 l 2 ng 10 vds 0.6}
     second_n_cascode 1
     steer  {type nmos w 4 l 1 ng 1 vds 0.6}
     steer_drop 0.35
+
+    bias_diode {type nmos w 50 l 4 ng 25}
+    bias_copy {type nmos w 4 l 4 ng 2}
+    tail_sense {type nmos w 4 l 1 ng 4}
+    load_cascode {type pmos w 80 l 2 ng 8}
+    turn_cascode {type pmos w 20 l 0.5 ng 2}
+    mirror_cascode {type nmos w 80 l 2 ng 8}
+    cascode_diode_p {type pmos w 1 l 2 ng 1}
+    cascode_diode_n {type nmos w 1 l 2 ng 1}
+    cascode_sense {type nmos w 1.5 l 1 ng 1}
+    out_p_cascode {type pmos w 12 l 2 ng 1}
+    out_n_cascode {type nmos w 12 l 2 ng 1}
+    second_cascode {type nmos w 40 l 2 ng 2}
+    steer_ref {type pmos w 0.5 l 4 ng 1}
+    sense_cascode {type pmos w 80 l 1 ng 8}
+    sense_diode {type nmos w 40 l 1 ng 40}
+    cc_plate {w 36.46 l 36.46}
+    cc2_plate {w 44.67 l 44.67}
 
     vout1_wiring 20e-15
     gate_wiring 50e-15
