@@ -53,7 +53,7 @@ build/schematic/%.spice: schematic/%.sch $(XSCHEM_SOURCES)
 doc/pictures/%_sch.png: schematic/%.sch $(XSCHEM_SOURCES)
 	@rm -rf $@ build/xschem/$*_picture && mkdir -p doc/pictures build/xschem/$*_picture/.xschem
 	HOME=$(CURDIR)/build/xschem/$*_picture xvfb-run -a xschem -q -r --rcfile $(XSCHEMRC) \
-	  --tcl 'set dark_colorscheme 0; set initial_geometry 1400x900' --png --plotfile $@ $< \
+	  --tcl 'set dark_colorscheme 0; set initial_geometry 2400x1500' --png --plotfile $@ $< \
 	  > build/xschem/$*_picture.out 2>&1 || { cat build/xschem/$*_picture.out; exit 1; }
 	@test -s $@ || { cat build/xschem/$*_picture.out; echo "no picture written for $*"; exit 1; }
 

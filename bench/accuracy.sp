@@ -1,5 +1,5 @@
 * output error at vdd and 10 mA, in percent of 1.2 V
-* rshunt puts 10 Tohm from every node to ground, which the operating point needs at nanoampere bias.
+* rshunt puts 100 Tohm from every node to ground, which the operating point needs at nanoampere bias.
 .option rshunt=1e14
 vin vin 0 {vdd}
 vref vref 0 1.0

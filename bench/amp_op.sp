@@ -1,6 +1,6 @@
 * error amplifier operating point at {iload} and vdd: outputs, branch currents, input error, saturation margin
 * Devices are probed by their schematic names, so this bench runs on the schematic only.
-* rshunt puts 10 Tohm from every node to ground, which the operating point needs at nanoampere bias; it adds at most 0.03 pA per volt.
+* rshunt puts 100 Tohm from every node to ground, which the operating point needs at nanoampere bias; it adds 0.01 pA per volt.
 .option rshunt=1e14
 vin vin 0 {vdd}
 vref vref 0 1.0

@@ -1,5 +1,5 @@
 * quiescent current at vdd and no load: everything drawn from vin, the bias source included
-* rshunt puts 10 Tohm from every node to ground, which the operating point needs at nanoampere bias.
+* rshunt puts 100 Tohm from every node to ground, which the operating point needs at nanoampere bias.
 .option rshunt=1e14
 vin supply 0 {vdd}
 vmeter supply vin 0
