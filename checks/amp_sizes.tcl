@@ -2,6 +2,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set check_name amp_sizes
 source [file join $root checks lib ngspice.tcl]
+source [file join $root checks lib xschem.tcl]
 
 # Lengths are compared to 1e-6 um, which still tells a 10 nm step from equality. The sense
 # device is drawn to the nearest nm of its computed width, so it gets 0.001 um.
@@ -197,15 +198,6 @@ rule cc_plate  {Cc}  [plate_entry cc_plate]
 rule cc2_plate {Cc2} [plate_entry cc2_plate]
 
 # schematic
-proc read_text {file what} {
-    if {![file isfile $file] || [catch {open $file r} handle]} {
-        fail "no $what $file"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # braces of a piece of xschem text, less the ones it escapes with a backslash
 proc brace_depth {text} {
     regsub -all {\\.} $text {} text

@@ -1,6 +1,7 @@
 # Pin order of an xschem symbol against the .subckt line of a SPICE file, or against the ports
 # of a schematic and the order given with -order.
 set check_name symbol_pins
+source [file join [file dirname [info script]] lib xschem.tcl]
 
 proc fail {message} {
     puts "$::check_name: FAIL: $message"
@@ -25,15 +26,6 @@ if {[llength $argv] != 2} {
     usage "give a symbol and a source"
 }
 lassign $argv symbol source
-
-proc read_text {file what} {
-    if {![file isfile $file] || [catch {open $file r} handle]} {
-        fail "no $what $file"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # xschem file reading
 # Every element is a type letter, a fixed count of numbers and brace blocks in which xschem

@@ -1,7 +1,7 @@
 Benches
 =======
 
-Every bench of the LDO is a plain ngspice deck in ``bench/`` with a title line. It instantiates the cell ``ldo`` by name, is fed from ``{vdd}`` as ``vin`` and prints ``name = value`` in the unit of its row. ``sense`` is tied to ``vout`` outside the block, except in ``loop``. ``vref`` is 1.000 V and ``ibias`` sinks 250 nA from a source at ``vin``. One thread per ngspice run and fixed seeds. None of the LDO benches is written yet; each stands in ``signoff/pending``. The rules below are what each must do when it is written.
+Every bench of the LDO is a plain ngspice deck in ``bench/`` with a title line. It instantiates the cell ``ldo`` by name, is fed from ``{vdd}`` as ``vin`` and prints ``name = value`` in the unit of its row. ``sense`` is tied to ``vout`` outside the block, except in ``loop``. ``vref`` is 1.000 V and ``ibias`` sinks 250 nA from a source at ``vin``. One thread per ngspice run and fixed seeds. The DC benches (``dropout``, ``iq``, ``accuracy``, ``load``, the DC sweep of ``line``) and the amplifier's own ``amp_op`` are written and run on the LDO schematic. ``loop``, ``loadstep``, ``psrr``, ``startup`` and the step of ``line`` are not written yet, and each stands in ``signoff/pending``. The rules below are what each must do.
 
 LDO benches
 -----------
@@ -40,6 +40,32 @@ LDO benches
    * - ``accuracy``
      - operating point at 1.4 V and 10 mA
      - ``vout_error_pct``
+
+DC benches
+----------
+
+Every DC bench sets ``.option rshunt=1e14``, which puts 100 Tohm from every node to ground. Without it a bare operating point of the LDO does not always converge at the amplifier's nanoampere bias (at fast_cold, 1.4 V, no load ngspice falls back to a transient operating point that lands at 0.82 V), and the shunt adds 0.01 pA per volt, far below the picoamperes that matter at any node. The load is a current sink written as ``i = I * tanh(max(v(vout), 0) / 50 mV)``, which is the full current at any regulated ``vout`` and goes to zero as ``vout`` reaches ground, so no operating point can have the load pulling ``vout`` below ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - bench
+     - how it runs
+   * - ``iq``
+     - An operating point at ``{vdd}`` (1.4 V in its row) and no load. ``iq_ua`` is the current of the supply, which holds the 250 nA bias source as well. It does not yet hold the transient paths, the start-up comparator or the release path, which are not drawn (``manlo:block:transient_paths``).
+   * - ``accuracy``
+     - An operating point at ``{vdd}`` (1.4 V) and 10 mA, printing ``vout_error_pct``. The ``output_error`` row runs it on 40 mismatch samples at each corner, and ``output_level`` on the nominal devices.
+   * - ``dropout``
+     - A DC sweep of ``vin`` from 0.8 V to 1.805 V at 10 mA. The value at 1.8 V is the reference, and ``dropout_mv`` is ``vin`` minus ``vout`` at the last point where ``vout`` crosses 99 % of it. The DC curve has no direction, so the sweep climbs from dropout, where it converges, instead of falling from 1.8 V.
+   * - ``line``
+     - A DC sweep of ``vin`` from 0.8 V to 3.3 V at 10 mA, and ``line_reg_mv_per_v`` is the peak-to-peak ``vout`` between 1.4 V and 3.3 V over 1.9 V. The step of 1.4 V to 3.3 V in 1 us and ``sense_ua`` are not written yet.
+   * - ``load``
+     - A DC sweep of the load from 0 to 10 mA at 1.8 V, and ``load_reg_mv_per_ma`` is the change of ``vout`` over 10 mA.
+   * - ``amp_op``
+     - An operating point at ``{vdd}`` and ``{iload}``, which prints the amplifier's state: ``vout1_v``, ``gate_v``, ``follower_ua``, ``sink_ua``, ``second_up_ua``, ``second_down_ua``, ``tail_ua``, ``input_error_mv`` (tap minus ``vref``) and ``sat_margin_mv``, the least drain-source voltage over saturation (``vds`` - ``vdss`` of the kit's model) among the devices meant to be saturated, with the name of that device. The devices left out of the margin are the second output's pull-down and its cascode, whose drain is the pass gate and sits within 0.3 V of ground at 10 mA and 1.4 V, where the follower drives the gate, the steering pair, one side of which is always off, the sense device, which is meant to be linear at 1.4 V, and the compensation capacitors. The bench probes devices by their schematic names, so it runs on the schematic only.
+
+``dropout``, ``line`` and ``load`` set ``vin`` themselves, as their rows define them, and never use ``{vdd}``. signoff refuses such a deck for a row that names no supply, because each corner sets ``vdd``, and the locked rows cannot carry the reason it asks for. ``checks/supply_sweeps.tcl`` therefore runs the three benches on the schematic at the three corners and judges the ``dropout`` and ``line_regulation`` limits (``load_regulation`` is printed only), and the two rows stand in ``signoff/pending`` with a ``tool:`` reason. ``tests/suite/supply_sweeps.tcl`` also applies the ``pass_half_fingers`` fault to a copy and requires the check to fail, which stands in for signoff's fault entry.
 
 loop
 ----

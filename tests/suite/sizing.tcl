@@ -24,8 +24,8 @@ case sizing_hand_point_missing -expect fail -says {no report} -- \
 case sizing_thesis_hand -says {thesis_hand: both forms agree with the hand figures within 2 %} -- \
     tclsh $cases/thesis_hand.tcl $report
 foreach {name prefix p1 p2} {
-    light {thesis_tf corner=slow_hot vin=3.3 iload=0 } 266.82 1222.3
-    heavy {thesis_tf corner=typical vin=1.4 iload=10m } 55.395 9.7586e+08
+    light {thesis_tf corner=slow_hot vin=3.3 iload=0 } 306.81 1222.3
+    heavy {thesis_tf corner=typical vin=1.4 iload=10m } 28.919 1.0038e+09
 } {
     case sizing_thesis_hand_poles_swapped_$name -expect fail -says {thesis_hand: FAIL: .* p1_hz is} -- \
         sh -c "tclsh $cases/judge_case.tcl $report build/tests/sizing/thesis_swapped_$name.txt\
@@ -46,11 +46,16 @@ case sizing_hand_point_sink_ten_times -timeout 300 -expect fail -says {hand_poin
            { tclsh $sizing -design build/tests/sizing/design_sink_250.tcl -corner slow_hot -parts loop -out build/tests/sizing/sink_250.txt > /dev/null; true; } &&\
            tclsh $cases/hand_point.tcl build/tests/sizing/sink_250.txt"
 
-# a point whose gate cannot balance: a second output of a thousandth and the sink fully on
+# A point whose gate cannot balance: a second output of a thousandth and the sink fully on.
+# At the present sizes the railed follower's 0.12 nA keeps the split at 0.998 against a sink of
+# 25 times, just short of the 0.999 that stops the script, and a still weaker second output
+# cannot change that. So the sink is made 250 times as well, which asks for a split of 0.9998 at
+# typical, 1.4 V, no load.
 case sizing_no_balance -timeout 300 -expect fail \
     -says {sizing: FAIL: balance: no DC balance at corner=\S+ vin=\S+ iload=\S+: } -- \
     sh -c "tclsh $cases/design_copy.tcl sizing/design.tcl build/tests/sizing/design_no_balance.tcl second_mirror 0.001 &&\
            tclsh $cases/design_copy.tcl build/tests/sizing/design_no_balance.tcl build/tests/sizing/design_no_balance.tcl steer_drop -0.5 &&\
+           tclsh $cases/design_copy.tcl build/tests/sizing/design_no_balance.tcl build/tests/sizing/design_no_balance.tcl sink_per_pulldown 250 &&\
            tclsh $sizing -design build/tests/sizing/design_no_balance.tcl -parts loop -out build/tests/sizing/no_balance.txt"
 
 # boundary bisection on made-up modes, and the least margin of the two sides in both orders

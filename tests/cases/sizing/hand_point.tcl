@@ -68,23 +68,23 @@ close $handle
 # slow_hot, 3.3 V, no load: the DC balance of the gate, the split x = (down + sink - up - follower) / (up + down + sink)
 # and the input error 2 n Vt atanh(x) of a pair in weak inversion
 set balance [line_of $lines "balance corner=slow_hot vin=3.3 iload=0 "]
-near "sink (nA)" [number $balance sink_na] 0.12305
-near "follower (nA)" [number $balance follower_na] 0.1029
-near "split x" [number $balance x] 0.0018640
-near "offset on the balance line (mV)" [number $balance offset_mv] 0.18570
-near "offset on the point line (mV)" [number [line_of $lines "corner=slow_hot vin=3.3 iload=0 "] offset_mv] 0.18570
+near "sink (nA)" [number $balance sink_na] 0.10029
+near "follower (nA)" [number $balance follower_na] 0.10188
+near "split x" [number $balance x] 0.0015861
+near "offset on the balance line (mV)" [number $balance offset_mv] 0.15801
+near "offset on the point line (mV)" [number [line_of $lines "corner=slow_hot vin=3.3 iload=0 "] offset_mv] 0.15801
 
 # the same point's loop: vout1 on its rail, the two-node Miller loop of the gate and vout
 set point [line_of $lines "corner=slow_hot vin=3.3 iload=0 "]
 set poles [dict get $point poles_hz]
 set zeros [dict get $point zeros_hz]
 regexp {^([-+0-9.e]+)} [lindex [split $poles ,] 0] -> lowest
-near "lowest pole (Hz)" $lowest -4.9616
-root_near "second gate-output pole (Hz)" $poles -1.8253e4
+near "lowest pole (Hz)" $lowest -5.7014
+root_near "second gate-output pole (Hz)" $poles -1.8257e4
 root_near "right-half-plane zero (Hz)" $zeros 8.2073e5
-near "dc gain (dB)" [number $point dc_gain_db] 64.006
-near "unity-gain frequency (Hz)" [number $point ugf_hz] 7306.2
-near "phase margin (deg)" [number $point pm_deg] 67.71
+near "dc gain (dB)" [number $point dc_gain_db] 62.784
+near "unity-gain frequency (Hz)" [number $point ugf_hz] 7294.9
+near "phase margin (deg)" [number $point pm_deg] 67.755
 
 # pass width of equation 11 from the printed KP: W = 2 I L / (KP V^2), 10 mA, 0.4 um, 150 mV
 set pass [line_of $lines "pass corner=typical "]

@@ -56,11 +56,11 @@ if {[catch {report::read_file [lindex $argv 0]} lines]} {
 # poles' phase there.
 set points {
     {thesis_tf corner=slow_hot vin=3.3 iload=0 } 2.9 {
-        gm_ota_us 0.20438 gm_pass_us 16.627 r_l_kohm 1167.5 r_out2_mohm 476.85 c_l_pf 111.53 c_g_mp_pf 1.2509
-    } {p1_hz 1222.28 p2_hz 266.818 gain 1576.55 ugf_hz 22657.8 pm_deg 3.7625}
+        gm_ota_us 0.20438 gm_pass_us 16.627 r_l_kohm 1167.5 r_out2_mohm 414.7 c_l_pf 111.53 c_g_mp_pf 1.2509
+    } {p1_hz 1222.28 p2_hz 306.806 gain 1371.07 ugf_hz 22657.5 pm_deg 3.8637}
     {thesis_tf corner=typical vin=1.4 iload=10m } 2.10 {
-        gm_ota_us 13.065 gm_pass_us 31901 r_l_kohm 0.041327 r_out1_mohm 1089.6 c_l_pf 101.41 c_gg_buf_pf 0.10261 c_c_pf 2
-    } {p1_hz 9.75852e8 p2_hz 55.3968 gain 15639.8 ugf_hz 866396 pm_deg 89.953}
+        gm_ota_us 13.065 gm_pass_us 31901 r_l_kohm 0.041327 r_out1_mohm 2087.2 c_l_pf 101.41 c_gg_buf_pf 0.09976 c_c_pf 2
+    } {p1_hz 1.00373e9 p2_hz 28.9193 gain 29959.1 ugf_hz 866396 pm_deg 89.952}
 }
 foreach {prefix form values hand} $points {
     set fields [form_line $lines $prefix]
