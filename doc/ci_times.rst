@@ -9,6 +9,12 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were ta
    * - run
      - commit
      - wall time
+   * - ``bash .ci/run`` (build with the sizing report, fourteen drawn cells and the xschem netlists, 874 own tests with the amplifier's size, operating-point and supply-sweep checks, both sign-off runs, the LDO on its schematic with 240 accuracy samples and two faults)
+     - d75fa5f
+     - 1056 s
+   * - build and own tests, the part of the same ``bash .ci/run`` from its start to the tests' summary
+     - d75fa5f
+     - 699 s
    * - ``bash .ci/run`` (build with the sizing report and fourteen drawn cells, 771 own tests with the structure checks and rule scripts of every cell and one run of the kit's deck on the rule twins, both sign-off runs with fourteen drawn primitives, 240 pair and ladder samples and five primitive faults)
      - 1395995
      - 952 s

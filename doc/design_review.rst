@@ -21,7 +21,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - 3.3 V in and 10 mA. The pass gate sits near 2.29 V, and a follower with its body at ``vss`` reaches only 2.14 V from a ``vout1`` of 3.05 V, so it is off at heavy load above about 1.9 V in.
      - critical (phase margin, line regulation)
      - The follower sits in its own isolated p-well with its body tied to its source, drawn inside ``guard_ring_nwell`` with isolate. The fallback, if the well cannot be extracted as its own net, is an added PMOS follower above about 2 V.
-     - ``follower_iso`` through ``signoff run signoff/primitives.toml`` (DRC, LVS with the body on the source net, row ``follower_vgs``) and ``tests/suite/follower.tcl`` (body tied against body at ``vss``). The ``amp_op`` bench on the LDO schematic prints ``follower_ua`` at 3.3 V and 10 mA at every corner (0.159 uA at typical, 1.863 uA at slow_hot, 0.011 uA at fast_cold, with the gate at 2.28 V to 2.35 V, ``tclsh checks/amp_op_compare.tcl``, doc/amplifier.md). Not built yet: ``follower_ua`` of ``loop`` and ``line``.
+     - ``follower_iso`` through ``signoff run signoff/primitives.toml`` (DRC, LVS with the body on the source net, row ``follower_vgs``) and ``tests/suite/follower.tcl`` (body tied against body at ``vss``). The ``amp_op`` bench on the LDO schematic prints ``follower_ua`` at 3.3 V and 10 mA at every corner (0.159 uA at typical, 1.863 uA at slow_hot, 0.011 uA at fast_cold, with the gate at 2.28 V to 2.35 V, ``tclsh checks/amp_op_compare.tcl`` at commit d75fa5f, doc/amplifier.md). Not built yet: ``follower_ua`` of ``loop`` and ``line``.
    * - R3
      - 100 uA and 1 mA with a fixed gate-side pole. The loop bandwidth grows with the pass transconductance while the pole stays near 300 kHz, which leaves 6° to 33° of margin, and the 150 kohm that sets the pole costs about 15 uA.
      - critical (phase margin, quiescent current)
@@ -41,7 +41,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - The planted half-width input-pair fault. The gm-boost pair on the same inputs halves the shift of ``vout`` to about 1.0 % to 1.7 %, so mean plus 3 sigma leaves ±2 % only at slow_hot.
      - major (a planted fault may pass)
      - The patch halves every unit of one side of the main pair, and the sizing script predicts the faulted mean and 3 sigma. A fault that stays inside ±2 % is listed as a miss, and the design is not weakened to catch it.
-     - The sizing script's prediction (``fault`` lines of ``make sizing``, its gate step checked by a second simulation): the faulted band is +1.29 % to +2.17 % at typical, +1.77 % to +2.68 % at slow_hot and +1.02 % to +1.89 % at fast_cold, so fast_cold is a listed miss (row ``manlo:sizing:fault:fast_cold``, which the sizing verdict reads). The fault entry ``input_pair_half_width`` of ``signoff/ldo.toml`` with 40 samples at each corner on the schematic: +0.716 % to +2.316 % at typical, +1.164 % to +2.761 % at slow_hot and +0.452 % to +2.056 % at fast_cold, so ``spec:output_error`` catches it at every corner, at fast_cold by 0.06 % (``signoff run signoff/ldo.toml``, doc/amplifier.md).
+     - The sizing script's prediction (``fault`` lines of ``make sizing``, its gate step checked by a second simulation): the faulted band is +1.29 % to +2.17 % at typical, +1.77 % to +2.68 % at slow_hot and +1.02 % to +1.89 % at fast_cold, so fast_cold is a listed miss (row ``manlo:sizing:fault:fast_cold``, which the sizing verdict reads). The fault entry ``input_pair_half_width`` of ``signoff/ldo.toml`` with 40 samples at each corner on the schematic: +0.709 % to +2.332 % at typical, +1.157 % to +2.777 % at slow_hot and +0.445 % to +2.073 % at fast_cold, so ``spec:output_error`` catches it at every corner, at fast_cold by 0.07 % (``signoff run signoff/ldo.toml`` in ``bash .ci/run`` at commit d75fa5f, doc/amplifier.md).
    * - R7
      - Compensation capacitor removed. The loop crosses unity near -270°, which a wrapped phase reads as +90°, so a margin taken from it passes.
      - major (a planted fault may pass)
@@ -51,7 +51,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - The sense device's drain on a diode while the pass device is linear at 1.4 V gives a copy 1.5 times too large in regulation and 2.5 times at dropout, and a ratio of 1000 to 5000 leaves it too weak at 100 uA.
      - minor (bias moves over the line sweep)
      - The sense drain is held at ``vout`` by a cascode, with a ratio of about 200 to 500.
-     - At typical, 1.4 V and 10 mA the sense device of the schematic carries 40.3 uA against 10 mA / 250 = 40.0 uA, its drain held at ``vout`` while it is in its linear region (``tclsh doc/amp_table.tcl``, doc/amplifier.md). Not built yet: ``sense_ua`` printed by ``loop`` and ``line`` against the pass current over N at 1.4 V and 3.3 V.
+     - At typical, 1.4 V and 10 mA the sense device of the schematic carries 40.3 uA against 10 mA / 250 = 40.0 uA, its drain held at ``vout`` while it is in its linear region (``tclsh doc/amp_table.tcl`` at commit d75fa5f, doc/amplifier.md). Not built yet: ``sense_ua`` printed by ``loop`` and ``line`` against the pass current over N at 1.4 V and 3.3 V.
    * - R9
      - 1.2 Mohm of ``rppd`` at 1 um width carries about 0.65 pF, a pole near 1 MHz to 3 MHz at the tap that the thesis's loop equations leave out.
      - minor (phase margin near a MHz crossover)
@@ -76,7 +76,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - At no load a fixed 0.25 uA follower sink must be balanced by the second output. With 0.3 uS that needs 0.8 V of input error, and an output sized to carry it gives about 3.7 uS and only about 24° of margin with 2 pF of ``cc2``.
      - critical (regulation or phase margin at no load)
      - The follower sink is derived from the sensed current only, so it is nearly zero while the follower is off, and the sizing script computes the amplifier's transconductance from the real branch currents of the second output.
-     - The sizing script takes every transconductance from the branch currents of the device sweeps (``make sizing``). The sink copies the main output's pull-down, see R20. At no load the schematic's sink carries 0.02 nA to 0.13 nA at every corner and supply, balanced by the second output with at most 0.42 mV of input error (rows ``amp_input_error`` of ``signoff run signoff/ldo.toml`` and ``tclsh checks/amp_op_compare.tcl``). Not built yet: the ``loop`` bench at no load (``manlo:case:follower_sink``).
+     - The sizing script takes every transconductance from the branch currents of the device sweeps (``make sizing``). The sink copies the main output's pull-down, see R20. At no load the schematic's sink carries 0.02 nA to 0.13 nA at every corner and supply, balanced by the second output with at most 0.42 mV of input error (rows ``amp_input_error`` of ``signoff run signoff/ldo.toml`` and ``tclsh checks/amp_op_compare.tcl`` at commit d75fa5f). Not built yet: the ``loop`` bench at no load (``manlo:case:follower_sink``).
    * - R14
      - The pull-down and pull-up are driven from ``vout`` inside the block, so the probe between ``vout`` and ``sense`` does not break them, and at rest the AC analysis sees almost none of their gain. A lasting oscillation through them can pass every row.
      - critical (stability not seen)
@@ -96,7 +96,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - A follower sink of 1/100 of the pass current. The sink grows as the gate falls, so at no load it acts as about -0.28 uS at the gate against 0.03 uS of the second output, which leaves 36° at tt and 34° at ff -40 °C. At 100 uA it needs 0.5 uA to 1 uA that the second output cannot give, and the gate latches low. At 10 mA a 100 uA sink leaves the follower only 55 mV to 66 mV of headroom at 3.3 V.
      - critical (phase margin, regulation)
      - The sink ratio is at most 1/500. The sizing model carries the sink as a negative conductance at the gate, the second output's range must exceed the sink at every load below the hand-over, and the follower headroom is checked with the sink at its full-load current.
-     - The sizing script's study lines, which show the sensed sink at 1/500 failing as well (R20), and the follower headroom at 3.3 V and 10 mA with the sink at its full-load current: 235 mV to 249 mV at commit ead69ba, where the steering pair passes 0.67 uA to 1.9 uA to the sink (R24). On the schematic the sink at 100 uA is 0.43 nA to 1.22 nA and the gate balances with at most 0.40 mV of input error, and the follower at 3.3 V and 10 mA carries 0.011 uA to 1.863 uA with its sink, the least saturation margin there being 44.5 mV (the main output's cascode at slow_hot), from ``amp_op`` (rows ``amp_input_error`` and ``amp_sat_margin``). Not built yet: ``loop`` at no load and 100 uA (``manlo:case:sink_conductance``).
+     - The sizing script's study lines, which show the sensed sink at 1/500 failing as well (R20), and the follower headroom at 3.3 V and 10 mA with the sink at its full-load current: 235 mV to 249 mV at commit ead69ba, where the steering pair passes 0.67 uA to 1.9 uA to the sink (R24). On the schematic the sink at 100 uA is 0.43 nA to 1.22 nA and the gate balances with at most 0.40 mV of input error, and the follower at 3.3 V and 10 mA carries 0.011 uA to 1.863 uA with its sink, the least saturation margin there being 44.5 mV (the main output's cascode at slow_hot), from ``amp_op`` (rows ``amp_input_error`` and ``amp_sat_margin`` of ``signoff run signoff/ldo.toml`` at commit d75fa5f). Not built yet: ``loop`` at no load and 100 uA (``manlo:case:sink_conductance``).
    * - R18
      - The ``settling`` row taken over the last 2 us before the 1 us and 10 us repeats. At no load ``vout`` falls only about 10 mV/us, so the row could only be met with an overshoot under about 24 mV, which no pull-up of the planned speed gives. A row that is never met does not gate, and ringing would go unseen.
      - major (the check of R14 lost)
@@ -111,7 +111,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - A follower sink copied from the sensed pass current at 1/500. It is a conductance of -gm_pass/500 at the gate, and while the follower is off only the second output's few nanosiemens stand against it. The net gate conductance is negative at every light load (-0.047 uS at no load, -3.8 uS at 100 uA, typical), so the loop's DC gain turns negative (L(0) = -118 at no load). Holding it positive would take a second-output bias of about a fifth of the load current.
      - critical (regulation, phase margin)
      - The sink copies the main output's class-AB pull-down, as M20 copies M18 in the reference thesis. It is nearly zero while the main output sits at its rail, and its signal adds transconductance at the gate instead of a negative conductance.
-     - The ``study`` lines of ``make sizing``, and the 60 points with the new sink, starved on the rail by the steering pair of R24. The drawn sink is the steering pair's own side at 25 times the pull-down, and ``amp_op`` shows it below 0.13 nA at no load at every corner and supply on the schematic. Not built yet: ``loop`` at no load and 100 uA.
+     - The ``study`` lines of ``make sizing``, and the 60 points with the new sink, starved on the rail by the steering pair of R24. The drawn sink is the steering pair's own side at 25 times the pull-down, and ``amp_op`` shows it below 0.13 nA at no load at every corner and supply on the schematic (``tclsh checks/amp_op_compare.tcl`` at commit d75fa5f). Not built yet: ``loop`` at no load and 100 uA.
    * - R21
      - A cascoded bias mirror with its cascodes' bodies on the rail, at ff, -40 °C and 3.3 V with the output at the far end of its range. The cascode's impact-ionisation current leaves through the body, past the cascode, so the least output resistance is only 6.3 (NMOS) and 7.0 (PMOS) times that of a simple mirror of the same units. Longer (4 um) and wider (20 um) cascodes and a larger ``vcas`` offset (0.35 V) change it by less than 1.5 times (``tclsh sizing/mirror_study.tcl`` at commit 8a08ffb).
      - major (bias current follows the output)
@@ -131,7 +131,7 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - No load, 1.4 V, with the sink copied from a pull-down fed by a plain mirror. The pull-down is not starved on the rail, so the sink pulls 76.5 nA against 10.2 nA from the second output, and the gate balances only with 57 mV to 107 mV of input error, ``vout`` 5.6 % to 10.7 % high. The sizing script with the steering pair moved aside gives 78.5 mV at typical.
      - critical (output level, ``startup_final``, load regulation)
      - A steering pair, its tail a copy of the pull-down, passes the tail to the sink only when ``vout1`` falls 0.35 V below the top of its range. The second output's pull-down is cascoded, because its drain-voltage error alone needed over 10 mV at 3.3 V, and its devices are ten fingers of the loads' 1 um by 2 um finger, so that its ratio is a finger count. Floating class-AB control was rejected, because its bias stack needs up to 1.636 V at ss, -40 °C and 1.437 V at typical at 10 mA (``classab`` lines at commit c14b9bb). The script solves the DC balance of the gate and ``vout1`` at every point and judges the input error against 1 mV.
-     - The ``offset_mv`` of every point and boundary of ``make sizing`` (worst 0.1585 mV at commit bd31e1d) and of ``make crossings`` (three listed misses at commit bd31e1d: 1.5798 mV twice at ff, 125 °C, 3.3 V, and 1.0560 mV at sf, 125 °C, 3.3 V, no load), the hand-worked no-load point of ``tests/cases/sizing/hand_point.tcl`` with its ten-times sink copy, and the 1 mV cases of ``tests/suite/sizing.tcl``. The amplifier's operating points of ``amp_op`` at 0, 100 uA, 1 mA and 10 mA at every corner and both supplies give input errors of -0.019 mV to +0.421 mV (row ``amp_input_error``), and ``accuracy`` gives +0.004 % to +0.009 % (row ``output_level``), both on the schematic under ``signoff run signoff/ldo.toml``. The schematic needed cascoded diodes in every mirror and a narrow cascode on the mirror that turns the pull-down's half (doc/amplifier.md). Not built yet: ``startup_final`` (``manlo:case:gate_balance``).
+     - The ``offset_mv`` of every point and boundary of ``make sizing`` (worst 0.1585 mV at commit bd31e1d) and of ``make crossings`` (three listed misses at commit bd31e1d: 1.5798 mV twice at ff, 125 °C, 3.3 V, and 1.0560 mV at sf, 125 °C, 3.3 V, no load), the hand-worked no-load point of ``tests/cases/sizing/hand_point.tcl`` with its ten-times sink copy, and the 1 mV cases of ``tests/suite/sizing.tcl``. The amplifier's operating points of ``amp_op`` at 0, 100 uA, 1 mA and 10 mA at every corner and both supplies give input errors of -0.019 mV to +0.421 mV (row ``amp_input_error``), and ``accuracy`` gives +0.004 % to +0.009 % (row ``output_level``), both on the schematic under ``signoff run signoff/ldo.toml`` at commit d75fa5f. The schematic needed cascoded diodes in every mirror and a narrow cascode on the mirror that turns the pull-down's half (doc/amplifier.md). Not built yet: ``startup_final`` (``manlo:case:gate_balance``).
    * - R25
      - Fixed loads miss the worst hand-over margin. At slow_hot, 3.3 V the margin was 47.2° at 3.21 mA against the reported 50.25° at 3 mA, and at the cross corners and 3.3 V 37.6° at sf, 125 °C, 6.9 mA, 41.2° at sf, -40 °C, 3.32 mA and 44.5° at ff, 125 °C, 3.86 mA.
      - major (phase margin at the cross corners, ``phase_margin_handover``)

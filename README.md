@@ -11,7 +11,7 @@ make
 make check
 ```
 
-`make` writes the GDS of every drawn cell to `build/gds/`, copies the kit's `.spiceinit` beside the benches and prints the sizing report. The hand-over views (symbol, LEF, Verilog-A model, datasheet) are not built yet. `make check` runs our own tests and then `signoff run` on every configuration in `signoff/`. The wall time of every test case is written to `build/tests/times.txt`. `.ci/run` installs what is missing, runs `make check` and prints the open items.
+`make` writes the GDS of every drawn cell to `build/gds/`, the netlists of the xschem schematics to `build/schematic/`, copies the kit's `.spiceinit` beside the benches and prints the sizing report. The hand-over views (symbol, LEF, Verilog-A model, datasheet) are not built yet. `make check` runs our own tests and then `signoff run` on every configuration in `signoff/`. The wall time of every test case is written to `build/tests/times.txt`. `.ci/run` installs what is missing, runs `make check` and prints the open items.
 
 ## Tools
 
@@ -22,7 +22,7 @@ make check
 | Magic | layout generators, GDS |
 | netgen | LVS, called by `signoff` |
 | KLayout and its Python module (`$PYTHON_EXE`) | own structure checks, the kit's DRC deck |
-| xschem | schematics and symbols (needs a `~/.xschem` folder) |
+| xschem | schematics and symbols, netlisted in batch mode with a HOME of its own under `build/xschem/`; the schematic pictures need `xvfb-run` |
 | tclsh 8.6 with tcllib | test runner, structure check driver, sizing script |
 | `PDK_ROOT` holding `ihp-sg13g2` | models, Magic technology, DRC decks |
 
@@ -37,7 +37,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `layout/primitives/` | one Magic Tcl generator per primitive |
 | `layout/lib/` | shared drawing helpers |
 | `layout/cells.tcl` | the cells that `make` builds and their parameters |
-| `schematic/` | SPICE schematics of the cells, written apart from the layouts |
+| `schematic/` | xschem schematics of the amplifier and the LDO top with `xschemrc` and the symbols, and SPICE schematics of the primitive cells, written apart from the layouts |
 | `bench/` | ngspice benches |
 | `checks/` | own layout checks (KLayout Python: the structure checks with one file per cell family in `checks/families/`, and the rule scripts), comparison scripts, and the check that every deck runs ngspice on one thread |
 | `sizing/` | sizing script and its library, sizes in `sizing/design.tcl` (doc/sizing.md), the mirror study |
@@ -53,7 +53,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | target | does |
 |---|---|
-| `make` | GDS of every drawn cell in `build/gds/`, its picture in `doc/pictures/`, the kit's `.spiceinit` beside the benches, the sizing report |
+| `make` | GDS of every drawn cell in `build/gds/`, its picture in `doc/pictures/`, the schematic netlists in `build/schematic/`, the kit's `.spiceinit` beside the benches, the sizing report |
+| `make netlists` | `build/schematic/error_amp.spice` and `build/schematic/ldo.spice` from the xschem schematics, each a `.subckt` holding every subcircuit it uses |
+| `make doc/pictures/NAME_sch.png` | the picture of `schematic/NAME.sch` for the documents, under `xvfb-run`; not run by `make` |
 | `make sizing` | the sizing report: DC balance and input error, loop poles and margins at 60 points and both sides of every mode boundary, the reference thesis's loop forms at every point, pass width, the step model's load steps and start-up, budget and fault prediction, also in `build/sizing/report.txt`; fails on a miss that has no `manlo:sizing:` row in `signoff/pending` |
 | `make crossings` | the same report at eight cross corners in `build/sizing/crossings.txt`, margin and input error judged under `manlo:crossing:` rows; not run in CI |
 | `make structure` | own structure checks on the built GDS |
@@ -66,6 +68,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 The pass array, both guard rings, the isolated-well follower, the common-centroid input pair (two instances), the cascoded bias mirrors (1:1 and 1:4 of each polarity), the 100 pF `cap_cmim` array and the 1.2 Mohm `rppd` divider ladder (each with a small instance) are drawn and pass DRC, extraction and their rows in `signoff/primitives.toml`, described in `doc/primitives.md`. The rings' LVS waits on the sign-off command, which refuses a cell with no device, and our structure check stands in for it by tracing each ring's taps to their port through the drawn metal. The LDO's rows and benches are not built yet, and each stands in `signoff/pending`.
 
-The sizing script shows 45° or more of phase margin and less than 1 mV of systematic input error at all 60 points (three corners, both supply ends, ten loads) and at every mode boundary, (`make sizing` at commit ead69ba). Its step model of `vout`, the pass gate and `vout1` with both transient paths keeps every undershoot of the load-step table within 150 mV (worst 147.49 mV at slow_hot, 1.4 V), every start-up overshoot within 58.42 mV and every final error within +1.818 %, with a budget of 9.97 uA to 10.19 uA at no load (`make sizing` at commit cbd205c). The sizes and their reasons are in doc/sizing.md. At the cross corners (`make crossings`) every margin reaches 45°, and two points at ff, 125 °C, 3.3 V miss the input-error limit (`make crossings` at commit bc285ce, listed in `signoff/pending`). There the full load step at ss, 125 °C with the best-case passives and 1.4 V falls 154.67 mV, a listed miss of the 150 mV limit (`make crossings` at commit cbd205c). The step model's second simulation, an ngspice transient with the kit's devices, gives 160.5 mV for the full step at slow_hot, 1.4 V, where the model gives 147.5 mV (`tclsh tests/cases/sizing/step_sim.tcl sizing/lib/step.tcl OUT` at commit a598bfa), and it stands in `signoff/pending` as `manlo:sizing:second_sim_undershoot` until the drawn transient paths meet the row. The model's start-up at 3.3 V holds `vout` on the start-up comparator's threshold instead of at its regulated level, because the model counts the amplifier outputs' drain dependence twice (doc/sizing.md, "Start-up", listed as `manlo:case:startup_holds_high`).
+The error amplifier and the LDO top are entered in xschem and closed at DC on the schematic (`doc/amplifier.md`). The transient paths are not drawn yet. On the schematic at the three locked corners the block draws 1.375 uA to 1.605 uA at no load and 1.4 V, its output error at 1.4 V and 10 mA is +0.004 % to +0.009 % with nominal devices and -0.804 % to +0.665 % as mean plus and minus 3 sigma of 40 mismatch samples, and the amplifier's input error stays within -0.019 mV to +0.421 mV at 0, 100 uA, 1 mA and 10 mA at both supply ends (`signoff run signoff/ldo.toml` in `bash .ci/run` at commit d75fa5f). Dropout at 10 mA is 82.0 mV to 130.2 mV and line regulation 0.073 mV/V (`tclsh checks/supply_sweeps.tcl` at commit d75fa5f), standing in for the two rows whose benches signoff refuses, because they set `vin` themselves. Every row stays in `signoff/pending` until the layout exists.
+
+The sizing script shows 45° or more of phase margin and less than 1 mV of systematic input error at all 60 points (three corners, both supply ends, ten loads) and at every mode boundary, with 65.43° and 0.1585 mV at the worst point, slow_hot, 3.3 V, no load (`make sizing` at commit bd31e1d). Its step model of `vout`, the pass gate and `vout1` with both transient paths keeps every undershoot of the load-step table within 150 mV (worst 147.49 mV at slow_hot, 1.4 V), every start-up overshoot within 58.42 mV and every final error within +1.818 %, with a budget of 9.97 uA to 10.19 uA at no load (`make sizing` at commit cbd205c). The sizes and their reasons are in doc/sizing.md. At the cross corners every margin reaches 45°, while two points at ff, 125 °C, 3.3 V (1.5798 mV) and the no-load point at sf, 125 °C, 3.3 V (1.0560 mV) miss the input-error limit, and the full load step at ss, 125 °C with the best-case passives and 1.4 V falls 154.69 mV, past its 150 mV (`make crossings` at commit bd31e1d, each listed in `signoff/pending`). The step model's second simulation, an ngspice transient with the kit's devices, gives 160.5 mV for the full step at slow_hot, 1.4 V, where the model gives 147.5 mV (`tclsh tests/cases/sizing/step_sim.tcl sizing/lib/step.tcl OUT` at commit a598bfa), and it stands in `signoff/pending` as `manlo:sizing:second_sim_undershoot` until the drawn transient paths meet the row. The model's start-up at 3.3 V holds `vout` on the start-up comparator's threshold instead of at its regulated level, because the model counts the amplifier outputs' drain dependence twice (doc/sizing.md, "Start-up", listed as `manlo:case:startup_holds_high`).
 
 Every ngspice run is one thread (`set num_threads=1` before the first analysis of every deck, checked by `tests/suite/threads.tcl`), because ngspice otherwise starts two threads for each run and two runs on two cores fight for them.
