@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set check_name amp_op_compare
 source [file join $root checks lib ngspice.tcl]
 source [file join $root sizing lib corners.tcl]
+source [file join $root sizing lib report.tcl]
 
 # The follower and sink currents at no load are tens of picoamperes, where the sizing model and
 # the kit differ by far more than 20 %, so a current misses only when it is also 1 nA off.
@@ -33,14 +34,6 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
     usage "jobs must be a whole number of at least 1, not '$jobs'"
 }
 cd $root
-
-# load in amperes from a figure with an optional scale letter, or "" if it is not one
-proc amperes {text} {
-    if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munp]?)$} $text -> number scale]} {
-        return ""
-    }
-    return [expr {$number * [dict get {"" 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12} $scale]}]
-}
 
 proc finite {value} {
     expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
@@ -74,29 +67,23 @@ foreach point $points {
     if {![finite $vin] || $vin <= 0} {
         usage "vin must be a positive number of volts, not '$vin'"
     }
-    if {[amperes $iload] eq ""} {
+    set load [spice_number $iload]
+    if {$load eq "" || $load < 0} {
         usage "iload must be a load such as 0, 100u or 10m, not '$iload'"
     }
 }
 
 # sizing point of every bench point
 # Boundary lines repeat a load of the mode table and are not solved points.
-if {[catch {open $report r} handle]} {
+if {[catch {report::read_file $report} report_lines]} {
     fail "no sizing report $report (make sizing)"
 }
-set report_text [read $handle]
-close $handle
 set report_points {}
-foreach line [split $report_text \n] {
+foreach line $report_lines {
     if {![string match corner=* $line]} {
         continue
     }
-    set fields [dict create]
-    foreach token [regexp -all -inline {\S+} $line] {
-        if {[regexp {^([^=]+)=(.*)$} $token -> key value]} {
-            dict set fields $key $value
-        }
-    }
+    set fields [report::fields $line]
     if {[dict exists $fields at] && [dict get $fields at] eq "boundary"} {
         continue
     }
@@ -105,14 +92,14 @@ foreach line [split $report_text \n] {
 set sizing {}
 foreach point $points {
     lassign $point corner vin iload
-    set load [amperes $iload]
+    set load [spice_number $iload]
     set found {}
     foreach fields $report_points {
         if {[dict get $fields corner] ne $corner || ![dict exists $fields vin] || ![dict exists $fields iload]} {
             continue
         }
         set report_vin [dict get $fields vin]
-        set report_load [amperes [dict get $fields iload]]
+        set report_load [spice_number [dict get $fields iload]]
         if {![finite $report_vin] || $report_load eq ""} {
             continue
         }
@@ -140,28 +127,6 @@ proc point_name {point} {
     join $point _
 }
 
-proc start_run {point} {
-    global run_folders
-    set folder [dict get $run_folders $point]
-    set pipe [open |[list sh -c "cd '$folder' && exec ngspice -b amp_op.sp > amp_op.log 2>&1"] r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list finish_run $point $pipe]
-}
-
-proc finish_run {point pipe} {
-    global running run_failures
-    read $pipe
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe}]} {
-        lappend run_failures $point
-    }
-    incr running -1
-    set ::run_event 1
-}
-
 set outputs {}
 if {$logs eq ""} {
     foreach {file what} [list $netlist netlist $bench bench] {
@@ -169,8 +134,7 @@ if {$logs eq ""} {
             fail "no $what $file"
         }
     }
-    set ::env(PDK) ihp-sg13g2
-    set run_folders {}
+    set runs {}
     foreach point $points {
         lassign $point corner vin iload
         set folder [file normalize [file join build amp_op_compare [point_name $point]]]
@@ -178,26 +142,10 @@ if {$logs eq ""} {
         set deck_corner [dict merge {res typ cap typ} [corners::named $corner] [list vdd $vin]]
         write_deck [file join $folder amp_op.sp] "amp_op bench on the ldo schematic, [point_label $point]" \
             $deck_corner $bench [list iload $iload] [file normalize $netlist]
-        dict set run_folders $point $folder
+        lappend runs [list $folder amp_op.sp amp_op.log]
         dict set outputs $point [file join $folder amp_op.log]
     }
-
-    # A failed run stops new ones, and those still running are waited for before we give up.
-    set queue $points
-    set running 0
-    set run_failures {}
-    while {$running > 0 || ([llength $queue] > 0 && [llength $run_failures] == 0)} {
-        while {$running < $jobs && [llength $queue] > 0 && [llength $run_failures] == 0} {
-            set queue [lassign $queue point]
-            start_run $point
-            incr running
-        }
-        vwait ::run_event
-    }
-    if {[llength $run_failures] > 0} {
-        set point [lindex $run_failures 0]
-        fail "ngspice failed on [file join [dict get $run_folders $point] amp_op.sp]: see [dict get $outputs $point]"
-    }
+    run_ngspice_all $runs $jobs
 } else {
     foreach point $points {
         dict set outputs $point [file join $logs [point_name $point].txt]

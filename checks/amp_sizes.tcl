@@ -205,11 +205,11 @@ proc brace_depth {text} {
 }
 
 proc read_length {file line name key value} {
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([unpmUNPM]?)$} $value -> number suffix]} {
+    set length [spice_number $value]
+    if {$length eq ""} {
         fail "$file line $line: $name has $key=$value, which is not a value"
     }
-    set scale [dict get {"" 1 u 1e-6 n 1e-9 p 1e-12 m 1e-3} [string tolower $suffix]]
-    expr {$number * $scale}
+    return $length
 }
 
 proc read_attributes {file line text} {

@@ -3,42 +3,69 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set check_name supply_sweeps
 source [file join $root checks lib ngspice.tcl]
+source [file join $root sizing lib corners.tcl]
 
-# bench, figure, unit, limit (at most), stretch
+# bench, figure, unit, limit (at most), stretch, and the vin the bench sets, given to the deck as vdd
 set rows {
-    {dropout dropout_mv mV 200 0}
-    {line line_reg_mv_per_v mV/V 10 0}
-    {load load_reg_mv_per_ma mV/mA 1 1}
-}
-set corners {
-    typical   {process tt temp 27 vdd 1.8 res typ cap typ}
-    slow_hot  {process ss temp 125 vdd 1.4 res wcs cap wcs}
-    fast_cold {process ff temp -40 vdd 3.3 res bcs cap bcs}
+    {dropout dropout_mv mV 200 0 1.8}
+    {line line_reg_mv_per_v mV/V 10 0 3.3}
+    {load load_reg_mv_per_ma mV/mA 1 1 1.8}
 }
 set netlist build/schematic/ldo.spice
 set logs ""
 set folder build/supply_sweeps
+set jobs 2
 
 proc usage {message} {
-    fail "$message\nusage: tclsh checks/supply_sweeps.tcl ?-netlist FILE? ?-folder DIR? ?-logs DIR?"
+    fail "$message\nusage: tclsh checks/supply_sweeps.tcl ?-netlist FILE? ?-folder DIR? ?-logs DIR? ?-jobs N?"
 }
 
 read_options $argv {
     -netlist netlist
     -folder  folder
     -logs    logs
+    -jobs    jobs
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    usage "jobs must be a whole number of at least 1, not '$jobs'"
 }
 cd $root
+set corners [lmap entry $corners::locked {dict get $entry name}]
 
-# one run per bench and corner, or the outputs written earlier as DIR/BENCH_CORNER.txt
+# every bench at every corner, JOBS at a time, or the outputs written earlier as DIR/BENCH_CORNER.txt
+if {$logs eq ""} {
+    set inputs [list $netlist schematic]
+    foreach row $rows {
+        lappend inputs bench/[lindex $row 0].sp bench
+    }
+    foreach {file what} $inputs {
+        if {![file readable $file]} {
+            fail "no $what $file"
+        }
+    }
+    run_folder $folder {}
+    set runs {}
+    foreach row $rows {
+        lassign $row bench - - - - vin
+        foreach corner $corners {
+            set name ${bench}_$corner
+            file delete -force [file join $folder $name.log]
+            set settings [dict merge {res typ cap typ} [corners::named $corner] [list vdd $vin]]
+            write_deck [file join $folder $name.sp] "$bench bench on the LDO schematic at $corner" \
+                $settings bench/$bench.sp {} [file normalize $netlist]
+            lappend runs [list $folder $name.sp $name.log]
+        }
+    }
+    run_ngspice_all $runs $jobs
+}
+
 set unmet {}
 foreach row $rows {
     lassign $row bench figure unit limit stretch
     set worst ""
-    foreach {corner settings} $corners {
+    foreach corner $corners {
         if {$logs eq ""} {
-            set log [run_on_schematic $folder ${bench}_$corner "$bench bench on the LDO schematic at $corner" \
-                $settings bench/$bench.sp $netlist]
+            set log [file join $folder ${bench}_$corner.log]
         } else {
             set log [file join $logs ${bench}_$corner.txt]
         }

@@ -89,16 +89,6 @@ proc subckt_body {file lines name} {
     return [lindex $bodies 0]
 }
 
-# value of a SPICE number with an optional scale suffix, or "" if it is not one
-proc spice_number {text} {
-    set scales {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
-            $text -> mantissa suffix]} {
-        return ""
-    }
-    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
-}
-
 # An instance line as {name nodes model parameters}; the parameters must be exactly NAMES with
 # numeric values, and m, when present, must be 1 because the table gives one device per row.
 proc parse_instance {file entry node_count names} {
@@ -247,49 +237,28 @@ if {[llength $problems]} {
     fail "$netlist: [join $problems {; }]"
 }
 
-# one operating point per load
-proc write_op_deck {file netlist load devices} {
+# one operating point per load: the amp_op bench, then the device figures in a second control block
+set corner {process tt temp 27 vdd 1.4 res typ cap typ}
+proc device_prints {devices} {
     global quantities
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set deck [open $file w]
-    puts $deck "* error amplifier operating points at typical, vin 1.4 V, load $load"
-    puts $deck ".lib [file join $models cornerMOShv.lib] mos_tt"
-    puts $deck ".lib [file join $models cornerRES.lib] res_typ"
-    puts $deck ".lib [file join $models cornerCAP.lib] cap_typ"
-    puts $deck ".temp 27"
-    puts $deck ".include [file normalize $netlist]"
-    puts $deck ""
-    puts $deck "* rshunt as in the amp_op bench, which the nanoampere bias needs"
-    puts $deck ".option rshunt=1e14"
-    puts $deck "vin vin 0 1.4"
-    puts $deck "vref vref 0 1.0"
-    puts $deck "ibias vin ibias 250n"
-    puts $deck "bload vout 0 i=$load*tanh(max(v(vout),0)/0.05)"
-    puts $deck "vsense sense vout 0"
-    puts $deck "xdut vin 0 vout sense vref ibias ldo"
-    puts $deck ""
-    puts $deck ".control"
-    puts $deck "set num_threads=1"
-    puts $deck "op"
+    set lines {.control}
     foreach device $devices {
         if {[dict get $device path] eq ""} {
             continue
         }
         foreach quantity $quantities {
             set vector [dict get $device key]_$quantity
-            puts $deck "let $vector = @[dict get $device path]\[$quantity\]"
-            puts $deck "print $vector"
+            lappend lines "let $vector = @[dict get $device path]\[$quantity\]" "print $vector"
         }
     }
-    puts $deck ".endc"
-    puts $deck ".end"
-    close $deck
+    lappend lines .endc
 }
 
 set points {}
 foreach {run load column} $loads {
     run_folder $folder [list $run.log]
-    write_op_deck [file join $folder $run.sp] $netlist $load $devices
+    write_deck [file join $folder $run.sp] "error amplifier operating points at typical, vin 1.4 V, load $load" \
+        $corner bench/amp_op.sp [list iload $load] [file normalize $netlist] [device_prints $devices]
     run_ngspice $folder $run.sp $run.log
     set log [file join $folder $run.log]
     set values {}

@@ -69,8 +69,9 @@ proc run_folder {folder logs} {
 }
 
 # Writes a run deck: models, corner and parameters of our own, then a bench deck without its
-# title and end. A corner with res or cap keys also gets the kit's resistor or capacitor corner.
-proc write_deck {out title corner bench params include} {
+# title and end, then CONTROL, more lines of our own. A corner with res or cap keys also gets the
+# kit's resistor or capacitor corner.
+proc write_deck {out title corner bench params include {control {}}} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set file [open $bench r]
     set lines [lrange [split [read $file] \n] 1 end]
@@ -97,6 +98,9 @@ proc write_deck {out title corner bench params include} {
             puts $deck $line
         }
     }
+    foreach line $control {
+        puts $deck $line
+    }
     puts $deck ".end"
     close $deck
 }
@@ -115,10 +119,54 @@ proc run_on_schematic {folder name title corner bench schematic} {
 }
 
 proc run_ngspice {folder deck log} {
+    run_ngspice_all [list [list $folder $deck $log]] 1
+}
+
+# Runs RUNS, each {folder deck log}, JOBS at a time. A failed run starts no new ones, and those
+# still running are waited for before the first failure is reported.
+proc run_ngspice_all {runs jobs} {
     set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
+    set ::ngspice_running 0
+    set ::ngspice_failures {}
+    set queue $runs
+    while {$::ngspice_running > 0 || ([llength $queue] > 0 && [llength $::ngspice_failures] == 0)} {
+        while {$::ngspice_running < $jobs && [llength $queue] > 0 && [llength $::ngspice_failures] == 0} {
+            set queue [lassign $queue run]
+            lassign $run folder deck log
+            set pipe [open |[list sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1" << ""] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list ngspice_finished $run $pipe]
+            incr ::ngspice_running
+        }
+        vwait ::ngspice_event
+    }
+    if {[llength $::ngspice_failures] > 0} {
+        lassign [lindex $::ngspice_failures 0] folder deck log
         fail "ngspice failed on $deck: see [file join $folder $log]"
     }
+}
+
+proc ngspice_finished {run pipe} {
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe}]} {
+        lappend ::ngspice_failures $run
+    }
+    incr ::ngspice_running -1
+    set ::ngspice_event 1
+}
+
+# The value of a SPICE number with an optional scale suffix, or "" if TEXT is not one.
+proc spice_number {text} {
+    set scales {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
+            $text -> mantissa suffix]} {
+        return ""
+    }
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
 }
 
 # Reads every value NAME that an ngspice output prints, of either sign; an error anywhere is a failure.
