@@ -193,3 +193,8 @@ The plan of the LDO was reviewed before any design work, and a second set of cas
      - minor (metal spacing, in no drawn cell: the least space beside a wide line is 0.4 um, ``tclsh checks/run_rules.tcl`` at commit fb6aa51)
      - Our own wide-line spacing script judges every space beside a wide part, on every primitive in ``make check``. Mn.e and Mn.f are built the same way in the deck and were not probed.
      - ``tests/suite/rules.tcl``: ``m1_both_wide`` fails our script, and ``kit_m1_both_wide_unmarked`` records that the kit's deck leaves it unmarked.
+   * - R44
+     - fast_cold, 3.3 V, 10 mA on the schematic. The crossover nears the gate, follower and divider-tap poles, and the margin falls below 45°.
+     - critical (phase margin)
+     - None yet, the row stays open.
+     - Not built yet: the ``loop`` bench (``ldo:spec:phase_margin``).
