@@ -70,6 +70,6 @@ The pass array, both guard rings, the isolated-well follower, the common-centroi
 
 The error amplifier and the LDO top are entered in xschem and closed at DC on the schematic (`doc/amplifier.md`). The transient paths are not drawn yet. On the schematic at the three locked corners the block draws 1.375 uA to 1.605 uA at no load and 1.4 V, its output error at 1.4 V and 10 mA is +0.004 % to +0.009 % with nominal devices and -0.804 % to +0.665 % as mean plus and minus 3 sigma of 40 mismatch samples, and the amplifier's input error stays within -0.019 mV to +0.421 mV at 0, 100 uA, 1 mA and 10 mA at both supply ends (`signoff run signoff/ldo.toml` in `bash .ci/run` at commit d75fa5f). Dropout at 10 mA is 82.0 mV to 130.2 mV and line regulation 0.073 mV/V (`tclsh checks/supply_sweeps.tcl` at commit d75fa5f), standing in for the two rows whose benches signoff refuses, because they set `vin` themselves. Every row stays in `signoff/pending` until the layout exists.
 
-The sizing script shows 45° or more of phase margin and less than 1 mV of systematic input error at all 60 points (three corners, both supply ends, ten loads) and at every mode boundary, with 65.43° and 0.1585 mV at the worst point, slow_hot, 3.3 V, no load (`make sizing` at commit bd31e1d). These are the model's figures. On the schematic the margin falls below 45° at -40 °C, 3.3 V and 10 mA. Its step model of `vout`, the pass gate and `vout1` with both transient paths keeps every undershoot of the load-step table within 150 mV (worst 147.49 mV at slow_hot, 1.4 V), every start-up overshoot within 58.42 mV and every final error within +1.818 %, with a budget of 9.97 uA to 10.19 uA at no load (`make sizing` at commit cbd205c). The sizes and their reasons are in doc/sizing.md. In the model every margin at the cross corners reaches 45°, while two points at ff, 125 °C, 3.3 V (1.5798 mV) and the no-load point at sf, 125 °C, 3.3 V (1.0560 mV) miss the input-error limit, and the full load step at ss, 125 °C with the best-case passives and 1.4 V falls 154.69 mV, past its 150 mV (`make crossings` at commit bd31e1d, each listed in `signoff/pending`). The step model's second simulation, an ngspice transient with the kit's devices, gives 160.5 mV for the full step at slow_hot, 1.4 V, where the model gives 147.5 mV (`tclsh tests/cases/sizing/step_sim.tcl sizing/lib/step.tcl OUT` at commit a598bfa), and it stands in `signoff/pending` as `manlo:sizing:second_sim_undershoot` until the drawn transient paths meet the row. The model's start-up at 3.3 V holds `vout` on the start-up comparator's threshold instead of at its regulated level, because the model counts the amplifier outputs' drain dependence twice (doc/sizing.md, "Start-up", listed as `manlo:case:startup_holds_high`).
+The sizing script shows 45° or more of phase margin and less than 1 mV of systematic input error at all 60 points (three corners, both supply ends, ten loads) and at every mode boundary, with 65.43° and 0.1585 mV at the worst point, slow_hot, 3.3 V, no load (`make sizing` at commit bd31e1d). These are the model's figures. On the schematic the margin falls below 45° at -40 °C, 3.3 V and 10 mA. The script's step model of `vout`, the pass gate and `vout1` with both transient paths keeps every undershoot of the load-step table within 150 mV (worst 147.49 mV at slow_hot, 1.4 V), every start-up overshoot within 58.42 mV and every final error within +1.818 %, with a budget of 9.97 uA to 10.19 uA at no load (`make sizing` at commit cbd205c). The sizes and their reasons are in doc/sizing.md. In the model every margin at the cross corners reaches 45°, while two points at ff, 125 °C, 3.3 V (1.5798 mV) and the no-load point at sf, 125 °C, 3.3 V (1.0560 mV) miss the input-error limit, and the full load step at ss, 125 °C with the best-case passives and 1.4 V falls 154.69 mV, past its 150 mV (`make crossings` at commit bd31e1d, each listed in `signoff/pending`). The step model's second simulation, an ngspice transient with the kit's devices, gives 160.5 mV for the full step at slow_hot, 1.4 V, where the model gives 147.5 mV (`tclsh tests/cases/sizing/step_sim.tcl sizing/lib/step.tcl OUT` at commit a598bfa), and it stands in `signoff/pending` as `manlo:sizing:second_sim_undershoot` until the drawn transient paths meet the row. The model's start-up at 3.3 V holds `vout` on the start-up comparator's threshold instead of at its regulated level, because the model counts the amplifier outputs' drain dependence twice (doc/sizing.md, "Start-up", listed as `manlo:case:startup_holds_high`).
 
 Every ngspice run is one thread (`set num_threads=1` before the first analysis of every deck, checked by `tests/suite/threads.tcl`), because ngspice otherwise starts two threads for each run and two runs on two cores fight for them.

@@ -224,7 +224,7 @@ These attempts are of the earlier sizes as well, and at commit bd31e1d the first
 | ss_hot_bcs | 71.56° (3.3 V, 0) | 0.0481 mV (3.3 V, 10 mA) | 203 mV (0.95 uA) |
 | ff_cold_wcs | 64.44° (3.3 V, 7 mA) | 0.0594 mV (3.3 V, 10 mA) | 226 mV (0.26 uA) |
 
-In the model every cross-corner point reaches 45°. On the schematic, tt at -40 °C with the typical passives, fs_cold and ff_cold_wcs fall below 45° at 3.3 V and 10 mA. These stand as `manlo:crossing/schematic:` rows, which `make crossings` does not read, because it judges the model and would fail them as rows with no miss. At ff, 125 °C and 3.3 V the pass device leaks nearly the whole divider current and needs only 0.107 V of source-gate voltage at no load (`vgate_v=3.1933`). The second output's pull-up runs at that voltage and gives 3.5 % less than its diode (`e_up=0.9647`), which takes 1.58 mV of input error (the point and the boundary beside it). Both stand as `manlo:crossing:` rows. sf, 125 °C, 3.3 V misses for the same reason with 1.056 mV (`e_up=0.9854` at 0.133 V). With the earlier 4 um by 4 um pull-up it was just inside at 0.999 mV (`e_up=0.9885`, `make crossings` at commit bc285ce), and the pull-up of 2 um length copies its diode a little less well at so small a voltage. The review's 37.6° at sf, 125 °C, 6.9 mA came from a hand-over in which the railed main output's sink drove the gate, which the steering pair has removed.
+In the model every cross-corner point reaches 45°. The schematic's margins below 45° at -40 °C stand as `manlo:crossing/schematic:` rows, which `make crossings` does not read, because it judges the model and would fail them as rows with no miss. At ff, 125 °C and 3.3 V the pass device leaks nearly the whole divider current and needs only 0.107 V of source-gate voltage at no load (`vgate_v=3.1933`). The second output's pull-up runs at that voltage and gives 3.5 % less than its diode (`e_up=0.9647`), which takes 1.58 mV of input error (the point and the boundary beside it). Both stand as `manlo:crossing:` rows. sf, 125 °C, 3.3 V misses for the same reason with 1.056 mV (`e_up=0.9854` at 0.133 V). With the earlier 4 um by 4 um pull-up it was just inside at 0.999 mV (`e_up=0.9885`, `make crossings` at commit bc285ce), and the pull-up of 2 um length copies its diode a little less well at so small a voltage. The review's 37.6° at sf, 125 °C, 6.9 mA came from a hand-over in which the railed main output's sink drove the gate, which the steering pair has removed.
 
 Since commit cbd205c `make crossings` also judges the step model's load steps and start-ups and the budget at the cross corners. Every start-up stays within 57.22 mV of overshoot and +1.817 % of final error, and the budget within 9.979 uA to 10.274 uA (`make crossings` at commit bd31e1d). One load step misses: the full step at ss, 125 °C with the best-case passives (the least output capacitance), 1.4 V, falls 154.69 mV. It is listed as `manlo:crossing:undershoot:ss_hot_bcs:1.4:full`. The detector is not biased higher for a corner that sign-off does not run.
 
